@@ -1,0 +1,31 @@
+lobrect efficiency: -20 to -8 dBm into a held 1.0 V
+.param pin_dbm = -20
+.param source_dbm = {pin_dbm}
+.param ramp_s = 0
+.param window_cycles = 90
+.param vhold = 1.0
+.include benches/parts.inc
+vhold vout 0 {vhold}
+.include benches/start.inc
+.csparam f0 = {f0}
+.csparam rs = {rs}
+.csparam vhold = {vhold}
+.csparam window_cycles = {window_cycles}
+
+.control
+echo "f0 $&f0" > params.txt
+echo "rs $&rs" >> params.txt
+echo "vhold $&vhold" >> params.txt
+echo "window_cycles $&window_cycles" >> params.txt
+let index = 0
+foreach power -20 -18 -16 -14 -12 -10 -8
+  alterparam pin_dbm = $power
+  reset
+  save i(vhold) v(port) i(vport)
+  tran 10p 0.6u 0.29u 20p
+  write run_$&index.raw i(vhold) v(port) i(vport)
+  echo "pin_$&index $power" >> params.txt
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+lobrect function: -15 dBm on 100 kOhm
+.param pin_dbm = -15
+.param source_dbm = {pin_dbm}
+.param ramp_s = 0
+.param window_cycles = 180
+.include benches/parts.inc
+rload vout 0 100k
+.include benches/start.inc
+.ic v(vout)=1.0
+.csparam f0 = {f0}
+.csparam window_cycles = {window_cycles}
+
+.control
+save all
+tran 10p 2u 1.39u 20p
+write run.raw
+echo "f0 $&f0" > params.txt
+echo "window_cycles $&window_cycles" >> params.txt
+.endc
+.end

@@ -1,0 +1,35 @@
+* RF SOURCE
+* 50 Ohm generator whose available power is pin_dbm; ramp_s > 0 ramps the amplitude from zero
+.param f0 = 900e6
+.param rs = 50
+.param vs_peak = {sqrt(8*rs*1e-3*pwr(10, source_dbm/10))}
+bsrc src 0 v = {vs_peak} * min(1, time/max(ramp_s, 1e-15)) * sin(2*3.14159265359*{f0}*time)
+rsrc src port {rs}
+vport port pad_in 0
+
+* BALUN
+* 0.5 dB matched T pad, then an ideal 1:4-turns transformer whose secondary floats
+rpad_in pad_in pad_mid 1.44
+rpad_shunt pad_mid 0 867.5
+rpad_out pad_mid bal_in 1.44
+ebal sec_p sec_x bal_in 0 4
+vbal sec_n sec_x 0
+fbal bal_in 0 vbal 4
+
+* SERIES COILS
+* one per leg, Q 40 at f0, values from coils.inc
+.include benches/coils.inc
+.param rcoil = {2*3.14159265359*f0*lcoil/40}
+lcoil_p sec_p coil_p {lcoil}
+rcoil_p coil_p rfp {rcoil}
+lcoil_n sec_n coil_n {lcoil}
+rcoil_n coil_n rfn {rcoil}
+
+* TRIM CODE PINS
+.include benches/trim_table.inc
+.include benches/fuse_pins.inc
+xfuse vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
+
+* MACRO
+.include spice/lobrect.spice
+xdut rfp rfn vout 0 code0 code1 code2 code3 code4 lobrect

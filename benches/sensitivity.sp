@@ -1,0 +1,19 @@
+lobrect sensitivity: current into a held 1.0 V
+.param pin_dbm = -15
+.param source_dbm = {pin_dbm}
+.param ramp_s = 0
+.param window_cycles = 90
+.include benches/parts.inc
+vhold vout 0 1.0
+.include benches/start.inc
+.csparam f0 = {f0}
+.csparam window_cycles = {window_cycles}
+
+.control
+save i(vhold)
+tran 10p 0.6u 0.29u 20p
+write run.raw i(vhold)
+echo "f0 $&f0" > params.txt
+echo "window_cycles $&window_cycles" >> params.txt
+.endc
+.end

@@ -1,0 +1,16 @@
+lobrect startup: from every node at 0 V, -15 dBm on 100 kOhm, code pins fed from vout
+.param pin_dbm = -15
+.param source_dbm = {pin_dbm}
+.param ramp_s = 200n
+.param level = 0.9
+.include benches/parts.inc
+rload vout 0 100k
+.csparam level = {level}
+
+.control
+save v(vout)
+tran 20p 5u 0 20p uic
+write run.raw v(vout)
+echo "level $&level" > params.txt
+.endc
+.end

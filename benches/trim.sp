@@ -1,0 +1,40 @@
+lobrect trim: chosen code against both neighbours, -17 dBm on 100 kOhm
+.param pin_dbm = -17
+.param source_dbm = {pin_dbm}
+.param ramp_s = 0
+.param window_cycles = 270
+.include benches/parts.inc
+rload vout 0 100k
+.include benches/start.inc
+.ic v(vout)={vtrim}
+.csparam f0 = {f0}
+.csparam window_cycles = {window_cycles}
+.csparam chosen = {code}
+
+.control
+echo "f0 $&f0" > params.txt
+echo "window_cycles $&window_cycles" >> params.txt
+echo "code $&chosen" >> params.txt
+let below = chosen - 1
+let above = chosen + 1
+if below >= 0
+  alterparam code = $&below
+  reset
+  save v(vout)
+  tran 10p 3u 2.09u 20p
+  write run_below.raw v(vout)
+end
+alterparam code = $&chosen
+reset
+save v(vout)
+tran 10p 3u 2.09u 20p
+write run_chosen.raw v(vout)
+if above <= 31
+  alterparam code = $&above
+  reset
+  save v(vout)
+  tran 10p 3u 2.09u 20p
+  write run_above.raw v(vout)
+end
+.endc
+.end

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Figures of the lobrect transient benches, from the waveforms a deck leaves in its run folder."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import rfmeas  # noqa: E402
+from rfmeas import WaveformError  # noqa: E402
+
+TOP = "xdut lobrect"
+
+
+def read_params(folder):
+    path = os.path.join(folder, "params.txt")
+    try:
+        text = open(path).read()
+    except OSError:
+        raise WaveformError(f"{path}: the deck wrote no parameters") from None
+    params = {}
+    for line in text.replace("\r", "\n").splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise WaveformError(f"{path}: unreadable line '{line}'")
+        try:
+            params[fields[0]] = float(fields[1])
+        except ValueError:
+            raise WaveformError(f"{path}: '{fields[1]}' is not a number") from None
+    return params
+
+
+def need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise WaveformError(f"params.txt lacks {', '.join(missing)}")
+    return [params[name] for name in names]
+
+
+def windows(time, params, count=3):
+    f0, cycles = need(params, "f0", "window_cycles")
+    return rfmeas.last_windows(time, 1.0 / f0, int(cycles), count)
+
+
+def settled(label, values, scale, unit):
+    """Figures over the last three windows and the extrapolated remaining error."""
+    figures = {f"{label}_w{k + 1}": value * scale for k, value in enumerate(values)}
+    figures[f"{label}_err_{unit}"] = rfmeas.remaining_error(values) * scale
+    return figures
+
+
+def lv_devices(folder):
+    path = os.path.join(folder, "cells.spice")
+    try:
+        cells = rfmeas.parse_subcircuits(open(path).read())
+    except OSError:
+        raise WaveformError(f"{path}: no cell netlist beside the run") from None
+    extra = os.path.join(os.path.dirname(__file__), "..", "spice", "lobrect.spice")
+    cells.update(rfmeas.parse_subcircuits(open(extra).read()))
+    devices = rfmeas.mos_devices(cells, "xdut rfp rfn vout 0 code0 code1 code2 code3 code4 lobrect")
+    if not devices:
+        raise WaveformError("no lv device found below xdut")
+    return devices
+
+
+def stress_figures(wave, folder, start):
+    worst = rfmeas.worst_stress(wave, lv_devices(folder), start)
+    figures = {}
+    for label, (device, value) in worst.items():
+        figures[f"stress_{label}_v"] = value
+        figures[f"stress_{label}_at"] = device
+    figures["stress_v"] = max(value for _, value in worst.values())
+    return figures
+
+
+def gate_drive(wave, devices, start):
+    """Peak |Vgs| of the four switches, taking the lower (NMOS) or higher (PMOS) channel end as source."""
+    time = rfmeas.time_axis(wave)
+    keep = time >= start
+    drives = []
+    for path, nets in devices:
+        leaf = path.rsplit(".", 1)[-1]
+        if not path.startswith("xdut.xrect.") or leaf not in ("xmn1", "xmn2", "xmp1", "xmp2"):
+            continue
+        gate = rfmeas.node_voltage(wave, nets["g"])
+        drain = rfmeas.node_voltage(wave, nets["d"])
+        source = rfmeas.node_voltage(wave, nets["s"])
+        if leaf.startswith("xmn"):
+            drive = gate - min_array(drain, source)
+        else:
+            drive = max_array(drain, source) - gate
+        drives.append((path, float(max(drive[keep]))))
+    if len(drives) != 4:
+        raise WaveformError(f"found {len(drives)} of the four rectifier switches")
+    return rfmeas.largest(drives)
+
+
+def min_array(a, b):
+    import numpy as np
+    return np.minimum(a, b)
+
+
+def max_array(a, b):
+    import numpy as np
+    return np.maximum(a, b)
+
+
+def load(folder, name):
+    return rfmeas.read_raw(os.path.join(folder, name))
+
+
+# BENCHES
+
+def output_level(folder):
+    """Output on a resistive load: function and clamp."""
+    params = read_params(folder)
+    wave = load(folder, "run.raw")
+    time = rfmeas.time_axis(wave)
+    vout = rfmeas.signal(wave, "v(vout)")
+    edges = windows(time, params)
+    values = [rfmeas.mean(time, vout, *edge) for edge in edges]
+    figures = {"vout_v": values[-1]}
+    figures.update(settled("vout", values, 1.0, "mv"))
+    figures["vout_err_mv"] *= 1e3
+    devices = lv_devices(folder)
+    figures.update(stress_figures(wave, folder, edges[0][0]))
+    device, drive = gate_drive(wave, devices, edges[0][0])
+    figures["gate_drive_v"] = drive
+    figures["gate_drive_at"] = device
+    return figures
+
+
+def held_current(folder):
+    """Current into the held output: sensitivity."""
+    params = read_params(folder)
+    wave = load(folder, "run.raw")
+    time = rfmeas.time_axis(wave)
+    current = -rfmeas.signal(wave, "i(vhold)")
+    edges = windows(time, params)
+    values = [rfmeas.mean(time, current, *edge) for edge in edges]
+    figures = {"iout_ua": values[-1] * 1e6}
+    figures.update(settled("iout", values, 1e6, "ua"))
+    return figures
+
+
+def port_at(wave, params, edge):
+    time = rfmeas.time_axis(wave)
+    f0, = need(params, "f0")
+    voltage = rfmeas.phasor(time, rfmeas.signal(wave, "v(port)"), f0, *edge)
+    current = rfmeas.phasor(time, rfmeas.signal(wave, "i(vport)"), f0, *edge)
+    return rfmeas.port(voltage, current)
+
+
+def match(folder):
+    params = read_params(folder)
+    wave = load(folder, "run.raw")
+    time = rfmeas.time_axis(wave)
+    edges = windows(time, params)
+    results = [port_at(wave, params, edge) for edge in edges]
+    figures = {"s11_db": results[-1]["s11_db"]}
+    figures.update(settled("s11", [result["s11_db"] for result in results], 1.0, "db"))
+    figures["zin_re_ohm"] = results[-1]["zin"].real
+    figures["zin_im_ohm"] = results[-1]["zin"].imag
+    vout = rfmeas.signal(wave, "v(vout)")
+    figures["vout_v"] = rfmeas.mean(time, vout, *edges[-1])
+    return figures
+
+
+def efficiency(folder):
+    params = read_params(folder)
+    powers = sorted(value for key, value in params.items() if key.startswith("pin_"))
+    if not powers:
+        raise WaveformError("params.txt lists no input power")
+    rs, vhold = need(params, "rs", "vhold")
+    figures = {}
+    table = []
+    for index in range(len(powers)):
+        pin_dbm, = need(params, f"pin_{index}")
+        wave = load(folder, f"run_{index}.raw")
+        time = rfmeas.time_axis(wave)
+        edges = windows(time, params)
+        current = -rfmeas.signal(wave, "i(vhold)")
+        values = [rfmeas.mean(time, current, *edge) for edge in edges]
+        vs_peak = rfmeas.source_amplitude(pin_dbm, rs)
+        percent = rfmeas.efficiency_pct(values[-1] * vhold, vs_peak, rs)
+        tag = f"{pin_dbm:+.0f}".replace("+", "p").replace("-", "m")
+        figures[f"eff_pct_{tag}"] = percent
+        figures[f"s11_db_{tag}"] = port_at(wave, params, edges[-1])["s11_db"]
+        figures[f"iout_err_ua_{tag}"] = rfmeas.remaining_error(values) * 1e6
+        table.append((pin_dbm, percent))
+    best = rfmeas.largest([(f"{power:.0f} dBm", percent) for power, percent in table])
+    figures["peak_pct"] = best[1]
+    figures["peak_at"] = best[0]
+    return figures
+
+
+def ripple(folder):
+    params = read_params(folder)
+    wave = load(folder, "run.raw")
+    time = rfmeas.time_axis(wave)
+    vout = rfmeas.signal(wave, "v(vout)")
+    period, = need(params, "pulse_period")
+    count = 3
+    if time[-1] - time[0] < count * period:
+        raise WaveformError("run is shorter than three pulse periods")
+    values = []
+    for k in range(count):
+        stop = time[-1] - (count - 1 - k) * period
+        inside = (time >= stop - period) & (time <= stop)
+        segment = vout[inside]
+        values.append(float(segment.max() - segment.min()))
+    figures = {"ripple_mv": values[-1] * 1e3}
+    figures.update(settled("ripple", values, 1e3, "mv"))
+    figures["vmin_v"] = float(vout[time >= time[-1] - period].min())
+    return figures
+
+
+def leakage(folder):
+    params = read_params(folder)
+    wave = load(folder, "run.raw")
+    time = rfmeas.time_axis(wave)
+    start, = need(params, "window")
+    edges = [(time[-1] - (3 - k) * start, time[-1] - (2 - k) * start) for k in range(3)]
+    if edges[0][0] < time[0]:
+        raise WaveformError("run is shorter than three windows")
+    figures = {}
+    starts = []
+    for name in ("rails", "mid"):
+        current = -rfmeas.signal(wave, f"i(vhold_{name})")
+        values = [rfmeas.mean(time, current, *edge) for edge in edges]
+        figures[f"ileak_{name}_na"] = values[-1] * 1e9
+        figures.update(settled(f"ileak_{name}", values, 1e9, "na"))
+        starts.append((name, values[-1] * 1e9))
+    worst = rfmeas.largest(starts)
+    figures["ileak_na"] = worst[1]
+    figures["ileak_start"] = worst[0]
+    return figures
+
+
+def startup(folder):
+    params = read_params(folder)
+    wave = load(folder, "run.raw")
+    time = rfmeas.time_axis(wave)
+    vout = rfmeas.signal(wave, "v(vout)")
+    level, = need(params, "level")
+    above = vout >= level
+    if not above.any():
+        raise WaveformError(
+            f"output never reached {level:.2f} V in {time[-1] * 1e6:.2f} us (highest {vout.max():.3f} V)")
+    index = int(above.argmax())
+    if index == 0:
+        raise WaveformError("output starts above the level; the run was not from 0 V")
+    t0, t1, v0, v1 = time[index - 1], time[index], vout[index - 1], vout[index]
+    crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return {"t_us": crossing * 1e6, "vout_end_v": float(vout[-1])}
+
+
+def trim(folder):
+    params = read_params(folder)
+    chosen, = need(params, "code")
+    outputs = {}
+    for offset, tag in ((-1, "below"), (0, "chosen"), (1, "above")):
+        code = int(chosen) + offset
+        path = os.path.join(folder, f"run_{tag}.raw")
+        if code < 0 or code > 31:
+            continue
+        wave = rfmeas.read_raw(path)
+        time = rfmeas.time_axis(wave)
+        edges = windows(time, params)
+        vout = rfmeas.signal(wave, "v(vout)")
+        values = [rfmeas.mean(time, vout, *edge) for edge in edges]
+        outputs[tag] = (code, values)
+    if "chosen" not in outputs or len(outputs) < 2:
+        raise WaveformError("the chosen code or both neighbours are missing")
+    figures = {}
+    for tag, (code, values) in outputs.items():
+        figures[f"vout_{tag}_v"] = values[-1]
+        figures[f"err_{tag}_mv"] = rfmeas.remaining_error(values) * 1e3
+        figures[f"code_{tag}"] = code
+    neighbours = [(tag, values[-1]) for tag, (code, values) in outputs.items() if tag != "chosen"]
+    better = rfmeas.largest(neighbours)
+    figures["margin_mv"] = (outputs["chosen"][1][-1] - better[1]) * 1e3
+    if len(outputs) == 3:
+        below, chosen_v, above = (outputs[tag][1][-1] for tag in ("below", "chosen", "above"))
+        curvature = below - 2 * chosen_v + above
+        if curvature < 0:
+            figures["vertex_code"] = chosen + 0.5 * (below - above) / curvature
+    return figures
+
+
+BENCHES = {
+    "function": output_level,
+    "clamp": output_level,
+    "sensitivity": held_current,
+    "match": match,
+    "efficiency": efficiency,
+    "ripple": ripple,
+    "leakage": leakage,
+    "startup": startup,
+    "trim": trim,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except WaveformError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, str):
+            print(f"* {name}: {value}")
+        elif math.isinf(value):
+            print(f"* {name}: no bound (the last window changed no less than the one before)")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
