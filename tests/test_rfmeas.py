@@ -33,6 +33,14 @@ def write_raw(path, names, columns, binary=True):
             handle.write(("\n".join(lines) + "\nValues:\n" + body).encode())
 
 
+def figure(text, name):
+    for line in text.splitlines():
+        fields = line.split(" = ")
+        if len(fields) == 2 and fields[0] == name:
+            return float(fields[1])
+    raise AssertionError(f"{name} not printed in {text!r}")
+
+
 # PORT ON A RESISTOR, SIMULATED
 
 @pytest.fixture(scope="module")
@@ -203,12 +211,11 @@ def test_post_fails_without_run(tmp_path, capsys, monkeypatch):
 def test_post_held_current(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     time = np.linspace(0, 30 / F0, 30001)
-    current = -(12e-6 + 2e-6 * np.cos(2 * math.pi * 2 * F0 * time))
+    current = 12e-6 + 2e-6 * np.cos(2 * math.pi * 2 * F0 * time)
     write_raw(tmp_path / "run.raw", ["time", "i(vhold)"], [time, current])
     (tmp_path / "params.txt").write_text("f0 9e8\nwindow_cycles 10\n")
     assert post.main(["post.py", "sensitivity"]) == 0
-    out = capsys.readouterr().out
-    assert "iout_ua = 12" in out
+    assert figure(capsys.readouterr().out, "iout_ua") == pytest.approx(12.0, rel=1e-4)
 
 
 def test_startup_never_reaching_level_fails(tmp_path, capsys, monkeypatch):
@@ -217,7 +224,17 @@ def test_startup_never_reaching_level_fails(tmp_path, capsys, monkeypatch):
     write_raw(tmp_path / "run.raw", ["time", "v(vout)"], [time, 0.7 * time / 5e-6])
     (tmp_path / "params.txt").write_text("level 0.9\n")
     assert post.main(["post.py", "startup"]) == 1
-    assert "never reached" in capsys.readouterr().err
+    assert "below 0.90 V" in capsys.readouterr().err
+
+
+def test_startup_counts_the_last_crossing(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, 5e-6, 501)
+    vout = np.interp(time, [0, 1e-6, 1.5e-6, 3e-6, 5e-6], [0, 0.95, 0.85, 1.0, 1.0])
+    write_raw(tmp_path / "run.raw", ["time", "v(vout)"], [time, vout])
+    (tmp_path / "params.txt").write_text("level 0.9\n")
+    assert post.main(["post.py", "startup"]) == 0
+    assert figure(capsys.readouterr().out, "t_us") == pytest.approx(2.0, abs=0.01)
 
 
 @pytest.mark.parametrize("outputs", [(0.80, 0.83, 0.81), (0.81, 0.83, 0.80)])
@@ -228,5 +245,14 @@ def test_trim_margin_against_better_neighbour(tmp_path, capsys, monkeypatch, out
         write_raw(tmp_path / f"run_{tag}.raw", ["time", "v(vout)"], [time, np.full_like(time, level)])
     (tmp_path / "params.txt").write_text("f0 9e8\nwindow_cycles 10\ncode 12\n")
     assert post.main(["post.py", "trim"]) == 0
-    out = capsys.readouterr().out
-    assert "margin_mv = 20" in out
+    assert figure(capsys.readouterr().out, "margin_mv") == pytest.approx(20.0)
+
+
+def test_held_source_sign_in_ngspice(tmp_path, monkeypatch, capsys):
+    """5 uA pushed into a held node reads as +5 uA delivered and -5 uA of leakage."""
+    (tmp_path / "deck.sp").write_text(open(os.path.join(CASES, "held_source.sp")).read())
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    (tmp_path / "params.txt").write_text("f0 9e8\nwindow_cycles 10\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "sensitivity"]) == 0
+    assert figure(capsys.readouterr().out, "iout_ua") == pytest.approx(5.0, rel=1e-6)

@@ -5,6 +5,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import rfmeas  # noqa: E402
@@ -89,23 +91,13 @@ def gate_drive(wave, devices, start):
         drain = rfmeas.node_voltage(wave, nets["d"])
         source = rfmeas.node_voltage(wave, nets["s"])
         if leaf.startswith("xmn"):
-            drive = gate - min_array(drain, source)
+            drive = gate - np.minimum(drain, source)
         else:
-            drive = max_array(drain, source) - gate
+            drive = np.maximum(drain, source) - gate
         drives.append((path, float(max(drive[keep]))))
     if len(drives) != 4:
         raise WaveformError(f"found {len(drives)} of the four rectifier switches")
     return rfmeas.largest(drives)
-
-
-def min_array(a, b):
-    import numpy as np
-    return np.minimum(a, b)
-
-
-def max_array(a, b):
-    import numpy as np
-    return np.maximum(a, b)
 
 
 def load(folder, name):
@@ -134,11 +126,14 @@ def output_level(folder):
 
 
 def held_current(folder):
-    """Current into the held output: sensitivity."""
+    """Current that the macro pushes into the held output: sensitivity.
+
+    ngspice counts a source's current from its + node through it, so current delivered into
+    vhold is positive and current drawn from it (leakage) is negative."""
     params = read_params(folder)
     wave = load(folder, "run.raw")
     time = rfmeas.time_axis(wave)
-    current = -rfmeas.signal(wave, "i(vhold)")
+    current = rfmeas.signal(wave, "i(vhold)")
     edges = windows(time, params)
     values = [rfmeas.mean(time, current, *edge) for edge in edges]
     figures = {"iout_ua": values[-1] * 1e6}
@@ -182,7 +177,7 @@ def efficiency(folder):
         wave = load(folder, f"run_{index}.raw")
         time = rfmeas.time_axis(wave)
         edges = windows(time, params)
-        current = -rfmeas.signal(wave, "i(vhold)")
+        current = rfmeas.signal(wave, "i(vhold)")
         values = [rfmeas.mean(time, current, *edge) for edge in edges]
         vs_peak = rfmeas.source_amplitude(pin_dbm, rs)
         percent = rfmeas.efficiency_pct(values[-1] * vhold, vs_peak, rs)
@@ -246,13 +241,14 @@ def startup(folder):
     time = rfmeas.time_axis(wave)
     vout = rfmeas.signal(wave, "v(vout)")
     level, = need(params, "level")
-    above = vout >= level
-    if not above.any():
+    below = vout < level
+    if below[-1]:
         raise WaveformError(
-            f"output never reached {level:.2f} V in {time[-1] * 1e6:.2f} us (highest {vout.max():.3f} V)")
-    index = int(above.argmax())
-    if index == 0:
+            f"output ends at {vout[-1]:.3f} V, below {level:.2f} V, after {time[-1] * 1e6:.2f} us "
+            f"(highest {vout.max():.3f} V)")
+    if not below.any():
         raise WaveformError("output starts above the level; the run was not from 0 V")
+    index = int(np.nonzero(below)[0][-1]) + 1
     t0, t1, v0, v1 = time[index - 1], time[index], vout[index - 1], vout[index]
     crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     return {"t_us": crossing * 1e6, "vout_end_v": float(vout[-1])}
