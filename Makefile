@@ -5,8 +5,10 @@ CELLS := lobrect_rectifier lobrect_capbank lobrect_limiter lobrect_storage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/lobrect.toml
 CORNER ?= typ
+RECORD := build/sweeps
 
-.PHONY: all netlist typ test signoff clean
+
+.PHONY: all deps netlist typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
 
 all: netlist
 
@@ -18,6 +20,49 @@ build/netlist/%.spice: xschem/%.sch
 	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
+
+xschem/lobrect_capbank.sch: tools/capbank_sch.py
+	$(PYTHON) tools/capbank_sch.py
+
+# MAIN RUN
+typ: netlist
+	signoff sim $(CONFIG) function --corner $(CORNER)
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: deps netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+# GENERATED BENCH PARTS
+coils: netlist
+	signoff sim $(CONFIG) rectifier_z --corner typ | tee build/rectifier_z.txt
+	$(PYTHON) tools/match.py < build/rectifier_z.txt
+
+trim-table: netlist
+	$(PYTHON) tools/trim_sweep.py --low $(or $(LOW),5) --high $(or $(HIGH),16)
+
+# RECORDED SWEEPS
+limiter-sweep: netlist
+	@mkdir -p $(RECORD)
+	signoff sim $(CONFIG) limiter_dc --corner typ > $(RECORD)/limiter_dc.txt
+	signoff sim $(CONFIG) limiter_dc --corner slow_cold >> $(RECORD)/limiter_dc.txt
+	signoff sim $(CONFIG) limiter_dc --corner fast_hot >> $(RECORD)/limiter_dc.txt
+	signoff sim $(CONFIG) limiter_dc --corner slow_cold --at temp=85 >> $(RECORD)/limiter_dc.txt
+	signoff sim $(CONFIG) limiter_dc --corner fast_hot --at temp=-25 >> $(RECORD)/limiter_dc.txt
+	grep '^limiter_dc' $(RECORD)/limiter_dc.txt
+
+bank-sweep: netlist
+	@mkdir -p $(RECORD)
+	signoff sim $(CONFIG) bank --corner typ > $(RECORD)/bank.txt
+	signoff sim $(CONFIG) bank --corner slow_cold >> $(RECORD)/bank.txt
+	grep '^bank' $(RECORD)/bank.txt
+
+leakage-fast-hot: netlist
+	signoff sim $(CONFIG) leakage --corner fast_hot
 
 clean:
 	rm -rf build

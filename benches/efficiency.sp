@@ -6,6 +6,7 @@ lobrect efficiency: -20 to -8 dBm into a held 1.0 V
 .param vhold = 1.0
 .include benches/parts.inc
 vhold vout 0 {vhold}
+.param vstart = {vhold}
 .include benches/start.inc
 .csparam f0 = {f0}
 .csparam rs = {rs}
@@ -23,7 +24,8 @@ foreach power -20 -18 -16 -14 -12 -10 -8
   reset
   save i(vhold) v(port) i(vport)
   tran 10p 0.6u 0.29u 20p
-  write run_$&index.raw i(vhold) v(port) i(vport)
+  set index_text = "$&index"
+  write run_{$index_text}.raw i(vhold) v(port) i(vport)
   echo "pin_$&index $power" >> params.txt
   let index = index + 1
 end

@@ -5,8 +5,8 @@ lobrect function: -15 dBm on 100 kOhm
 .param window_cycles = 180
 .include benches/parts.inc
 rload vout 0 100k
+.param vstart = 1.0
 .include benches/start.inc
-.ic v(vout)=1.0
 .csparam f0 = {f0}
 .csparam window_cycles = {window_cycles}
 

@@ -5,8 +5,8 @@ lobrect match: S11 at -17 dBm on 100 kOhm
 .param window_cycles = 180
 .include benches/parts.inc
 rload vout 0 100k
+.param vstart = 0.9
 .include benches/start.inc
-.ic v(vout)=0.85
 .csparam f0 = {f0}
 .csparam window_cycles = {window_cycles}
 

@@ -6,8 +6,8 @@ lobrect ripple: -15 dBm on 100 kOhm with 20 uA load pulses
 .include benches/parts.inc
 rload vout 0 100k
 iload vout 0 pulse(0 20u 0 1n 1n 9n {pulse_period})
+.param vstart = 1.0
 .include benches/start.inc
-.ic v(vout)=1.0
 .csparam pulse_period = {pulse_period}
 
 .control

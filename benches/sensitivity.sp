@@ -5,6 +5,7 @@ lobrect sensitivity: current into a held 1.0 V
 .param window_cycles = 90
 .include benches/parts.inc
 vhold vout 0 1.0
+.param vstart = 1.0
 .include benches/start.inc
 .csparam f0 = {f0}
 .csparam window_cycles = {window_cycles}

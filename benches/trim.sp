@@ -5,8 +5,8 @@ lobrect trim: chosen code against both neighbours, -17 dBm on 100 kOhm
 .param window_cycles = 270
 .include benches/parts.inc
 rload vout 0 100k
+.param vstart = {vtrim}
 .include benches/start.inc
-.ic v(vout)={vtrim}
 .csparam f0 = {f0}
 .csparam window_cycles = {window_cycles}
 .csparam chosen = {code}

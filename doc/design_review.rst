@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked from the
+specification and the plan alone, by hand calculation. A second reading of the plan added two
+cases (R11, R12). Each finding below gives the case that fails, its severity, the fix, and the test
+or run that covers it. "Recorded" means a run whose figures are in design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every element of the limiter stack moves 0.17 to 0.25 V from fast_hot to slow_cold. Two
+       diodes and the shunt need about 0.7 V of window, but 1.0 V (no conduction at fast_hot) to
+       1.45 V (clamp at slow_cold) leaves 0.45 V.
+     - blocks clamp or sensitivity
+     - Shortest stack that gives the knee, sized first from DC sweeps at the five crossings.
+       A row that no sizing holds is kept printed as unmet after three recorded attempts.
+     - ``make limiter-sweep`` (recorded); rows clamp, sensitivity, leakage
+   * - R2
+     - Gates biased at the legs' DC level (VOUT/2) turn every switch half on with no RF: 1 to
+       5 uA against the 100 nA leakage row.
+     - blocks leakage
+     - Gates held toward off (PMOS near vout, NMOS near vss); the hv diodes act as DC restorers
+       with RF. The function bench prints the peak gate drive.
+     - leakage row at typ; ``make leakage-fast-hot`` (recorded); function bench (gate_drive_v)
+   * - R3
+     - The bank's loss is Qnet (Con/Ctot) / Qbank, two to three times the first budget, and
+       trim runs with only about 0.8 V on the code pins.
+     - degrades sensitivity
+     - Bank loss budgeted at 5 % at the nominal code, so Qbank of 80 or more at slow_cold with
+       0.8 V on the code pins, stated at every code.
+     - bank bench at typ and slow_cold (``make bank-sweep``, recorded)
+   * - R4
+     - A minimum device as the off-bit tie (about 15 kOhm) shorts the off bits and wastes about
+       60 % of the power at code 11.
+     - blocks sensitivity, efficiency, S11
+     - Off ties of 1 MOhm (MSB) to 10 MOhm (LSB) or more; on ties may be stiff.
+     - bank bench, Q at every code (recorded)
+   * - R5
+     - At -15 dBm a PMOS gate restored to vout - V_D peaks near 1.6 V while its own leg is near
+       -0.15 V, about 1.75 V from gate to drain. An off bank switch with its middle node at vout
+       sees 1.55 V.
+     - degrades reliability
+     - k, V_D and the clamp chosen together; off middle nodes near VOUT/2; function and clamp
+       print the worst terminal voltage over every lv device.
+     - rows stress_function and stress_clamp (every corner)
+   * - R6
+     - A settling test on the last two windows lets a slow node (tau of 20 windows) leave twice
+       the margin unseen; the no-RF gate nodes settle over about 160 us.
+     - wrong figures either way
+     - Each transient bench prints its figure over the last three windows and the error left,
+       d2^2/(d1 - d2); the leakage bench runs from two starts and keeps the larger.
+     - every transient bench (``*_w1`` to ``*_w3`` and ``*_err_*``)
+   * - R7
+     - One code of detuning moves the trimmed output by about 11 mV, so a 0.2 fF model error
+       picks the wrong code when the optimum lies near half a code.
+     - blocks trim
+     - Fixed capacitance characterised at the trim condition; trim checked on transistors,
+       precharged and settled, with the parabola vertex printed; a model miss is listed.
+     - trim row (vertex_code); model not built yet
+   * - R8
+     - With the code pins fed from vout every bank bit is off below the NMOS threshold, so only
+       a third of the power arrives and the output stalls near 0.6 to 0.7 V.
+     - blocks start-up
+     - Start-up bench from every node at 0 V with the source ramped and the code pins fed from
+       vout; a fixed cmim pair carries part of the nominal capacitance.
+     - startup row (every corner)
+   * - R9
+     - The four floating n-wells (DF3, DF4 on the legs, DP1, DP2 on the PMOS gates) add about
+       4 fF differential that PSP and Magic's IHP extraction both leave out.
+     - degrades trim range and match
+     - Each floating well's junction is a cparasitic in the rectifier schematic, counted in Cp.
+       After layout the sign-off netlist must add it.
+     - rectifier_z bench (cp_ff); layout not drawn yet
+   * - R10
+     - The first simulation budget left out characterisation and mismatch.
+     - CI time
+     - CPU seconds per simulated microsecond measured and recorded; sweeps that do not fit CI
+       are make targets.
+     - design_notes.md (run time)
+   * - R11
+     - The plan's gate-to-drain estimate for a PMOS switch, (1+k)a + VOUT/2 - V_D, misses k a.
+       The gate peaks at vout - V_D + 2ka while its own leg is at VOUT/2 - a, so the stress is
+       VOUT/2 + (1+2k)a - V_D: 1.69 V instead of 1.17 V for a = 0.65 V, k = 0.8, V_D = 0.5 V.
+       The benches only printed it.
+     - degrades reliability
+     - k chosen from the corrected formula (k near 0.3 on the PMOS gates). The worst terminal
+       voltage over every lv device is a row of the project's configuration at -15 dBm and at
+       -10 dBm, limited to 1.5 V.
+     - rows stress_function and stress_clamp
+   * - R12
+     - An MCU that loads the trim code from its fuses after its own reset holds the code pins
+       low, so the bank stays off, the output stalls below 1.0 V, and the MCU never leaves
+       reset. A start-up bench that feeds the pins from vout hides it.
+     - blocks start-up in the system
+     - The port table and datasheet require the code pins to be driven statically by the fuses,
+       following vout from 0 V with no clock, reset or firmware, through at most 100 kOhm. The
+       start-up bench drives them through 100 kOhm.
+     - startup row; start-up with the pins held low run once (recorded)
