@@ -22,10 +22,10 @@ let index = 0
 foreach power -20 -18 -16 -14 -12 -10 -8
   alterparam pin_dbm = $power
   reset
-  save i(vhold) v(port) i(vport)
+  save i(vhold) v(port) i(vport) @n.xdut.xrect.xdp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xdn1.nsg13_hv_pmos[ids]
   tran 10p 0.6u 0.29u 20p
   set index_text = "$&index"
-  write run_{$index_text}.raw i(vhold) v(port) i(vport)
+  write run_{$index_text}.raw i(vhold) v(port) i(vport) @n.xdut.xrect.xdp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xdn1.nsg13_hv_pmos[ids]
   echo "pin_$&index $power" >> params.txt
   let index = index + 1
 end

@@ -185,6 +185,9 @@ def efficiency(folder):
         figures[f"eff_pct_{tag}"] = percent
         figures[f"s11_db_{tag}"] = port_at(wave, params, edges[-1])["s11_db"]
         figures[f"iout_err_ua_{tag}"] = rfmeas.remaining_error(values) * 1e6
+        for diode in ("dp1", "dn1"):
+            current = rfmeas.signal(wave, f"i(@n.xdut.xrect.x{diode}.nsg13_hv_pmos[ids])")
+            figures[f"i{diode}_na_{tag}"] = abs(rfmeas.mean(time, current, *edges[-1])) * 1e9
         table.append((pin_dbm, percent))
     best = rfmeas.largest([(f"{power:.0f} dBm", percent) for power, percent in table])
     figures["peak_pct"] = best[1]

@@ -15,7 +15,8 @@ CONFIG = "signoff/lobrect.toml"
 
 
 def run(centre):
-    command = ["signoff", "sim", CONFIG, "trim", "--corner", "typ", "--at", f"code={centre}"]
+    command = ["signoff", "sim", CONFIG, "trim", "--corner", "typ", "--at", f"code={centre}",
+               "--out", f"build/trim_sweep/{centre}"]
     result = subprocess.run(command, capture_output=True, text=True)
     found = {}
     for line in result.stdout.splitlines():
