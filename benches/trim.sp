@@ -15,8 +15,11 @@ rload vout 0 100k
 echo "f0 $&f0" > params.txt
 echo "window_cycles $&window_cycles" >> params.txt
 echo "code $&chosen" >> params.txt
-let below = chosen - 1
-let above = chosen + 1
+
+* reset evaluates .csparam again, so keep the chosen code in a vector of our own
+let picked = chosen
+let below = picked - 1
+let above = picked + 1
 if below >= 0
   alterparam code = $&below
   reset
@@ -24,7 +27,7 @@ if below >= 0
   tran 10p 3u 2.09u 20p
   write run_below.raw v(vout)
 end
-alterparam code = $&chosen
+alterparam code = $&picked
 reset
 save v(vout)
 tran 10p 3u 2.09u 20p
