@@ -1,39 +1,38 @@
-rectifier leakage from a held 1.0 V with no RF, two starts
+rectifier current from a held 1.0 V with no RF, from two starts
 
-* Both copies start with the legs at mid-supply. Copy a starts with the gates at their rails
-* and copy b with every gate at mid-supply, because the gate nodes settle too slowly for a
-* 2 us run to forget where they started.
+* Copy a starts with its gates at their rails and copy b with every gate at mid-supply. Both
+* start with the legs at VOUT/2, joined by the balun's winding (lleg) and floating otherwise.
 
 * RAILS START
-ltunea rfpa rfna 3.9u
-rmida rfpa 0 1g
-vholda vouta 0 1.0
-xwpa rfpa 0 cparasitic c=1f
-xwna rfna 0 cparasitic c=1f
-xduta rfpa rfna vouta 0 lobrect_rectifier
+lleg_a rfp_a rfn_a 0.6u
+xwirep_a rfp_a 0 cparasitic c=1f
+xwiren_a rfn_a 0 cparasitic c=1f
+vhold_a vout_a 0 1.0
+xdut_a rfp_a rfn_a vout_a 0 lobrect_rectifier
 
 * MID-SUPPLY START
-ltuneb rfpb rfnb 3.9u
-rmidb rfpb 0 1g
-vholdb voutb 0 1.0
-xwpb rfpb 0 cparasitic c=1f
-xwnb rfnb 0 cparasitic c=1f
-xdutb rfpb rfnb voutb 0 lobrect_rectifier
+lleg_b rfp_b rfn_b 0.6u
+xwirep_b rfp_b 0 cparasitic c=1f
+xwiren_b rfn_b 0 cparasitic c=1f
+vhold_b vout_b 0 1.0
+xdut_b rfp_b rfn_b vout_b 0 lobrect_rectifier
 
-.ic v(rfpa)=0.5 v(rfna)=0.5 v(xduta.gp1)=1.0 v(xduta.gp2)=1.0 v(xduta.gn1)=0 v(xduta.gn2)=0
-.ic v(rfpb)=0.5 v(rfnb)=0.5 v(xdutb.gp1)=0.5 v(xdutb.gp2)=0.5 v(xdutb.gn1)=0.5 v(xdutb.gn2)=0.5
-.save i(vholda) i(vholdb) v(xduta.gp1) v(xduta.gn1) v(xdutb.gp1) v(xdutb.gn1)
+.ic v(rfp_a)=0.5 v(rfn_a)=0.5 v(xdut_a.gp1)=1.0 v(xdut_a.gp2)=1.0 v(xdut_a.gn1)=0 v(xdut_a.gn2)=0
+.ic v(rfp_b)=0.5 v(rfn_b)=0.5 v(xdut_b.gp1)=0.5 v(xdut_b.gp2)=0.5 v(xdut_b.gn1)=0.5 v(xdut_b.gn2)=0.5
+.save i(vhold_a) i(vhold_b) v(xdut_a.gp1) v(xdut_a.gn1) v(xdut_b.gp1) v(xdut_b.gn1) v(rfp_a) v(rfp_b)
 
 .control
-tran 1n 2u uic
+tran 1n 2u
+rusage time
 
-* LEAKAGE PER 0.2 US WINDOW
-meas tran ia_w1 avg i(vholda) from=1.4u to=1.6u
-meas tran ia_w2 avg i(vholda) from=1.6u to=1.8u
-meas tran ia_w3 avg i(vholda) from=1.8u to=2.0u
-meas tran ib_w1 avg i(vholdb) from=1.4u to=1.6u
-meas tran ib_w2 avg i(vholdb) from=1.6u to=1.8u
-meas tran ib_w3 avg i(vholdb) from=1.8u to=2.0u
+* CURRENT DRAWN PER 0.2 US WINDOW
+* The held source delivers the leakage, so its current reads negative.
+meas tran ia_w1 avg i(vhold_a) from=1.4u to=1.6u
+meas tran ia_w2 avg i(vhold_a) from=1.6u to=1.8u
+meas tran ia_w3 avg i(vhold_a) from=1.8u to=2.0u
+meas tran ib_w1 avg i(vhold_b) from=1.4u to=1.6u
+meas tran ib_w2 avg i(vhold_b) from=1.6u to=1.8u
+meas tran ib_w3 avg i(vhold_b) from=1.8u to=2.0u
 let ileak_rails_na = -ia_w3*1e9
 let ileak_mid_na = -ib_w3*1e9
 let ileak_rails_na_w1 = -ia_w1*1e9
@@ -43,10 +42,12 @@ let ileak_mid_na_w2 = -ib_w2*1e9
 let ileak_na = (ileak_rails_na+ileak_mid_na+abs(ileak_rails_na-ileak_mid_na))/2
 
 * STATIC GATE DRIVE AT THE END
-let vsg_p_rails_v = 1.0-v(xduta.gp1)[length(time)-1]
-let vgs_n_rails_v = v(xduta.gn1)[length(time)-1]
-let vsg_p_mid_v = 1.0-v(xdutb.gp1)[length(time)-1]
-let vgs_n_mid_v = v(xdutb.gn1)[length(time)-1]
+let final = length(time)-1
+let vsg_p_rails_v = 1.0-v(xdut_a.gp1)[final]
+let vgs_n_rails_v = v(xdut_a.gn1)[final]
+let vsg_p_mid_v = 1.0-v(xdut_b.gp1)[final]
+let vgs_n_mid_v = v(xdut_b.gn1)[final]
+let vleg_mid_v = v(rfp_b)[final]
 
 echo "ileak_na = $&ileak_na"
 echo "ileak_rails_na = $&ileak_rails_na"
@@ -59,6 +60,7 @@ echo "vsg_p_rails_v = $&vsg_p_rails_v"
 echo "vgs_n_rails_v = $&vgs_n_rails_v"
 echo "vsg_p_mid_v = $&vsg_p_mid_v"
 echo "vgs_n_mid_v = $&vgs_n_mid_v"
+echo "vleg_mid_v = $&vleg_mid_v"
 .endc
 
 .end

@@ -1,47 +1,51 @@
 rectifier large-signal input impedance at -17 dBm on 100 kOhm
 
 .param pav_uw=13.1
-.param rs_kohm=84
-.param ctune_ff=8.0
-.param vout0_v=0.923
+.param rs_kohm=55
+.param cp_ff=8.2
+.param ctot_ff=27
+.param vout0_v=0.947
 .param fin=900e6
 .param vsrc={sqrt(8*rs_kohm*1e3*pav_uw*1e-6)}
-.param ltune={1/((2*3.14159265358979*fin)**2*ctune_ff*1e-15)}
+.param ltank={1/((2*3.14159265358979*fin)**2*ctot_ff*1e-15)}
+.csparam fin_c={fin}
 
 * SOURCE
-* Floating Thevenin source split over both legs, with an ideal shunt inductor that tunes
-* out the rectifier's own capacitance. The impedance is taken at the rectifier side of vip.
+* Floating Thevenin source split over both legs, with the rest of the L-match as a lossless
+* tank (cmatch and ltank, resonant with the rectifier at 900 MHz) so that the harmonics see
+* the bank's capacitive short. The impedance is taken at the rectifier side of vip and vin.
 vsp sp mid sin(0 {vsrc/2} {fin})
 vsn mid sn sin(0 {vsrc/2} {fin})
-rsp sp rfp {rs_kohm*500}
-rsn sn rfn {rs_kohm*500}
-rmid mid 0 1g
-ltune rfp rfn {ltune}
+rsp sp ap {rs_kohm*500}
+rsn sn an {rs_kohm*500}
+ltank ap an {ltank}
+cmatch ap an {(ctot_ff-cp_ff)*1e-15}
 
 * WIRE LOAD
-xwp inp 0 cparasitic c=1f
-xwn inn 0 cparasitic c=1f
-vip rfp inp 0
-vin rfn inn 0
+vip ap rfp 0
+vin an rfn 0
+xwirep rfp 0 cparasitic c=1f
+xwiren rfn 0 cparasitic c=1f
 
 * RECTIFIER AND LOAD
-xdut inp inn vout 0 lobrect_rectifier
+xdut rfp rfn vout 0 lobrect_rectifier
 rload vout 0 100k
 cload vout 0 10p
 
-.ic v(vout)={vout0_v} v(inp)={vout0_v/2} v(inn)={vout0_v/2}
-+ v(xdut.gp1)={vout0_v-0.23} v(xdut.gp2)={vout0_v-0.23} v(xdut.gn1)=0.2 v(xdut.gn2)=0.2
-.save v(inp) v(inn) v(vout) i(vip)
+.ic v(vout)={vout0_v} v(rfp)={vout0_v/2} v(rfn)={vout0_v/2}
++ v(xdut.gp1)={vout0_v-0.25} v(xdut.gp2)={vout0_v-0.25} v(xdut.gn1)=0.25 v(xdut.gn2)=0.25
+.save v(rfp) v(rfn) v(vout) i(vip) i(vin)
 
 .control
 * 1350 cycles, three windows of 150 cycles at the end
-let period = 1/900e6
+let period = 1/fin_c
 let tend = 1350*period
-tran 20p $&tend uic
+tran 20p $&tend
+rusage time
 
-linearize v(inp) v(inn) v(vout) i(vip)
-let period = 1/900e6
-let omega = 2*pi*900e6
+* FUNDAMENTALS PER WINDOW
+linearize v(rfp) v(rfn) v(vout) i(vip) i(vin)
+let omega = 2*pi*fin_c
 let nwin = floor(150*period/20p)
 let last = length(time)-1
 let rp = vector(3)
@@ -49,11 +53,11 @@ let cp = vector(3)
 let vo = vector(3)
 let k = 0
 while k < 3
-  let first = last-(3-k)*nwin
+  let first = last-(3-k)*nwin+1
   let final = first+nwin-1
   let tt = time[first,final]
-  let vd = v(inp)[first,final]-v(inn)[first,final]
-  let id = i(vip)[first,final]
+  let vd = v(rfp)[first,final]-v(rfn)[first,final]
+  let id = (i(vip)[first,final]-i(vin)[first,final])/2
   let vre = mean(vd*cos(omega*tt))
   let vim = mean(vd*sin(omega*tt))
   let ire = mean(id*cos(omega*tt))
@@ -73,6 +77,21 @@ let cp_ff_w1 = cp[0]
 let cp_ff_w2 = cp[1]
 let vout_v_w1 = vo[0]
 let vout_v_w2 = vo[1]
+
+* Remaining error from the last two window changes, d2^2/(d1-d2).
+let d1 = rp[1]-rp[0]
+let d2 = rp[2]-rp[1]
+let rp_tail_kohm = 0
+if abs(d1-d2) > 1e-6
+  let rp_tail_kohm = abs(d2*d2/(d1-d2))
+end
+let d1 = vo[1]-vo[0]
+let d2 = vo[2]-vo[1]
+let vout_tail_v = 0
+if abs(d1-d2) > 1e-9
+  let vout_tail_v = abs(d2*d2/(d1-d2))
+end
+
 echo "rp_kohm = $&rp_kohm"
 echo "cp_ff = $&cp_ff"
 echo "vout_v = $&vout_v"
@@ -82,6 +101,8 @@ echo "cp_ff_w1 = $&cp_ff_w1"
 echo "cp_ff_w2 = $&cp_ff_w2"
 echo "vout_v_w1 = $&vout_v_w1"
 echo "vout_v_w2 = $&vout_v_w2"
+echo "rp_tail_kohm = $&rp_tail_kohm"
+echo "vout_tail_v = $&vout_tail_v"
 .endc
 
 .end

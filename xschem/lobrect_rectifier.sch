@@ -4,128 +4,183 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=rfp}
-C {iopin.sym} -400 -260 0 0 {name=p2 lab=rfn}
-C {iopin.sym} -400 -220 0 0 {name=p3 lab=vout}
-C {iopin.sym} -400 -180 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {1.5u: 66% at -15 dBm with Cp near 8 fF} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 320 0 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 320 30 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {matches MN1} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 620 0 0 1 {name=l10 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 30 0 1 {name=l12 sig_type=std_logic lab=rfp}
-T {3u: twice MN1 for hole mobility} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 0 0 0 {name=l13 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 920 0 0 1 {name=l14 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 920 -30 0 1 {name=l15 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 920 30 0 1 {name=l16 sig_type=std_logic lab=rfn}
-T {matches MP1} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CN1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 0 330 0 0 {name=l18 sig_type=std_logic lab=rfn}
-T {1.6 um square, 4 fF} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CN2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 270 0 0 {name=l19 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 300 330 0 0 {name=l20 sig_type=std_logic lab=rfp}
-T {matches CN1} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CP1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l21 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 600 330 0 0 {name=l22 sig_type=std_logic lab=rfn}
-T {4 fF: keeps MP1 Vgd under 1.5 V} 540 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CP2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l23 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 900 330 0 0 {name=l24 sig_type=std_logic lab=rfp}
-T {matches CP1} 840 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=DP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 600 0 0 {name=l25 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 620 600 0 1 {name=l26 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 620 570 0 1 {name=l27 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 630 0 1 {name=l28 sig_type=std_logic lab=gp1}
-T {1u/0.45u: gate trough near vout-0.4 V} 540 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=DP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 600 0 0 {name=l29 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 920 600 0 1 {name=l30 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 920 570 0 1 {name=l31 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 920 630 0 1 {name=l32 sig_type=std_logic lab=gp2}
-T {matches DP1} 840 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=DN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 570 0 1 {name=l35 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 20 630 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {1u/0.45u: gate peak near 0.4 V} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=DN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 600 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 600 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 570 0 1 {name=l39 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 320 630 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {matches DN1} 240 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 900 0 0 {name=DB1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 900 0 0 {name=l41 sig_type=std_logic lab=gn2}
-C {lab_pin.sym} 620 900 0 1 {name=l42 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 870 0 1 {name=l43 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 620 930 0 1 {name=l44 sig_type=std_logic lab=gn2}
-T {0.3u/10u: nA load sets the clamp, well on vout} 540 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=DB2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 900 0 0 {name=l45 sig_type=std_logic lab=gn1}
-C {lab_pin.sym} 920 900 0 1 {name=l46 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 920 870 0 1 {name=l47 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 920 930 0 1 {name=l48 sig_type=std_logic lab=gn1}
-T {matches DB1} 840 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=DF1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l49 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 20 1200 0 1 {name=l50 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 20 1170 0 1 {name=l51 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 20 1230 0 1 {name=l52 sig_type=std_logic lab=vout}
-T {0.3u/0.5u: small reverse leakage and Cp} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=DF2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1200 0 0 {name=l53 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 320 1200 0 1 {name=l54 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 320 1170 0 1 {name=l55 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 320 1230 0 1 {name=l56 sig_type=std_logic lab=vout}
-T {matches DF1} 240 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=DF3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1200 0 0 {name=l57 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 620 1200 0 1 {name=l58 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 620 1170 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1230 0 1 {name=l60 sig_type=std_logic lab=rfp}
-T {matches DF1, well on rfp} 540 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=DF4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 1200 0 0 {name=l61 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 920 1200 0 1 {name=l62 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 920 1170 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1230 0 1 {name=l64 sig_type=std_logic lab=rfn}
-T {matches DF1, well on rfn} 840 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=CW1 model=cparasitic C=3.0f spiceprefix=X}
-C {lab_pin.sym} 600 1470 0 0 {name=l65 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 600 1530 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {DF3 well 1.93 um2, 6.04 um} 540 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1500 0 0 {name=CW2 model=cparasitic C=3.0f spiceprefix=X}
-C {lab_pin.sym} 900 1470 0 0 {name=l67 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 900 1530 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {DF4 well 1.93 um2, 6.04 um} 840 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=CW3 model=cparasitic C=5.1f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l69 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 0 1530 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {DP1 well 5.98 um2, 9.82 um} -60 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=CW4 model=cparasitic C=5.1f spiceprefix=X}
-C {lab_pin.sym} 300 1470 0 0 {name=l71 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 300 1530 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {DP2 well 5.98 um2, 9.82 um} 240 1550 0 0 0.2 0.2 {}
-T {Well junctions to vss are cparasitic because PSP models none.
-NWell to substrate at zero bias: 70.13 aF/um2 and 471.3 aF/um,
-from doutcaparea_mod (cj, cjsw at xd=0) in the ddnwpsub subcircuit of the kit diodes.lib.
-Well = device active plus a 0.3 um abutted tap, grown by the NWell enclosure of
-P+Activ (NW.c 0.31 um for lv, NW.c1 0.62 um for hv).} -60 1600 0 0 0.2 0.2 {}
+T {SWITCHES} 120 -160 0 0 0.4 0.4 {}
+T {GATE COUPLING} 120 160 0 0 0.4 0.4 {}
+T {GATE BIAS} 120 460 0 0 0.4 0.4 {}
+T {HV CLAMP DIODES} 120 760 0 0 0.4 0.4 {}
+T {LV FEED-FORWARD DIODES} 120 1060 0 0 0.4 0.4 {}
+T {FLOATING WELL JUNCTIONS} 120 1360 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=rfp}
+C {iopin.sym} -400 -160 0 0 {name=p2 lab=rfn}
+C {iopin.sym} -400 -120 0 0 {name=p3 lab=vout}
+C {iopin.sym} -400 -80 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 220 -30 0 1 {name=l2 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {Least width that keeps about
+70% at -15 dBm, because each
+um adds to Cp and loads k.} 310 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 0 0 0 {name=l5 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 820 -30 0 1 {name=l6 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 820 30 0 1 {name=l7 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 820 0 0 1 {name=l8 sig_type=std_logic lab=vout}
+T {1.7 x MN1 for the hole
+mobility. Wider did not
+lower Rp and cost k.} 910 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MN2 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 0 0 0 {name=l9 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1420 -30 0 1 {name=l10 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1420 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {Matches MN1.} 1510 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l13 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 2020 -30 0 1 {name=l14 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 2020 30 0 1 {name=l15 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 2020 0 0 1 {name=l16 sig_type=std_logic lab=vout}
+T {Matches MP1.} 2110 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=CN1 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 270 0 1 {name=l17 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 200 330 0 1 {name=l18 sig_type=std_logic lab=rfn}
+T {7.6 fF: peak drive 0.80 V at
+-15 dBm. Larger caps lowered Rp
+but cost Cp and efficiency in
+the clamps. Top plate on the
+gate node.} 310 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CP1 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 1 {name=l19 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 800 330 0 1 {name=l20 sig_type=std_logic lab=rfn}
+T {12.2 fF: gp1 also carries the
+4.4 fF well of DP1, so CP1 is
+larger than CN1 for the same k.} 910 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=CN2 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 1 {name=l21 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1400 330 0 1 {name=l22 sig_type=std_logic lab=rfp}
+T {Matches CN1.} 1510 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 300 0 0 {name=CP2 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 270 0 1 {name=l23 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 2000 330 0 1 {name=l24 sig_type=std_logic lab=rfp}
+T {Matches CP1.} 2110 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MBN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 600 0 0 {name=l25 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 220 570 0 1 {name=l26 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 220 630 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 600 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {Minimum device. It ties gn1 to vss
+while rfp is high, so the gate's
+trough sits at vss and its mean
+rises above it. Idle, rfp at vout/2
+holds gn1 at vss through a few
+hundred kOhm. Its gate is on the
+leg, so it is kept minimum.} 310 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MBP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 600 0 0 {name=l29 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 820 570 0 1 {name=l30 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 820 630 0 1 {name=l31 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 820 600 0 1 {name=l32 sig_type=std_logic lab=vout}
+T {Minimum device, mirror of MBN1.
+Clamping gp1's peak to vout keeps
+MP1's gate to drain near 1.2 V,
+where a resistor to vout gave
+1.6 V with less drive.} 910 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MBN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 600 0 0 {name=l33 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1420 570 0 1 {name=l34 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1420 630 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 600 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {Matches MBN1.} 1510 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MBP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 600 0 0 {name=l37 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 2020 570 0 1 {name=l38 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 2020 630 0 1 {name=l39 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 2020 600 0 1 {name=l40 sig_type=std_logic lab=vout}
+T {Matches MBP1.} 2110 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 900 0 0 {name=DN1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 900 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 870 0 1 {name=l42 sig_type=std_logic lab=gn1}
+C {lab_pin.sym} 220 930 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 900 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {Least hv device. Clamps gn1's peak
+against MBN1, so the drive stops
+growing at high power (0.92 V at
+-10 dBm) and MN1 stays off while
+rfp is above vss. Well on vss.} 310 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=DP1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 900 0 0 {name=l45 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 820 870 0 1 {name=l46 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 820 930 0 1 {name=l47 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 820 900 0 1 {name=l48 sig_type=std_logic lab=gp1}
+T {Least hv device, because its well
+floats on gp1 (CWP1). Longer or
+wider left the drive unchanged
+and added well.} 910 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=DN2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 900 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 870 0 1 {name=l50 sig_type=std_logic lab=gn2}
+C {lab_pin.sym} 1420 930 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 900 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {Matches DN1.} 1510 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=DP2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 900 0 0 {name=l53 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 2020 870 0 1 {name=l54 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 2020 930 0 1 {name=l55 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 2020 900 0 1 {name=l56 sig_type=std_logic lab=gp2}
+T {Matches DP1.} 2110 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=DF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1200 0 0 {name=l57 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 220 1170 0 1 {name=l58 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 220 1230 0 1 {name=l59 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 220 1200 0 1 {name=l60 sig_type=std_logic lab=vout}
+T {Minimum device. Efficiency moved
+under 0.1 point from 0.3 to 1 um,
+so the least leg load wins.} 310 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=DF3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1200 0 0 {name=l61 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 820 1170 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1230 0 1 {name=l63 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 820 1200 0 1 {name=l64 sig_type=std_logic lab=rfp}
+T {Minimum device, as DF1. Its well
+floats on rfp (CWF3).} 910 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=DF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1200 0 0 {name=l65 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1420 1170 0 1 {name=l66 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1420 1230 0 1 {name=l67 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 1420 1200 0 1 {name=l68 sig_type=std_logic lab=vout}
+T {Matches DF1.} 1510 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=DF4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 1200 0 0 {name=l69 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 2020 1170 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1230 0 1 {name=l71 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 2020 1200 0 1 {name=l72 sig_type=std_logic lab=rfn}
+T {Matches DF3. Well on rfn (CWF4).} 2110 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CWF3 model=cparasitic C=2.66f spiceprefix=X}
+C {lab_pin.sym} 200 1470 0 1 {name=l73 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 200 1530 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {DF3 well: 1.73 x 0.92 um,
+1.59 um2 and 5.30 um.} 310 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=CWP1 model=cparasitic C=4.38f spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 1 {name=l75 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 800 1530 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {DP1 well: 2.67 x 1.54 um,
+4.11 um2 and 8.42 um.} 910 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=CWF4 model=cparasitic C=2.66f spiceprefix=X}
+C {lab_pin.sym} 1400 1470 0 1 {name=l77 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 1530 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {DF4 well, as DF3.} 1510 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=CWP2 model=cparasitic C=4.38f spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 1 {name=l79 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 2000 1530 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {DP2 well, as DP1.} 2110 1450 0 0 0.2 0.2 {}
+T {PSP has no well-to-substrate junction, so the four wells that float on a leg or a gate node
+are added here as their zero-bias junction capacitance to vss (reverse bias of 0.5 to 1 V lowers
+it by 15 to 20%, so the figure is on the safe side for Cp and for k).
+Bottom: 0.0998 fF/um2, the n-well to substrate junction of the kit's ESD diode models
+(diodevdd, dsub_2kv_mod cj). Edge: 0.471 fF/um, the n-well edge of the kit's isolbox model
+(ddnwpsub, doutcaparea_mod cjsw at xd = 0), the only n-well sidewall value in the kit.
+Well outline: active of l + 2 x 0.34 um (z1 of the kit's MOS models) plus a 0.30 um n-tap butted
+to the drain, by max(w, 0.30 um), grown on every side by the NWell enclosure of SG13G2 Layout
+Rules, section 5.1 (NW.c 0.31 um for lv, NW.c1 0.62 um for hv).
+Wells on vout (DF1, DF2) and on vss (DN1, DN2) are not floating and need no element.} 120 1650 0 0 0.2 0.2 {}

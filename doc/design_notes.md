@@ -6,38 +6,49 @@ wire loads, and each names the command that made it.
 
 ## Rectifier
 
-The switches (MN1, MN2 at 1.5/0.13 um, MP1, MP2 at 3/0.13 um) have their gates coupled to the
-opposite leg by 1.6 um cap_cmim squares (about 4 fF). The hv diodes DP and DN restore each gate's DC
-level from vout or vss. A pair of long hv diodes, DB1 (gp1 to gn2) and DB2 (gp2 to gn1), forms the
-high-impedance bias: with no RF it leaves the gates at their rails, and with RF the voltage across it
-swings in antiphase, so it carries a rectified load that sets the clamp about 0.4 V from the rail.
+The switches (MN1, MN2 at 1.2/0.13 um and MP1, MP2 at 2/0.13 um, two fingers each) have their
+gates coupled to the opposite leg by cap_cmim squares of 2.2 um (NMOS, 7.6 fF) and 2.8 um (PMOS,
+12.2 fF, larger because the PMOS gate also carries DP's floating well). The hv diodes DP and DN
+clamp each gate from vout or vss. The high-impedance bias is a minimum lv device from each gate to
+its rail whose own gate sits on the switch's own leg (MBN1 and MBP1 on rfp, MBN2 and MBP2 on rfn).
+It ties the gate to its rail only in the half cycle when that gate is at its off extreme, so the
+gate's mean moves away from the rail and the hv diode's clamp against that pull sets the drive.
+With no RF it holds every gate firmly at its rail.
+
+A resistor or an unloaded DC restorer cannot do this. The peak gate-to-drain voltage of a switch
+is its peak drive plus twice the gate's mean (measured from the rail) less VOUT, so with the mean at
+the rail the 1.5 V stress budget caps the drive near 0.5 V, well short of Vth + 0.3 V. A resistor
+in the MOhm range would also carry about 180 fF to the substrate.
 
 Block figures at pav_uw = 20.8 (what reaches the rectifier at -15 dBm) into a held 1.0 V, from
-`signoff sim signoff/lobrect.toml rectifier_drive --corner CORNER`:
+`signoff sim signoff/lobrect.toml rectifier_drive --corner CORNER`. The block benches drive the
+rectifier from a floating Thevenin source with a lossless tank that brings the shunt capacitance to
+the match's 27 fF, because behind the real coils and bank the harmonics see that capacitance as a
+short. With a tuning inductor alone the legs clip and Rp reads 10 to 15 % high.
 
 | Corner | Efficiency | Output current | Peak drive PMOS / NMOS | Worst lv terminal voltage |
 |---|---|---|---|---|
-| typ | 65.8 % | 13.69 uA | 0.60 / 0.63 V | 1.29 V |
-| slow_cold | 63.6 % | 13.24 uA | 0.69 / 0.71 V | 1.31 V |
-| fast_hot | 66.5 % | 13.83 uA | 0.50 / 0.55 V | 1.27 V |
+| typ | 69.25 % | 14.40 uA | 0.78 / 0.80 V | 1.20 V |
+| slow_cold | 70.80 % | | 0.84 / 0.88 V | 1.19 V |
+| fast_hot | 66.19 % | | 0.71 / 0.71 V | 1.22 V |
 
-At -17 dBm on 100 kOhm (`rectifier_z`, typ) the input is Rp = 84.4 kOhm and Cp = 7.98 fF
-differential, with the output at 0.924 V. The plan's window for Rp was 40 to 60 kOhm. A full-wave
-rectifier driven by a sinusoidal current into a resistive load has Rp near 8 eta RL / pi^2, which is
-57 kOhm for 100 kOhm at 70 % even with ideal switches, and larger switches only moved Rp from 82 to
-74 kOhm at a cost in Cp. We keep 84 kOhm and let the coils follow it (`make coils`), which raises
-the load Q of the match from about 8 to 11.6 and the coils' share of the loss with it.
+At -17 dBm on 100 kOhm (`make coils`, the rectifier_z bench at typ) the input is Rp = 55.0 kOhm and
+Cp = 8.17 fF differential, with the output at 0.946 V. At -10 dBm (pav_uw = 65.8, typ) the hv
+diodes hold the peak drive at 0.92 V and the worst lv terminal voltage is 1.28 V. The no-RF current
+of the rectifier alone from a held 1.0 V (`rectifier_leak`) is 0.80 nA at typ from gates at
+mid-supply (still falling: 1.03, 0.91, 0.80 nA) and 5.9 nA at fast_hot. The rectifier_drive bench
+takes about 13 CPU seconds per simulated microsecond.
 
-The floating wells use the kit's n-well to substrate junction of the isolation diode model
-(`ddnwpsub`): 70.1 aF/um2 and 471 aF/um at zero bias. The wells of DF3 and DF4 (1.93 um2,
-6.04 um) give 3.0 fF on each leg, and those of DP1 and DP2 (5.98 um2, 9.82 um) 5.1 fF on each
-PMOS gate. The kit's pnpMPA model gives about 1.6 times more for the same well, so Cp may be up to
-2 fF higher on silicon.
+The floating wells are estimated from the active area plus a butted 0.30 um tap, enlarged by the
+well enclosure rules (0.31 um lv, 0.62 um hv), with the kit's zero-bias n-well junction values:
+0.0998 fF/um2 for the bottom (the ESD diodes' n-well junction) and 0.471 fF/um for the edge (the
+isolation well's edge). DF3 and DF4 give 2.66 fF on each leg and DP1 and DP2 4.38 fF on each PMOS
+gate.
 
-No-RF current from a held 1.0 V, rectifier alone, typ (`rectifier_leak`): 23.4 nA from gates at
-mid-supply (still falling over the last windows: 27.0, 25.0, 23.4 nA) and 1.6 nA from gates at their
-rails. At fast_hot it is 287 nA. The static gate |Vgs| at fast_hot is 0.177 V for both switch types,
-only 3 mV inside the 0.18 V limit on the PMOS side.
+An earlier cut biased the gates through long hv diodes between opposite gates (DB1, DB2) and kept
+the coupling ratio low (1.6 um caps). It gave 65.8 % at typ and 1.29 V of stress, but its Rp at
+-17 dBm was 84 kOhm, which pushed the match's load Q to 11.6 and the coils' loss with it, and it
+drew 23 nA with no RF. We replaced it with the synchronous bias above.
 
 ## Cap bank
 
@@ -70,6 +81,43 @@ the sweep gave code-0 capacitance and Q at code 8 of 5.6 fF and 52, 6.4 fF and 6
 (chosen), 7.8 fF and 99. Most of the excess acts as fixed capacitance, so the fixed pair was cut to
 one unit.
 
+## Limiter
+
+Three sg13_lv_pmos diodes (3/16 um, each bulk on its own source) feed a 1.25 MOhm rppd resistor
+(0.5 x 2400 um), whose top drives an 8/2 um sg13_lv_nmos shunt. Three diodes are the fewest that
+hold the current from 1.0 V to 20 nA at typ, and the long channels leak less and spread less over
+the corners than short ones.
+
+DC sweeps of the limiter alone, `make limiter-sweep` (`signoff sim signoff/lobrect.toml limiter_dc`
+at each crossing). Voltages above 1.8 V come from a sweep to 2.6 V outside signoff with the same
+corner sections:
+
+| Crossing | Current at 1.0 V | Voltage at 15 uA | Voltage at 35 uA |
+|---|---|---|---|
+| tt 27 C | 18.7 nA | 1.86 V | 2.02 V |
+| ss -25 C | 0.91 nA | 2.11 V | 2.24 V |
+| ff 85 C | 533 nA | 1.56 V | 1.77 V |
+| ss 85 C | 31.6 nA | 1.96 V | 2.15 V |
+| ff -25 C | 20.7 nA | 1.74 V | 1.87 V |
+
+The window cannot be held by this topology. Each element moves about 0.3 V between fast_hot and
+slow_cold at 1 nA (0.2 V at 1 uA), more than the plan's 0.17 to 0.25 V. Two diodes never got below
+75 nA at typ from 1.0 V, so three are needed, and three diodes plus the shunt move about 0.45 V from
+typ to slow_cold at the 20 nA level. That is the whole window from 1.0 to 1.45 V before the slope
+of 80 to 100 mV per decade over three decades is counted. One diode gives no knee near 1.0 V, and
+strong inversion only adds square-law voltage. Attempts, limiter alone:
+
+| Attempt | Sizing | 1.0 V, typ | 1.0 V, fast_hot | slow_cold, 15 / 35 uA |
+|---|---|---|---|---|
+| 1 | two diodes 3/16 um, rppd 3200 um, shunt 10/0.5 um | 645 nA | 28.1 uA | 1.44 / 1.50 V |
+| 2 | two diodes 1/16 um with bulk on vout, rppd 3200 um, shunt 10/2 um | 75.5 nA | 1.91 uA | 1.77 / 1.88 V |
+| 3 | three diodes 3/16 um, rppd 2400 um, shunt 8/2 um (kept) | 18.7 nA | 533 nA | 2.11 / 2.24 V |
+
+We keep attempt 3, which holds the sensitivity and leakage rows, and the clamp row stays on the
+pending list. The loop (`limiter_loop`, T = Y Z with 10 pF, 100 kOhm and the rectifier taken as
+30 kOhm) has a DC gain of only 1.6 to 2.8 and crosses unity below the gate pole, at 0.7 to 1.2 MHz,
+with 101 to 124 degrees of margin. The gate node is about 0.6 MOhm.
+
 ## Design failures
 
 | Block | Symptom | Cause | Fix |
@@ -80,8 +128,17 @@ one unit.
 | rectifier | NMOS gate-to-drain 1.63 to 1.73 V at -15 dBm | 2 um coupling caps and a low clamp swung the gate to -0.47 V | 1.6 um caps and the DB load: 1.29 V |
 | rectifier | static PMOS \|Vgs\| at fast_hot 0.18 to 0.20 V against 0.18 V | DB at L = 5 um too strong against DP | L = 10 um (0.177 V), 0.8 points of efficiency lost |
 | rectifier | NMOS drive read 0.385 V | measured from vss while the leg swings below it | drive taken from the lower channel terminal: 0.63 V |
+| rectifier | 18 nA out, legs swinging only 0 to 0.76 V | 25 fF coupling caps, untuned, against a 25 kOhm source per leg | bench-side tuning; coupling caps cut to 7.6 and 12.2 fF |
+| rectifier | gate-to-drain 1.58 to 1.70 V at 0.56 V of drive | resistor bias keeps the gate's mean at the rail | synchronous bias (MB devices): 1.20 V at 0.78 V of drive |
+| rectifier | Rp 65 to 70 kOhm at -17 dBm | clipped legs, because the bench source did not short the harmonics | bench tank of 27 fF in all: 55 kOhm |
+| rectifier | Cp 9.7 fF once the well junctions were in | 0.47 fF/um of well edge, 4.4 fF on each PMOS gate | CP larger than CN, smaller switches, DF and MB at minimum |
+| rectifier | every PSP model card broken by a parameter named ln | ln is ngspice's logarithm | parameter renamed |
 | bank | a 10 MOhm lv PMOS tie needs L of 15 to 40 um | tens of fF of distributed channel on the middle node | minimum hv PMOS in weak inversion |
 | bank | middle node sagging with an lv PMOS leaker (gate on the leg) | 0.1 pA of leaker against 1.7 pA of switch gate leakage | gate on the code pin, thick oxide |
 | bank | on tie at L = 1 um leaking 42 pA | long off device leaks more than a minimum one here | minimum on tie (2.2 pA) |
 | benches | efficiency of 44 % at -20 dBm with S11 of -1.6 dB | the held source's current was read with the wrong sign | current into vhold counted positive, pinned by a test on a real ngspice run |
 | benches | start-up reported at 1.0 us with the output ending at 0.83 V | the first crossing of 0.9 V was taken, before an undershoot | the last upward crossing counts, and a run that ends below the level fails |
+| limiter | a wide short shunt leaking 0.46 uA at fast_hot with Vgs = 0 | DIBL and the low threshold at 85 C | shunt at L = 2 um |
+| limiter | two diodes drawing 75 nA or more at typ from 1.0 V | lv thresholds near 0.19 V at 1 nA per um | three diodes |
+| limiter | a 15 uA measure past the end of the sweep kept a stale value | ngspice keeps a failed measure's old value | the bench checks the current at 1.8 V before it measures |
+| benches | trim bench reporting the lower neighbour's output for the chosen code | reset evaluates .csparam again, so the chosen code vector took the last code run | the chosen code is copied into a vector of the bench's own before the first reset |
