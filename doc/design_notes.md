@@ -118,6 +118,14 @@ pending list. The loop (`limiter_loop`, T = Y Z with 10 pF, 100 kOhm and the rec
 30 kOhm) has a DC gain of only 1.6 to 2.8 and crosses unity below the gate pole, at 0.7 to 1.2 MHz,
 with 101 to 124 degrees of margin. The gate node is about 0.6 MOhm.
 
+## Start-up with the code pins held low
+
+A run of the start-up testbench at typ with every code pin held at vss (`signoff sim
+signoff/lobrect.toml startup --corner typ --at code=0`) stalls: the output reaches 0.664 V after
+5 us and rises no further. This is what an MCU would see if it loaded the trim code from its fuses
+only after its own reset, so the code pins must follow vout statically from 0 V (see the port table
+in the README), and the start-up testbench drives them from vout through 100 kOhm.
+
 ## Design failures
 
 | Block | Symptom | Cause | Fix |
