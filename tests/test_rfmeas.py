@@ -120,6 +120,8 @@ def test_remaining_error_geometric():
     assert rfmeas.remaining_error([1.0, 1.5, 1.75]) == pytest.approx(0.25)
     assert rfmeas.remaining_error([1.75, 1.5, 1.0]) == math.inf
     assert rfmeas.remaining_error([2.0, 2.0, 2.0]) == 0.0
+    assert rfmeas.remaining_error([1.0, 1.1, 1.2]) == math.inf
+    assert rfmeas.remaining_error([16.1731, 16.1731 + 1e-9, 16.1731 + 3e-9]) == pytest.approx(2e-9)
 
 
 @pytest.mark.parametrize("items", [[("a", 1.0), ("b", 2.0)], [("b", 2.0), ("a", 1.0)]])

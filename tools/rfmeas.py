@@ -203,17 +203,21 @@ def port(voltage, current, z0=50.0):
 
 # SETTLING
 
-def remaining_error(values):
+def remaining_error(values, resolution=None):
     """Error left after the last of three window figures, extrapolated geometrically.
 
-    For window changes d1 then d2 it is d2^2/(d1 - d2). A change that does not shrink has no bound."""
+    For window changes d1 then d2 it is d2^2/(d1 - d2). A change that does not shrink has no
+    bound, unless it is below the resolution (by default a millionth of the figure), where the
+    figure has stopped moving and the last change is returned."""
     if len(values) != 3:
         raise WaveformError(f"settling needs three windows, got {len(values)}")
+    if resolution is None:
+        resolution = 1e-6 * max(abs(value) for value in values)
     d1 = values[1] - values[0]
     d2 = values[2] - values[1]
-    if d2 == 0:
-        return 0.0
-    if abs(d2) >= abs(d1):
+    if abs(d2) <= resolution:
+        return abs(d2)
+    if abs(d2) >= abs(d1) * (1 - 1e-9):
         return math.inf
     return abs(d2 * d2 / (d1 - d2))
 

@@ -83,14 +83,44 @@ one unit.
 
 ## Limiter
 
-Three sg13_lv_pmos diodes (3/16 um, each bulk on its own source) feed a 1.25 MOhm rppd resistor
-(0.5 x 2400 um), whose top drives an 8/2 um sg13_lv_nmos shunt. Three diodes are the fewest that
-hold the current from 1.0 V to 20 nA at typ, and the long channels leak less and spread less over
-the corners than short ones.
+Three sg13_lv_pmos diodes (1/16 um) feed a 3.7 MOhm rppd resistor (0.5 x 7200 um), whose top drives
+a 6/2 um sg13_lv_nmos shunt. The top diode's bulk is on vout, and the two lower ones use self body
+bias (bulk on the drain, each in its own well, with the well junction as a 20.9 fF cparasitic), which
+steepens the knee. Three diodes are the fewest that hold the current from 1.0 V to 20 nA at typ.
 
-DC sweeps of the limiter alone, `make limiter-sweep` (`signoff sim signoff/lobrect.toml limiter_dc`
-at each crossing). Voltages above 1.8 V come from a sweep to 2.6 V outside signoff with the same
-corner sections:
+The clamp cannot be held by this topology together with the 1.0 V rows. With the output held and
+the limiter removed, the rectifier pushes 32.0, 30.2 and 31.3 uA into 1.5 V at -10 dBm (typ,
+slow_cold, fast_hot), so the shunt must take 15 to 17 uA at 1.5 V at every corner. Each element of
+the stack moves about 0.3 V between fast_hot and slow_cold at 1 nA (0.2 V at 1 uA), more than the
+plan's 0.17 to 0.25 V. One diode leaves the shunt on at 1.0 V, two leak 100 nA or more at typ for
+any sizing that clamps usefully, and three put the clamp near 1.68 V at typ and 0.16 V higher at
+slow_cold. A straight line through the rectifier's output at 1.5 and 1.7 V, crossed with the
+limiter's DC curve, predicted the bench's clamp within 25 mV at typ; over about 1,100 sizings so
+predicted, those that bring slow_cold to 1.5 V draw 0.36 to 0.84 uA at typ from 1.0 V, 18 to 40
+times the budget.
+
+Attempts, in order. Currents are the limiter alone from a held 1.0 V (`limiter_dc`); the clamp is the
+whole macro at -10 dBm on 100 kOhm (`clamp`), on the current rectifier unless marked.
+
+| # | Sizing | 1.0 V typ / fast_hot | Clamp typ / slow_cold / fast_hot | Margin typ / slow_cold / fast_hot |
+|---|---|---|---|---|
+| 1 | two diodes 3/16 um, rppd 3200 um, shunt 10/0.5 um | 645 nA / 28.1 uA | 15 uA at 1.44 V, slow_cold (limiter alone) | |
+| 2 | two diodes 1/16 um with bulk on vout, rppd 3200 um, shunt 10/2 um | 75.5 nA / 1.91 uA | 15 uA at 1.77 V, slow_cold (limiter alone) | |
+| 3 | three diodes 3/16 um, rppd 2400 um, shunt 8/2 um | 18.7 nA / 533 nA | 1.785 / 1.937 / 1.563 V | 92 / 81 / 107 deg |
+| 4 | three diodes 1/6 um, rppd 4800 um, shunt 6/2 um | 16.8 nA / 838 nA | 1.703 / 1.874 / 1.475 V | 92 / 81 / 107 deg |
+| 5 | three diodes 1/12 um, lowest one self biased, rppd 7200 um, shunt 6/2 um | 15.5 nA / 847 nA | 1.688 / 1.857 / 1.477 V | 103 / 92 / 117 deg |
+| 6 | three diodes 1/16 um, two lower ones self biased, rppd 7200 um, shunt 6/2 um (kept, with well junctions) | 18.3 nA / 880 nA | 1.676 / 1.838 / 1.478 V | 105 / 94 / 119 deg |
+
+Attempt 3's clamp figures come from ngspice on a copy of signoff's clamp deck with the limiter swapped,
+as do attempt 4's. At slow_cold attempts 5 and 6 are still falling at the end of the 2 us bench
+(6 to 10 mV left), because the gate node is near 1.5 MOhm with the shunt and well capacitance. We
+keep attempt 6, which holds the sensitivity and leakage rows, and the clamp row stays on the pending
+list with its figures. The limiter loop (`limiter_loop`, T = Y Z with 10 pF, 100 kOhm and the
+rectifier taken as 30 kOhm, biased where the limiter draws 15 uA) has a DC gain of 1.6 to 2.8 and
+crosses unity below the gate pole.
+
+Attempt 3 at the five crossings, limiter alone (`make limiter-sweep`; voltages above 1.8 V from a
+sweep to 2.6 V outside signoff with the same corner sections):
 
 | Crossing | Current at 1.0 V | Voltage at 15 uA | Voltage at 35 uA |
 |---|---|---|---|
@@ -99,24 +129,6 @@ corner sections:
 | ff 85 C | 533 nA | 1.56 V | 1.77 V |
 | ss 85 C | 31.6 nA | 1.96 V | 2.15 V |
 | ff -25 C | 20.7 nA | 1.74 V | 1.87 V |
-
-The window cannot be held by this topology. Each element moves about 0.3 V between fast_hot and
-slow_cold at 1 nA (0.2 V at 1 uA), more than the plan's 0.17 to 0.25 V. Two diodes never got below
-75 nA at typ from 1.0 V, so three are needed, and three diodes plus the shunt move about 0.45 V from
-typ to slow_cold at the 20 nA level. That is the whole window from 1.0 to 1.45 V before the slope
-of 80 to 100 mV per decade over three decades is counted. One diode gives no knee near 1.0 V, and
-strong inversion only adds square-law voltage. Attempts, limiter alone:
-
-| Attempt | Sizing | 1.0 V, typ | 1.0 V, fast_hot | slow_cold, 15 / 35 uA |
-|---|---|---|---|---|
-| 1 | two diodes 3/16 um, rppd 3200 um, shunt 10/0.5 um | 645 nA | 28.1 uA | 1.44 / 1.50 V |
-| 2 | two diodes 1/16 um with bulk on vout, rppd 3200 um, shunt 10/2 um | 75.5 nA | 1.91 uA | 1.77 / 1.88 V |
-| 3 | three diodes 3/16 um, rppd 2400 um, shunt 8/2 um (kept) | 18.7 nA | 533 nA | 2.11 / 2.24 V |
-
-We keep attempt 3, which holds the sensitivity and leakage rows, and the clamp row stays on the
-pending list. The loop (`limiter_loop`, T = Y Z with 10 pF, 100 kOhm and the rectifier taken as
-30 kOhm) has a DC gain of only 1.6 to 2.8 and crosses unity below the gate pole, at 0.7 to 1.2 MHz,
-with 101 to 124 degrees of margin. The gate node is about 0.6 MOhm.
 
 ## Start-up with the code pins held low
 
@@ -144,6 +156,8 @@ in the README), and the start-up testbench drives them from vout through 100 kOh
 | bank | a 10 MOhm lv PMOS tie needs L of 15 to 40 um | tens of fF of distributed channel on the middle node | minimum hv PMOS in weak inversion |
 | bank | middle node sagging with an lv PMOS leaker (gate on the leg) | 0.1 pA of leaker against 1.7 pA of switch gate leakage | gate on the code pin, thick oxide |
 | bank | on tie at L = 1 um leaking 42 pA | long off device leaks more than a minimum one here | minimum on tie (2.2 pA) |
+| limiter | one diode drawing tens of uA at 1.0 V at every corner | the shunt gate sits near 0.5 V at 1.0 V | three diodes |
+| limiter | slow_cold clamp still falling at the end of the 2 us bench | 1.5 MOhm gate node with the shunt and well capacitance | none yet; the figure is on the safe side and misses anyway |
 | benches | efficiency of 44 % at -20 dBm with S11 of -1.6 dB | the held source's current was read with the wrong sign | current into vhold counted positive, pinned by a test on a real ngspice run |
 | benches | start-up reported at 1.0 us with the output ending at 0.83 V | the first crossing of 0.9 V was taken, before an undershoot | the last upward crossing counts, and a run that ends below the level fails |
 | limiter | a wide short shunt leaking 0.46 uA at fast_hot with Vgs = 0 | DIBL and the low threshold at 85 C | shunt at L = 2 um |
