@@ -119,16 +119,16 @@ list with its figures. The limiter loop (`limiter_loop`, T = Y Z with 10 pF, 100
 rectifier taken as 30 kOhm, biased where the limiter draws 15 uA) has a DC gain of 1.6 to 2.8 and
 crosses unity below the gate pole.
 
-Attempt 3 at the five crossings, limiter alone (`make limiter-sweep`; voltages above 1.8 V from a
-sweep to 2.6 V outside signoff with the same corner sections):
+The kept sizing at the five crossings, limiter alone, from `make limiter-sweep` (a sweep of
+`limiter_dc` to 1.8 V):
 
-| Crossing | Current at 1.0 V | Voltage at 15 uA | Voltage at 35 uA |
-|---|---|---|---|
-| tt 27 C | 18.7 nA | 1.86 V | 2.02 V |
-| ss -25 C | 0.91 nA | 2.11 V | 2.24 V |
-| ff 85 C | 533 nA | 1.56 V | 1.77 V |
-| ss 85 C | 31.6 nA | 1.96 V | 2.15 V |
-| ff -25 C | 20.7 nA | 1.74 V | 1.87 V |
+| Crossing | Current at 1.0 V | Current at 1.8 V | Voltage at 15 uA | Voltage at 35 uA |
+|---|---|---|---|---|
+| tt 27 C | 18.3 nA | 24.4 uA | 1.71 V | above 1.8 V |
+| ss -25 C | 1.35 nA | 3.58 uA | above 1.8 V | above 1.8 V |
+| ff 85 C | 880 nA | 58.9 uA | 1.44 V | 1.64 V |
+| ss 85 C | 30.9 nA | 14.6 uA | above 1.8 V | above 1.8 V |
+| ff -25 C | 19.6 nA | 52.3 uA | 1.59 V | 1.72 V |
 
 ## Start-up with the code pins held low
 
