@@ -11,7 +11,7 @@ rload vout 0 100k
 .csparam window_cycles = {window_cycles}
 
 .control
-save all
+save all @n.xdut.xlimit.xm4.nsg13_lv_nmos[ids]
 tran 10p 2u 1.39u 20p
 write run.raw
 echo "f0 $&f0" > params.txt

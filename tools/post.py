@@ -122,6 +122,8 @@ def output_level(folder):
     device, drive = gate_drive(wave, devices, edges[0][0])
     figures["gate_drive_v"] = drive
     figures["gate_drive_at"] = device
+    shunt = rfmeas.signal(wave, "i(@n.xdut.xlimit.xm4.nsg13_lv_nmos[ids])")
+    figures["shunt_ua"] = rfmeas.mean(time, shunt, *edges[-1]) * 1e6
     return figures
 
 
