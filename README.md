@@ -38,11 +38,39 @@ MCU's supply range. The start-up testbench drives the pins through 100 kOhm.
 
 ## Results
 
-All figures are from the schematic (transistors with well junctions and estimated wire loads; no
-layout is drawn yet), from the run named in the last column. A row marked "no" is on the pending
-list, signoff/pending, with its reason.
+All figures are from the schematic: transistors with well junctions and estimated wire loads. A
+row marked "no" is on the pending list, signoff/pending, with its reason.
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/lobrect.toml`, made by `.ci/run` in a clean
+clone of commit 1be9fbe. "Typical" is the typ corner; "worst" is the worst of typ, slow_cold and
+fast_hot (the mismatch row: worst of eight fixed seeds at typ).
+
+| Row | Limit | Typical | Worst (corner) | Met | Source |
+|---|---|---|---|---|---|
+| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.226 V | | yes | schematic |
+| function: the same at every corner | at least 1.0 V | 1.226 V | 1.115 V (fast_hot) | yes | schematic |
+| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 16.17 uA | 14.25 uA (fast_hot) | yes | schematic |
+| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 16.12 uA (seed 3) | yes | schematic |
+| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 50.8 % (at -14 dBm) | 46.3 % (fast_hot) | yes | schematic |
+| s11: at -17 dBm on 100 kOhm | at most -10 dB | -21.7 dB | -2.2 dB (slow_cold) | no | schematic |
+| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.676 V | 1.838 V (slow_cold) | no | schematic |
+| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.3 mV | 20.4 mV (fast_hot) | yes | schematic |
+| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 18.5 nA | | yes | schematic |
+| trim: chosen code over its better neighbour | at least 0 mV | +2.26 mV | -12.96 mV (fast_hot) | no | schematic |
+| model_agreement | at most 3 pts | not built | | no | |
+| limiter_stability: phase margin | at least 45 deg | 104.9 deg | 94.0 deg (slow_cold) | yes | schematic |
+| startup: 0 V to 0.9 V at -15 dBm | at most 5 us | 0.854 us | 1.221 us (slow_cold) | yes | schematic |
+| dynamic_range (stretch, model) | at least 8 dB | not built | | no | |
+| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 9.56 uA | | no | schematic |
+
+Two rows of our own hold the thin-oxide devices to 1.5 V between any two terminals. At -15 dBm the
+worst is 1.445 V at typ (met at every corner). At -10 dBm it is 2.00 V at typ and 2.19 V at
+slow_cold (not met), because the output sits at the clamp level while the legs swing below vss.
+
+S11 and trim miss at slow_cold and fast_hot because those corners still use the typ trim code
+(13) until the trim procedure on the model chooses theirs. The clamp misses because the limiter's
+diode stack cannot hold the clamp and the 1.0 V leakage over the corners at once (six recorded
+attempts in doc/design_notes.md). No layout is drawn yet, so no figure is from extraction.
 
 ## Use
 

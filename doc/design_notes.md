@@ -138,6 +138,15 @@ signoff/lobrect.toml startup --corner typ --at code=0`) stalls: the output reach
 only after its own reset, so the code pins must follow vout statically from 0 V (see the port table
 in the README), and the start-up testbench drives them from vout through 100 kOhm.
 
+## Run time
+
+The function bench (2 us of RF at typ) took 75.8 CPU seconds (`/usr/bin/time` around `signoff sim
+signoff/lobrect.toml function --corner typ`, while other runs shared the machine), so about 38 CPU
+seconds per simulated microsecond. The rectifier alone runs at about 13 s per microsecond. The whole
+`.ci/run` in a clean clone took 551 s of wall time and 3,340 CPU seconds on 8 cores, of which
+`signoff run` took 548 s. The sensitivity bench at `--at pin_dbm=-17` gives 9.56 uA against 16.17 uA
+at the default -15 dBm, which shows that the parameter reaches the deck.
+
 ## Design failures
 
 | Block | Symptom | Cause | Fix |
