@@ -147,6 +147,17 @@ seconds per simulated microsecond. The rectifier alone runs at about 13 s per mi
 `signoff run` took 548 s. The sensitivity bench at `--at pin_dbm=-17` gives 9.56 uA against 16.17 uA
 at the default -15 dBm, which shows that the parameter reaches the deck.
 
+## Settling
+
+From the typ runs of the same CI run, each figure's remaining error (extrapolated from its last three
+windows) against a tenth of its margin: function 0.85 mV against 22.6 mV, sensitivity below 0.001 uA
+against 0.62 uA, S11 0.012 dB against 1.17 dB, ripple 0.001 mV against 2.2 mV, leakage below 0.001 nA
+against 8.2 nA, and trim 0.002 mV against 0.23 mV. The clamp output moves by about 2 mV from window to
+window without shrinking, so its error has no bound; it misses its limit by far more. Every benchmark
+except start-up also reports that its operating point converged only through ngspice's transient
+fallback, which we put down to the bank's off-state ties of hundreds of GOhm; the transients start
+from the precharge either way.
+
 ## Design failures
 
 | Block | Symptom | Cause | Fix |
