@@ -153,10 +153,11 @@ From the typ runs of the same CI run, each figure's remaining error (extrapolate
 windows) against a tenth of its margin: function 0.85 mV against 22.6 mV, sensitivity below 0.001 uA
 against 0.62 uA, S11 0.012 dB against 1.17 dB, ripple 0.001 mV against 2.2 mV, leakage below 0.001 nA
 against 8.2 nA, and trim 0.002 mV against 0.23 mV. The clamp output moves by about 2 mV from window to
-window without shrinking, so its error has no bound; it misses its limit by far more. Every benchmark
-except start-up also reports that its operating point converged only through ngspice's transient
-fallback, which we put down to the bank's off-state ties of hundreds of GOhm; the transients start
-from the precharge either way.
+window without shrinking, so its error has no bound; it misses its limit by far more.
+
+The function, sensitivity, efficiency, match, ripple, trim and limiter_loop testbenches report that
+their operating point converged only through ngspice's transient fallback. We have not traced the
+node. The likely cause is the bank's off-state ties, which reach hundreds of GOhm at slow_cold.
 
 ## Design failures
 
