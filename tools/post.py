@@ -104,13 +104,18 @@ def load(folder, name):
     return rfmeas.read_raw(os.path.join(folder, name))
 
 
+def open_run(folder):
+    """Parameters, waveforms and time axis of a bench's single run."""
+    params = read_params(folder)
+    wave = load(folder, "run.raw")
+    return params, wave, rfmeas.time_axis(wave)
+
+
 # BENCHES
 
 def output_level(folder):
     """Output on a resistive load: function and clamp."""
-    params = read_params(folder)
-    wave = load(folder, "run.raw")
-    time = rfmeas.time_axis(wave)
+    params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
     edges = windows(time, params)
     values = [rfmeas.mean(time, vout, *edge) for edge in edges]
@@ -132,9 +137,7 @@ def held_current(folder):
 
     ngspice counts a source's current from its + node through it, so current delivered into
     vhold is positive and current drawn from it (leakage) is negative."""
-    params = read_params(folder)
-    wave = load(folder, "run.raw")
-    time = rfmeas.time_axis(wave)
+    params, wave, time = open_run(folder)
     current = rfmeas.signal(wave, "i(vhold)")
     edges = windows(time, params)
     values = [rfmeas.mean(time, current, *edge) for edge in edges]
@@ -152,9 +155,7 @@ def port_at(wave, params, edge):
 
 
 def match(folder):
-    params = read_params(folder)
-    wave = load(folder, "run.raw")
-    time = rfmeas.time_axis(wave)
+    params, wave, time = open_run(folder)
     edges = windows(time, params)
     results = [port_at(wave, params, edge) for edge in edges]
     figures = {"s11_db": results[-1]["s11_db"]}
@@ -198,9 +199,7 @@ def efficiency(folder):
 
 
 def ripple(folder):
-    params = read_params(folder)
-    wave = load(folder, "run.raw")
-    time = rfmeas.time_axis(wave)
+    params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
     period, = need(params, "pulse_period")
     count = 3
@@ -219,9 +218,7 @@ def ripple(folder):
 
 
 def leakage(folder):
-    params = read_params(folder)
-    wave = load(folder, "run.raw")
-    time = rfmeas.time_axis(wave)
+    params, wave, time = open_run(folder)
     start, = need(params, "window")
     edges = [(time[-1] - (3 - k) * start, time[-1] - (2 - k) * start) for k in range(3)]
     if edges[0][0] < time[0]:
@@ -241,9 +238,7 @@ def leakage(folder):
 
 
 def startup(folder):
-    params = read_params(folder)
-    wave = load(folder, "run.raw")
-    time = rfmeas.time_axis(wave)
+    params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
     level, = need(params, "level")
     below = vout < level
