@@ -3,16 +3,21 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lobrect_rectifier lobrect_capbank lobrect_limiter lobrect_storage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := lobrect_rectifier lobrect_capbank lobrect_limiter
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/lobrect.toml
 CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
+.PHONY: all deps netlist layout typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # xschem runs started together need their own undo store, or some exit with no netlist
 build/netlist/%.spice: xschem/%.sch
@@ -20,6 +25,15 @@ build/netlist/%.spice: xschem/%.sch
 	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "no netlist for $*"; rm -f $@; exit 1; }
+
+# LAYOUT
+# each script draws its cell in the current folder and writes CELL.mag and CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout for $*, see $(@D)/$*.log"; exit 1; }
 
 xschem/lobrect_capbank.sch: tools/capbank_sch.py
 	$(PYTHON) tools/capbank_sch.py
