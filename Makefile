@@ -35,9 +35,6 @@ build/layout/%.gds: layout/%.tcl
 	  $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout for $*, see $(@D)/$*.log"; exit 1; }
 
-xschem/lobrect_capbank.sch: tools/capbank_sch.py
-	$(PYTHON) tools/capbank_sch.py
-
 # MAIN RUN
 typ: netlist
 	signoff sim $(CONFIG) function --corner $(CORNER)
