@@ -58,97 +58,25 @@ proc dev {kind name x y} {
     select clear
 }
 
-# ARRAY
-# Rows at 3.28 um (TopMetal1 width plus space), one net per row on TopMetal1. Each row's
-# top plates drop to a Metal5 island cut out of the leg's bottom-plate plane, then to Metal4
-# under the plane, because Via4 may not land on the bottom plate.
-set pitch 3.28
-set rows {D 4 3 4 2 4 3 4 1 0F 4 3 4 2 4 3 4 D}
-set uDin 11.43; set uA1 16.60; set uA2 19.88; set uDout 25.06; set unit 1.145
-set uIsl 15.09; set uIslOut 22.54
-set trunk {4 6.6 3 7.25 2 7.9 1 8.55 0 9.2}
-set yTop [expr {17*$pitch}]
-set yF [expr {9*$pitch + 1.0}]
-set yRfp [expr {16.5*$pitch}]
-
-proc unitcap {u y} { sR mimcc $u [expr {$y-0.57}] [expr {$u+$::unit}] [expr {$y+0.575}] }
-proc island {u y} {
-    sEr metal5 [expr {$u-0.91}] [expr {$y-1.5}] [expr {$u+0.91}] [expr {$y+0.91}]
-    sR metal5 [expr {$u-0.31}] [expr {$y-0.9}] [expr {$u+0.31}] [expr {$y+0.31}]
-    sR via5 [expr {$u-0.31}] [expr {$y-0.31}] [expr {$u+0.31}] [expr {$y+0.31}]
-    V 4 [X $u] [expr {$y-0.65}]
-}
-
-proc array_half {} {
-    global pitch rows uDin uA1 uA2 uDout unit uIsl uIslOut trunk yTop yF yRfp
-    # bottom-plate plane, with a tab for the leg's Via4 clear of the units
-    sR metal5 10.83 -1.17 26.805 [expr {$yTop+1.175}]
-    sR metal5 10.0 [expr {$yRfp-0.4}] 10.83 [expr {$yRfp+0.4}]
-    V 4 [X 10.4] $yRfp
-    for {set j 0} {$j < 18} {incr j} {
-        set y [expr {$j*$pitch}]
-        set kind [lindex $rows $j]
-        if {$kind eq "D"} {
-            foreach u [list $uDin $uA1 $uA2 $uDout] { unitcap $u $y }
-            sR metal6 11.18 [expr {$y-0.82}] 28.27 [expr {$y+0.82}]
-            sR metal5 26.805 [expr {$y-0.31}] 27.95 [expr {$y+0.31}]
-            sR via5 27.33 [expr {$y-0.31}] 27.95 [expr {$y+0.31}]
-            continue
-        }
-        foreach u [list $uDin $uA1 $uA2 $uDout] { unitcap $u $y }
-        island $uIsl $y
-        set b [string index $kind 0]
-        if {$kind eq "0F"} {
-            sR metal6 14.46 [expr {$y-0.82}] [expr {$uA1+$unit+0.25}] [expr {$y+0.82}]
-            sR metal6 [expr {$uA2-0.245}] [expr {$y-0.82}] 23.17 [expr {$y+0.82}]
-            island $uIslOut $y
-            # fixed unit: top plate to vss on Metal4, down onto the vss rail
-            Vt metal4 [X $uIslOut] [expr {$y-0.65}] $yF
-            H metal4 [X $uIslOut] [X 0.95] $yF
-            S 1 4 [X 0.95] $yF
-        } else {
-            sR metal6 14.46 [expr {$y-0.82}] [expr {$uA2+$unit+0.25}] [expr {$y+0.82}]
-        }
-        set ut [dict get $trunk $b]
-        H metal4 [X $uIsl] [X $ut] [expr {$y-0.65}]
-        V 3 [X $ut] [expr {$y-0.65}]
-        lappend ::trunkY($::side,$b) [expr {$y-0.65}]
-    }
-    # dummy columns: their TopMetal1 closes the ring and lands on the plane at the corners
-    sR metal6 11.18 -0.82 12.82 [expr {$yTop+0.82}]
-    sR metal6 24.81 -0.82 26.45 [expr {$yTop+0.82}]
-}
-
 # BANDS
 # Each bit has a band: its switches on the centre line and, on each side, its on ties
-# (column A) and off ties (column B). Every Metal2 stub in a half gets its own height, so
-# the stubs can cross the columns without meeting.
-set uA 1.9; set uB 4.3; set uVss 0.95; set uRfp 5.2; set uWell 5.83
+# (column A) and off ties (column B). The drain stubs of a band are all its middle node, so
+# they only keep clear of the gate pads they pass over.
+set uA 1.9; set uB 4.3; set uVss 0.95; set uRfp 5.2; set uWell 6.3
+set trunk {4 6.9 3 7.55 2 8.2 1 8.85 0 9.5}
 set nsw {4 4 3 2 2 1 1 1 0 1}
 set wsw {4 N32 3 N32 2 N32 1 N16 0 N08}
 set hsw {N32 1.875 N16 1.075 N08 0.675}
 set non {4 8 3 4 2 2 1 1 0 1}
 set noff {4 4 3 2 2 1 1 1 0 1}
 
-# Stubs keep 0.62 um apart, so that their 0.4 um pads on a trunk keep the Metal3 spacing.
 proc clear {y used} {
     foreach v $used { if {abs($v-$y) < 0.62} { return 0 } }
     return 1
 }
 
-# the island stubs land on the same trunks
-foreach b {4 3 2 1 0} { set islandY($b) {} }
-for {set j 1} {$j < 17} {incr j} {
-    lappend islandY([string index [lindex $rows $j] 0]) [expr {$j*$pitch-0.65}]
-}
-
 set y0 2.6
-# usedD: drain stubs, which all cross the trunks; usedGA and usedGB: gate pads in columns A
-# and B, which only the stubs passing over them must clear
-set usedD [list $yRfp]; set usedGA [list $yF]; set usedGB {}
 foreach b {4 3 2 1 0} {
-    # the band's Metal4 code link keeps clear of the fixed units' Metal4 run
-    if {abs($y0-$yF) < 0.7} { set y0 [expr {$yF+0.7}] }
     set start $y0
     set nOn [dict get $non $b]; set nOff [dict get $noff $b]
     set order {}
@@ -158,25 +86,27 @@ foreach b {4 3 2 1 0} {
         if {$i < $nOn} { lappend order on; incr i }
         if {$i < $nOn && $i < 2*$j} { lappend order on; incr i }
     }
-    # on ties in column A and off ties in column B, each with its own cursor
+    # gate pads keep 0.62 um from the drain stubs that pass over them; drain stubs of one
+    # band are one net, and those closer than that are joined by a fill
     set yc(on) [expr {$start+0.6}]; set yc(off) [expr {$start+0.6}]
     set band($b,ties) {}
+    set gA {}; set gB {}; set dA {}; set dB {}
     foreach t $order {
         while 1 {
             if {$t eq "on"} {
                 set yo [expr {$yc(on)+0.4}]; set yd [expr {$yo-0.135}]; set yg [expr {$yo+0.8}]; set h 1.6
-                if {[clear $yd [concat $usedD $usedGB $islandY($b)]]} break
+                if {[clear $yd $gB]} break
             } else {
                 set yo [expr {$yc(off)+0.9}]; set yd [expr {$yo-0.095}]; set yg [expr {$yo+0.9}]; set h 2.0
-                if {[clear $yd [concat $usedD $usedGB $islandY($b)]] && [clear $yg $usedD]} break
+                if {[clear $yd [concat $gB $yg]] && [clear $yg [concat $dA $dB]]} break
             }
             set yc($t) [expr {$yc($t)+0.05}]
         }
-        lappend usedD $yd
-        if {$t eq "on"} { lappend usedGA $yg } else { lappend usedGB $yg }
+        if {$t eq "on"} { lappend gA $yg; lappend dA $yd } else { lappend gB $yg; lappend dB $yd }
         lappend band($b,ties) [list $t $yo $yd $yg]
         set yc($t) [expr {$yc($t)+$h}]
     }
+    set used [concat $gA $gB]
     set band($b,sw) {}
     set kind [dict get $wsw $b]
     set hb [dict get $hsw $kind]
@@ -186,19 +116,97 @@ foreach b {4 3 2 1 0} {
             set yo [expr {$ys+$hb}]
             set found ""
             for {set yt [expr {$yo-$hb+0.35}]} {$yt <= $yo+$hb-0.9} {set yt [expr {$yt+0.05}]} {
-                if {[clear $yt [concat $usedD $usedGA $usedGB $islandY($b)]]} { set found $yt; break }
+                if {[clear $yt $used]} { set found $yt; break }
             }
             if {$found ne ""} break
             set ys [expr {$ys+0.1}]
         }
-        lappend usedD $found
         lappend band($b,sw) [list $yo $found]
         set ys [expr {$yo+$hb+0.7}]
     }
+    set band($b,used) [concat $gA $gB $dA $dB [lmap f $band($b,sw) {lindex $f 1}]]
     set band($b,start) $start
     set band($b,end) [expr {max($yc(on),$yc(off),$ys)}]
     set y0 [expr {$band($b,end)+0.8}]
     puts "BAND $b [g $start] [g $band($b,end)]"
+}
+
+# ARRAY
+# Unit top plates share one TopMetal1 sheet on the leg; bottom plates are one Metal5 block
+# per bit, the middle node. The ring of dummy units sits on the leg's own Metal5 under the
+# same sheet, so each dummy is shorted. Different Metal5 nets keep 0.6 um apart, so units of
+# two nets are 1.8 um apart and units of one net 0.6 um.
+set unit 1.145
+set uC1 11.0; set uC2 12.745; set uC3 15.69
+set same 1.745; set other 2.945
+
+# block b: its rows, centred on its band where the blocks above and below allow
+set nrow {4 8 3 4 2 2 1 1 0 1}
+set prevTop -1e9
+foreach b {4 3 2 1 0} {
+    set h [expr {[dict get $nrow $b]*$same-0.6}]
+    set bot [expr {($band($b,start)+$band($b,end))/2.0-$h/2.0}]
+    if {$bot < $prevTop+1.8} { set bot [expr {$prevTop+1.8}] }
+    set blk($b,bot) $bot
+    set blk($b,top) [expr {$bot+$h}]
+    set prevTop $blk($b,top)
+}
+set ringBot [expr {$blk(4,bot)-1.8-$unit}]
+set ringTop [expr {$blk(0,top)+1.8}]
+set yLeg [expr {$ringBot+$unit/2.0}]
+set yF [expr {max($ringTop+$unit,$band(0,end)+0.4)+1.8+$unit/2.0}]
+
+proc unitcap {u ybot} { sR mimcc $u $ybot [expr {$u+$::unit}] [expr {$ybot+$::unit}] }
+proc drop {u y} {
+    sR metal5 [expr {$u-1.3}] [expr {$y-0.35}] [expr {$u-0.6}] [expr {$y+0.35}]
+    V 4 [X [expr {$u-1.0}]] $y
+}
+
+proc array_half {} {
+    global unit uC1 uC2 uC3 same blk ringBot ringTop yLeg yF trunk nrow band
+    # dummy ring on the leg
+    foreach yb [list $ringBot $ringTop] {
+        foreach u [list $uC1 $uC2] { unitcap $u $yb }
+        sR metal5 [expr {$uC1-0.6}] [expr {$yb-0.6}] [expr {$uC3+$unit+0.6}] [expr {$yb+$unit+0.6}]
+    }
+    set n [expr {int(floor(($ringTop-$ringBot)/$same+1e-6))}]
+    set step [expr {($ringTop-$ringBot)/$n}]
+    for {set k 0} {$k <= $n} {incr k} { unitcap $uC3 [expr {$ringBot+$k*$step}] }
+    sR metal5 [expr {$uC3-0.6}] [expr {$ringBot-0.6}] [expr {$uC3+$unit+0.6}] [expr {$ringTop+$unit+0.6}]
+    # sheet to ring, clear of the units by MIM.c + MIM.d + M5.b
+    set ymid [expr {($ringBot+$ringTop+$unit)/2.0}]
+    foreach y [list [expr {$ringBot+$unit/2.0}] $ymid [expr {$ringTop+$unit/2.0}]] {
+        sR metal5 [expr {$uC3+$unit+0.6}] [expr {$y-0.31}] [expr {$uC3+$unit+1.74}] [expr {$y+0.31}]
+        sR via5 [expr {$uC3+$unit+1.12}] [expr {$y-0.31}] [expr {$uC3+$unit+1.74}] [expr {$y+0.31}]
+    }
+    drop $uC1 $yLeg
+    # one Metal5 block per bit, dropped to its trunk on Metal4
+    foreach b {4 3 2 1 0} {
+        set r [dict get $nrow $b]
+        for {set k 0} {$k < $r} {incr k} {
+            set yb [expr {$blk($b,bot)+$k*$same}]
+            unitcap $uC1 $yb
+            if {$b > 0} { unitcap $uC2 $yb }
+        }
+        set uR [expr {$b > 0 ? $uC2+$unit+0.6 : $uC1+$unit+0.6}]
+        sR metal5 [expr {$uC1-0.6}] [expr {$blk($b,bot)-0.6}] $uR [expr {$blk($b,top)+0.6}]
+        set ym [expr {($blk($b,bot)+$blk($b,top))/2.0}]
+        set ::blk($b,ym) $ym
+        drop $uC1 $ym
+        set ut [dict get $trunk $b]
+        H metal4 [X [expr {$uC1-1.0}]] [X $ut] $ym 0.4
+        V 3 [X $ut] $ym
+        lappend ::trunkY($::side,$b) $ym
+    }
+    # fixed unit above the ring: top plate on the sheet, bottom plate to vss
+    set fb [expr {$yF-$unit/2.0}]
+    unitcap $uC1 $fb
+    sR metal5 [expr {$uC1-0.6}] [expr {$fb-0.6}] [expr {$uC1+$unit+0.6}] [expr {$fb+$unit+0.6}]
+    drop $uC1 $yF
+    H metal4 [X [expr {$uC1-1.0}]] [X 0.95] $yF
+    S 1 4 [X 0.95] $yF
+    # the leg's TopMetal1 sheet
+    sR metal6 [expr {$uC1-0.25}] [expr {$ringBot-0.25}] [expr {$uC3+$unit+2.06}] [expr {$fb+$unit+0.25}]
 }
 
 proc bands_half {} {
@@ -218,7 +226,6 @@ proc bands_half {} {
                 sR metal1 [expr {$uA+0.155}] [expr {$yd-0.08}] [expr {$uA+0.95}] [expr {$yd+0.08}]
                 V 1 [X [expr {$uA+0.85}]] $yd
                 H metal2 [X [expr {$uA+0.85}]] [X $ut] $yd
-                V 2 [X $ut] $yd
                 # gate riser, then in to the code line
                 sR metal1 [expr {$uA-0.15}] [expr {$yo+0.155}] [expr {$uA+0.15}] [expr {$yg+0.15}]
                 S 1 3 [X $uA] $yg
@@ -226,10 +233,9 @@ proc bands_half {} {
             } else {
                 dev HP MT$nm$b\_$n [X $uB] $yo
                 # inner contact to the trunk, outer contact to the leg rail
-                sR metal1 [expr {$uB-0.545}] [expr {$yd-0.08}] [expr {$uB-0.85}] [expr {$yd+0.08}]
-                V 1 [X [expr {$uB-0.95}]] $yd
-                H metal2 [X [expr {$uB-0.95}]] [X $ut] $yd
-                V 2 [X $ut] $yd
+                sR metal1 [expr {$uB-0.545}] [expr {$yd-0.08}] [expr {$uB-0.8}] [expr {$yd+0.08}]
+                V 1 [X [expr {$uB-0.9}]] $yd
+                H metal2 [X [expr {$uB-0.9}]] [X $ut] $yd
                 sR metal1 [expr {$uB+0.285}] [expr {$yd-0.08}] [expr {$uRfp}] [expr {$yd+0.08}]
                 sR metal1 [expr {$uB-0.15}] [expr {$yo+0.195}] [expr {$uB+0.15}] [expr {$yg+0.15}]
                 S 1 3 [X $uB] $yg
@@ -237,6 +243,32 @@ proc bands_half {} {
             }
             lappend ::trunkY($s,$b) $yd
             incr n
+        }
+        # drain stubs closer than 0.62 um are joined by a Metal2 fill and share one via2
+        set ds {}
+        foreach t $band($b,ties) {
+            lassign $t kind yo yd yg
+            lappend ds [list $yd [expr {$kind eq "on" ? $uA+0.65 : $uB-1.1}]]
+        }
+        foreach f $band($b,sw) { lappend ds [list [lindex $f 1] 0.125] }
+        set ds [lsort -real -index 0 $ds]
+        set cl [list [lindex $ds 0]]
+        foreach d [concat [lrange $ds 1 end] [list {1e9 0}]] {
+            if {[lindex $d 0]-[lindex $cl end 0] < 0.62} { lappend cl $d; continue }
+            set y1 [lindex $cl 0 0]; set y2 [lindex $cl end 0]
+            for {set i 1} {$i < [llength $cl]} {incr i} {
+                lassign [lindex $cl [expr {$i-1}]] ya xa
+                lassign [lindex $cl $i] yb xb
+                sR metal2 [expr {max($xa,$xb)}] [expr {$ya-0.2}] [expr {$ut+0.2}] [expr {$yb+0.2}]
+            }
+            V 2 [X $ut] $y1
+            set cl [list $d]
+        }
+        # the block's drop lands on the same trunk: join it to a via2 that is too close
+        set ym $::blk($b,ym)
+        foreach d $ds {
+            set yd [lindex $d 0]
+            if {abs($yd-$ym) < 0.62} { sR metal3 [expr {$ut-0.2}] [expr {min($yd,$ym)}] [expr {$ut+0.2}] [expr {max($yd,$ym)}] }
         }
         # gate lines of columns A and B on Metal3, tied to the code line on Metal4
         set yl $band($b,start)
@@ -262,7 +294,6 @@ proc switches {} {
                 set ut [dict get $trunk $b]
                 Vsw [expr {$s*0.255}] $yt
                 H metal2 [expr {$s*0.255}] [expr {$s*$ut}] $yt
-                V 2 [expr {$s*$ut}] $yt
                 lappend ::trunkY($s,$b) $yt
             }
             R metal1 -0.15 [expr {$yo+$hb-0.23}] 0.15 [expr {$yo+$hb+0.25}]
@@ -286,21 +317,21 @@ foreach side {-1 1} {
         set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
         Vt metal3 [X [dict get $trunk $b]] [expr {$lo-0.2}] [expr {$hi+0.2}]
     }
-    # vss rail on a p-tap strip
-    set top [expr {$band(0,end)+0.2}]
-    sR metal1 0.8 -3.25 1.1 $top
-    sR psd 0.77 2.0 1.13 $top
-    sR psc 0.87 2.1 1.03 [expr {$top-0.1}]
+    # vss rail on a p-tap strip, up to the fixed unit's drop
+    sR metal1 0.8 -3.25 1.1 [expr {$yF+0.15}]
+    sR psd 0.77 2.0 1.13 [expr {$band(0,end)+0.2}]
+    sR psc 0.87 2.1 1.03 [expr {$band(0,end)+0.1}]
     S 1 3 [X $uVss] -3.05
-    # leg rail, up to the plane tab on Metal4
+    # leg rail, from the ring's drop
     set offs {}
     foreach b {4 3 2 1 0} { foreach t $band($b,ties) { if {[lindex $t 0] eq "off"} { lappend offs [lindex $t 2] } } }
-    set otop [expr {max($yRfp,[tcl::mathfunc::max {*}$offs])}]
-    sR metal1 [expr {$uRfp-0.15}] [expr {[tcl::mathfunc::min {*}$offs]-0.2}] [expr {$uRfp+0.15}] [expr {$otop+0.15}]
-    S 1 4 [X $uRfp] $yRfp
-    H metal4 [X $uRfp] [X 10.4] $yRfp
-    # off-tie well: taps under a tie_well rail beside the leg rail, every 8 um for LU.a
-    sR nwell 3.115 1.8 6.63 [expr {$otop+1.0}]
+    set otop [tcl::mathfunc::max {*}$offs]
+    sR metal1 [expr {$uRfp-0.15}] 0.85 [expr {$uRfp+0.15}] [expr {$otop+0.15}]
+    Vt metal4 [X [expr {$uC1-1.0}]] 1.0 $yLeg
+    H metal4 [X $uRfp] [X [expr {$uC1-1.0}]] 1.0
+    S 1 4 [X $uRfp] 1.0
+    # off-tie well: taps under a tie_well rail, every 8 um for LU.a
+    sR nwell 3.115 1.8 7.1 [expr {$otop+1.0}]
     sR metal1 [expr {$uWell-0.15}] -2.35 [expr {$uWell+0.15}] [expr {$otop+0.4}]
     for {set yt 2.6} {$yt < $otop+0.4} {set yt [expr {$yt+8.0}]} {
         sR hvnsd [expr {$uWell-0.18}] [expr {$yt-0.18}] [expr {$uWell+0.18}] [expr {$yt+0.18}]
@@ -308,7 +339,6 @@ foreach side {-1 1} {
     }
     V 1 [X $uWell] -2.2
 }
-switches
 
 # TIE WELL DIVIDER
 # MD1 vout to tie_well, MD2 tie_well to divider_low, MD3 divider_low to vss. Each sits in its
@@ -328,7 +358,7 @@ foreach {name x} {MD1 -8.3 MD2 0 MD3 8.3} {
 # tie_well: MD1 diode, MD2 source and well, both off-tie wells
 V 1 -10.45 [expr {$yD+0.05}]
 Vt metal2 -10.45 [expr {$yD+0.05}] -2.2
-H metal2 -10.45 5.83 -2.2
+H metal2 -10.45 6.3 -2.2
 V 1 2.22 [expr {$yD-1.0}]
 Vt metal2 2.22 [expr {$yD-1.0}] -2.2
 # divider_low: MD2 diode, MD3 source and well

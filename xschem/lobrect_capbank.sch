@@ -15,14 +15,13 @@ C {iopin.sym} -400 -120 0 0 {name=p8 lab=vout}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {FIXED PAIR} -200 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CFP model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=CFN model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 170 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -200 230 0 0 {name=l4 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} -200 170 0 0 {name=l3 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} -200 230 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {one unit a leg: part of the nominal C
-that needs no gate drive at cold start
-bottom plate on the leg, so it shares the leg's Metal5} -170 80 0 0 0.2 0.2 {}
+that needs no gate drive at cold start} -170 80 0 0 0.2 0.2 {}
 T {BIT 0} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=code0}
@@ -53,13 +52,14 @@ C {lab_pin.sym} 1120 70 0 1 {name=l23 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 130 0 1 {name=l24 sig_type=std_logic lab=mn0}
 T {off ties, minimum hv} 940 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=mp0}
-C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=mp0}
 C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=mn0}
-C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=rfn}
-T {1.145 um units, top plate on the middle node:
-a 1.14 um square is 1.2996 um2, under MIM.f} 1440 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=mn0}
+T {1.145 um units: a 1.14 um square is 1.2996 um2, under MIM.f
+top plate on the leg, so the large Metal5 bottom plate loads
+the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 700 0 0 {name=l29 sig_type=std_logic lab=code1}
@@ -90,11 +90,11 @@ C {lab_pin.sym} 1120 670 0 1 {name=l47 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 730 0 1 {name=l48 sig_type=std_logic lab=mn1}
 T {off ties, minimum hv} 940 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CP1[1:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l49 sig_type=std_logic lab=mp1}
-C {lab_pin.sym} 1400 630 0 0 {name=l50 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 570 0 0 {name=l49 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 630 0 0 {name=l50 sig_type=std_logic lab=mp1}
 C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CN1[1:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 770 0 0 {name=l51 sig_type=std_logic lab=mn1}
-C {lab_pin.sym} 1400 830 0 0 {name=l52 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 770 0 0 {name=l51 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 830 0 0 {name=l52 sig_type=std_logic lab=mn1}
 T {minimum units} 1440 700 0 0 0.2 0.2 {}
 T {BIT 2} 0 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -126,11 +126,11 @@ C {lab_pin.sym} 1120 1270 0 1 {name=l71 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 1330 0 1 {name=l72 sig_type=std_logic lab=mn2}
 T {off ties, minimum hv} 940 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CP2[3:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1170 0 0 {name=l73 sig_type=std_logic lab=mp2}
-C {lab_pin.sym} 1400 1230 0 0 {name=l74 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 1170 0 0 {name=l73 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 1230 0 0 {name=l74 sig_type=std_logic lab=mp2}
 C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CN2[3:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1370 0 0 {name=l75 sig_type=std_logic lab=mn2}
-C {lab_pin.sym} 1400 1430 0 0 {name=l76 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 1370 0 0 {name=l75 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 1430 0 0 {name=l76 sig_type=std_logic lab=mn2}
 T {minimum units} 1440 1300 0 0 0.2 0.2 {}
 T {BIT 3} 0 1720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -162,11 +162,11 @@ C {lab_pin.sym} 1120 1870 0 1 {name=l95 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 1930 0 1 {name=l96 sig_type=std_logic lab=mn3}
 T {off ties, one per four units} 940 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CP3[7:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1770 0 0 {name=l97 sig_type=std_logic lab=mp3}
-C {lab_pin.sym} 1400 1830 0 0 {name=l98 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 1770 0 0 {name=l97 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 1830 0 0 {name=l98 sig_type=std_logic lab=mp3}
 C {sg13g2_pr/cap_cmim.sym} 1400 2000 0 0 {name=CN3[7:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=mn3}
-C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -198,11 +198,11 @@ C {lab_pin.sym} 1120 2470 0 1 {name=l119 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 2530 0 1 {name=l120 sig_type=std_logic lab=mn4}
 T {off ties, one per four units} 940 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=mp4}
-C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
 C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=mn4}
-C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=mn4}
 T {minimum units} 1440 2500 0 0 0.2 0.2 {}
 T {TIE WELL} 0 2920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3100 0 0 {name=MD1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
