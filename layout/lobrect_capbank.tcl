@@ -90,23 +90,26 @@ foreach b {4 3 2 1 0} {
     # band are one net, and those closer than that are joined by a fill
     set yc(on) [expr {$start+0.6}]; set yc(off) [expr {$start+0.6}]
     set band($b,ties) {}
-    set gA {}; set gB {}; set dA {}; set dB {}
+    # an off tie's source drops 0.7 um below its drain to reach the leg rail on Metal4, and
+    # that drop's pads keep clear of the drain stubs as well
+    set gA {}; set gB {}; set dA {}; set dB {}; set sS {}
     foreach t $order {
         while 1 {
             if {$t eq "on"} {
                 set yo [expr {$yc(on)+0.4}]; set yd [expr {$yo-0.135}]; set yg [expr {$yo+0.8}]; set h 1.6
-                if {[clear $yd $gB]} break
+                if {[clear $yd [concat $gB $sS]]} break
             } else {
                 set yo [expr {$yc(off)+0.9}]; set yd [expr {$yo-0.095}]; set yg [expr {$yo+0.9}]; set h 2.0
-                if {[clear $yd [concat $gB $yg]] && [clear $yg [concat $dA $dB]]} break
+                set yS [expr {$yd-0.7}]
+                if {[clear $yd [concat $gB $yg $sS]] && [clear $yg [concat $dA $dB]] && [clear $yS [concat $dA $dB]]} break
             }
             set yc($t) [expr {$yc($t)+0.05}]
         }
-        if {$t eq "on"} { lappend gA $yg; lappend dA $yd } else { lappend gB $yg; lappend dB $yd }
+        if {$t eq "on"} { lappend gA $yg; lappend dA $yd } else { lappend gB $yg; lappend dB $yd; lappend sS $yS }
         lappend band($b,ties) [list $t $yo $yd $yg]
         set yc($t) [expr {$yc($t)+$h}]
     }
-    set used [concat $gA $gB]
+    set used [concat $gA $gB $sS]
     set band($b,sw) {}
     set kind [dict get $wsw $b]
     set hb [dict get $hsw $kind]
@@ -125,6 +128,7 @@ foreach b {4 3 2 1 0} {
         set ys [expr {$yo+$hb+0.7}]
     }
     set band($b,used) [concat $gA $gB $dA $dB [lmap f $band($b,sw) {lindex $f 1}]]
+    set band($b,sS) $sS
     set band($b,start) $start
     set band($b,end) [expr {max($yc(on),$yc(off),$ys)}]
     set y0 [expr {$band($b,end)+0.8}]
@@ -236,7 +240,10 @@ proc bands_half {} {
                 sR metal1 [expr {$uB-0.545}] [expr {$yd-0.08}] [expr {$uB-0.8}] [expr {$yd+0.08}]
                 V 1 [X [expr {$uB-0.9}]] $yd
                 H metal2 [X [expr {$uB-0.9}]] [X $ut] $yd
-                sR metal1 [expr {$uB+0.285}] [expr {$yd-0.08}] [expr {$uRfp}] [expr {$yd+0.08}]
+                sR metal1 [expr {$uB+0.285}] [expr {$yd-0.08}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
+                sR metal1 [expr {$uRfp-0.15}] [expr {$yd-0.85}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
+                S 1 4 [X $uRfp] [expr {$yd-0.7}]
+                lappend ::legY $s [expr {$yd-0.7}]
                 sR metal1 [expr {$uB-0.15}] [expr {$yo+0.195}] [expr {$uB+0.15}] [expr {$yg+0.15}]
                 S 1 3 [X $uB] $yg
                 lappend gB $yg
@@ -322,14 +329,13 @@ foreach side {-1 1} {
     sR psd 0.77 2.0 1.13 [expr {$band(0,end)+0.2}]
     sR psc 0.87 2.1 1.03 [expr {$band(0,end)+0.1}]
     S 1 3 [X $uVss] -3.05
-    # leg rail, from the ring's drop
+    # leg rail on Metal4, clear of the tie well, from the ring's drop
     set offs {}
     foreach b {4 3 2 1 0} { foreach t $band($b,ties) { if {[lindex $t 0] eq "off"} { lappend offs [lindex $t 2] } } }
     set otop [tcl::mathfunc::max {*}$offs]
-    sR metal1 [expr {$uRfp-0.15}] 0.85 [expr {$uRfp+0.15}] [expr {$otop+0.15}]
+    Vt metal4 [X $uRfp] 0.8 [expr {$otop-0.5}]
     Vt metal4 [X [expr {$uC1-1.0}]] 1.0 $yLeg
     H metal4 [X $uRfp] [X [expr {$uC1-1.0}]] 1.0
-    S 1 4 [X $uRfp] 1.0
     # off-tie well: taps under a tie_well rail, every 8 um for LU.a
     sR nwell 3.115 1.8 7.1 [expr {$otop+1.0}]
     sR metal1 [expr {$uWell-0.15}] -2.35 [expr {$uWell+0.15}] [expr {$otop+0.4}]
@@ -381,8 +387,8 @@ proc L {name layer x y {idx 0}} {
     if {$idx > 0} { port make $idx }
 }
 set ymid [expr {($band(4,start)+$band(0,end))/2.0}]
-L rfp metal1 -$uRfp $ymid 1
-L rfn metal1 $uRfp $ymid 2
+L rfp metal4 -$uRfp $ymid 1
+L rfn metal4 $uRfp $ymid 2
 set idx 3
 foreach b {0 1 2 3 4} {
     L code$b metal3 0 [expr {($band($b,start)+$band($b,end))/2.0}] $idx
