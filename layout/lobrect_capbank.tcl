@@ -60,10 +60,12 @@ proc dev {kind name x y} {
 
 # BANDS
 # Each bit has a band: its switches on the centre line and, on each side, its on ties
-# (column A) and off ties (column B). The drain stubs of a band are all its middle node, so
-# they only keep clear of the gate pads they pass over.
-set uA 1.9; set uB 4.3; set uVss 0.95; set uRfp 5.2; set uWell 6.3
-set trunk {4 6.9 3 7.55 2 8.2 1 8.85 0 9.5}
+# (column A) and off ties (column B). The middle node runs on a short Metal3 bus beside the
+# switches, and its block's Metal5 strap comes in over the ties, which keeps the middle
+# nodes short. The drain stubs of a band are all its middle node, so they only keep clear of
+# the gate pads they pass over.
+set uA 1.9; set uB 4.3; set uVss 0.95; set uRfp 5.2; set uWell 6.3; set uBus 0.95
+set trunk {4 0.95 3 0.95 2 0.95 1 0.95 0 0.95}
 set nsw {4 4 3 2 2 1 1 1 0 1}
 set wsw {4 N32 3 N32 2 N32 1 N16 0 N08}
 set hsw {N32 1.875 N16 1.075 N08 0.675}
@@ -97,11 +99,11 @@ foreach b {4 3 2 1 0} {
         while 1 {
             if {$t eq "on"} {
                 set yo [expr {$yc(on)+0.4}]; set yd [expr {$yo-0.135}]; set yg [expr {$yo+0.8}]; set h 1.6
-                if {[clear $yd [concat $gB $sS]]} break
+                if {[clear $yd $gA] && [clear $yg [concat $dA $dB]]} break
             } else {
                 set yo [expr {$yc(off)+0.9}]; set yd [expr {$yo-0.095}]; set yg [expr {$yo+0.9}]; set h 2.0
                 set yS [expr {$yd-0.7}]
-                if {[clear $yd [concat $gB $yg $sS]] && [clear $yg [concat $dA $dB]] && [clear $yS [concat $dA $dB]]} break
+                if {[clear $yd $gA]} break
             }
             set yc($t) [expr {$yc($t)+0.05}]
         }
@@ -109,7 +111,7 @@ foreach b {4 3 2 1 0} {
         lappend band($b,ties) [list $t $yo $yd $yg]
         set yc($t) [expr {$yc($t)+$h}]
     }
-    set used [concat $gA $gB $sS]
+    set used {}
     set band($b,sw) {}
     set kind [dict get $wsw $b]
     set hb [dict get $hsw $kind]
@@ -141,7 +143,7 @@ foreach b {4 3 2 1 0} {
 # same sheet, so each dummy is shorted. Different Metal5 nets keep 0.6 um apart, so units of
 # two nets are 1.8 um apart and units of one net 0.6 um.
 set unit 1.145
-set uC1 11.0; set uC2 12.745; set uC3 15.69
+set uC1 8.3; set uC2 10.045; set uC3 12.99
 set same 1.745; set other 2.945
 
 # block b: its rows, centred on its band where the blocks above and below allow
@@ -194,12 +196,13 @@ proc array_half {} {
         }
         set uR [expr {$b > 0 ? $uC2+$unit+0.6 : $uC1+$unit+0.6}]
         sR metal5 [expr {$uC1-0.6}] [expr {$blk($b,bot)-0.6}] $uR [expr {$blk($b,top)+0.6}]
+        # strap clear of the band's Metal4 code link
         set ym [expr {($blk($b,bot)+$blk($b,top))/2.0}]
+        if {abs($ym-$band($b,start)) < 0.65} { set ym [expr {$band($b,start)+0.65}] }
         set ::blk($b,ym) $ym
-        drop $uC1 $ym
         set ut [dict get $trunk $b]
-        H metal4 [X [expr {$uC1-1.0}]] [X $ut] $ym 0.4
-        V 3 [X $ut] $ym
+        sR metal5 [expr {$ut-0.3}] [expr {$ym-0.3}] [expr {$uC1-0.6}] [expr {$ym+0.3}]
+        S 3 5 [X $ut] $ym
         lappend ::trunkY($::side,$b) $ym
     }
     # fixed unit above the ring: top plate on the sheet, bottom plate to vss
@@ -251,31 +254,29 @@ proc bands_half {} {
             lappend ::trunkY($s,$b) $yd
             incr n
         }
-        # drain stubs closer than 0.62 um are joined by a Metal2 fill and share one via2
+        # drain stubs closer than 0.62 um are joined where they run side by side and share
+        # one via2 on the bus
         set ds {}
         foreach t $band($b,ties) {
             lassign $t kind yo yd yg
-            lappend ds [list $yd [expr {$kind eq "on" ? $uA+0.65 : $uB-1.1}]]
+            lappend ds [list $yd $ut [expr {$kind eq "on" ? $uA+1.05 : $uB-0.7}]]
         }
-        foreach f $band($b,sw) { lappend ds [list [lindex $f 1] 0.125] }
+        foreach f $band($b,sw) { lappend ds [list [lindex $f 1] 0.125 $ut] }
+        lappend ds [list $::blk($b,ym) $ut $ut]
         set ds [lsort -real -index 0 $ds]
         set cl [list [lindex $ds 0]]
-        foreach d [concat [lrange $ds 1 end] [list {1e9 0}]] {
+        foreach d [concat [lrange $ds 1 end] [list {1e9 0 0}]] {
             if {[lindex $d 0]-[lindex $cl end 0] < 0.62} { lappend cl $d; continue }
             set y1 [lindex $cl 0 0]; set y2 [lindex $cl end 0]
             for {set i 1} {$i < [llength $cl]} {incr i} {
-                lassign [lindex $cl [expr {$i-1}]] ya xa
-                lassign [lindex $cl $i] yb xb
-                sR metal2 [expr {max($xa,$xb)}] [expr {$ya-0.2}] [expr {$ut+0.2}] [expr {$yb+0.2}]
+                lassign [lindex $cl [expr {$i-1}]] ya a1 a2
+                lassign [lindex $cl $i] yb b1 b2
+                set lo [expr {max($a1,$b1)-0.2}]; set hi [expr {max(min($a2,$b2),$ut+0.2)}]
+                if {$lo > $ut-0.2} { set lo [expr {$ut-0.2}] }
+                sR metal2 $lo [expr {$ya-0.2}] $hi [expr {$yb+0.2}]
             }
             V 2 [X $ut] $y1
             set cl [list $d]
-        }
-        # the block's drop lands on the same trunk: join it to a via2 that is too close
-        set ym $::blk($b,ym)
-        foreach d $ds {
-            set yd [lindex $d 0]
-            if {abs($yd-$ym) < 0.62} { sR metal3 [expr {$ut-0.2}] [expr {min($yd,$ym)}] [expr {$ut+0.2}] [expr {max($yd,$ym)}] }
         }
         # gate lines of columns A and B on Metal3, tied to the code line on Metal4
         set yl $band($b,start)
@@ -322,7 +323,7 @@ foreach side {-1 1} {
     foreach b {4 3 2 1 0} {
         set ys $::trunkY($side,$b)
         set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
-        Vt metal3 [X [dict get $trunk $b]] [expr {$lo-0.2}] [expr {$hi+0.2}]
+        Vt metal3 [X [dict get $trunk $b]] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.4
     }
     # vss rail on a p-tap strip, up to the fixed unit's drop
     sR metal1 0.8 -3.25 1.1 [expr {$yF+0.15}]
@@ -397,9 +398,8 @@ foreach b {0 1 2 3 4} {
 L vout metal1 -6.08 [expr {$yD-0.6}] 8
 L vss metal1 -0.95 $ymid 9
 foreach b {0 1 2 3 4} {
-    set y [lindex $trunkY(-1,$b) 0]
-    L mp$b metal3 -[dict get $trunk $b] $y
-    L mn$b metal3 [dict get $trunk $b] $y
+    L mp$b metal3 -$uBus $blk($b,ym)
+    L mn$b metal3 $uBus $blk($b,ym)
 }
 L tie_well metal2 0 -2.2
 
