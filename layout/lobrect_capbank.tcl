@@ -64,8 +64,8 @@ proc dev {kind name x y} {
 # switches, and its block's Metal5 strap comes in over the ties, which keeps the middle
 # nodes short. The drain stubs of a band are all its middle node, so they only keep clear of
 # the gate pads they pass over.
-set uA 1.9; set uB 4.3; set uVss 0.95; set uRfp 5.2; set uWell 6.3; set uBus 0.95
-set trunk {4 0.95 3 0.95 2 0.95 1 0.95 0 0.95}
+set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 1.2
+set trunk {4 1.2 3 1.2 2 1.2 1 1.2 0 1.2}
 set nsw {4 4 3 2 2 1 1 1 0 1}
 set wsw {4 N32 3 N32 2 N32 1 N16 0 N08}
 set hsw {N32 1.875 N16 1.075 N08 0.675}
@@ -99,7 +99,7 @@ foreach b {4 3 2 1 0} {
         while 1 {
             if {$t eq "on"} {
                 set yo [expr {$yc(on)+0.4}]; set yd [expr {$yo-0.135}]; set yg [expr {$yo+0.8}]; set h 1.6
-                if {[clear $yd $gA] && [clear $yg [concat $dA $dB]]} break
+                if {[clear $yg $dB]} break
             } else {
                 set yo [expr {$yc(off)+0.9}]; set yd [expr {$yo-0.095}]; set yg [expr {$yo+0.9}]; set h 2.0
                 set yS [expr {$yd-0.7}]
@@ -143,7 +143,7 @@ foreach b {4 3 2 1 0} {
 # same sheet, so each dummy is shorted. Different Metal5 nets keep 0.6 um apart, so units of
 # two nets are 1.8 um apart and units of one net 0.6 um.
 set unit 1.145
-set uC1 8.3; set uC2 10.045; set uC3 12.99
+set uC1 8.6; set uC2 10.345; set uC3 13.29
 set same 1.745; set other 2.945
 
 # block b: its rows, centred on its band where the blocks above and below allow
@@ -210,8 +210,8 @@ proc array_half {} {
     unitcap $uC1 $fb
     sR metal5 [expr {$uC1-0.6}] [expr {$fb-0.6}] [expr {$uC1+$unit+0.6}] [expr {$fb+$unit+0.6}]
     drop $uC1 $yF
-    H metal4 [X [expr {$uC1-1.0}]] [X 0.95] $yF
-    S 1 4 [X 0.95] $yF
+    H metal4 [X [expr {$uC1-1.0}]] [X $::uVss] $yF
+    S 1 4 [X $::uVss] $yF
     # the leg's TopMetal1 sheet
     sR metal6 [expr {$uC1-0.25}] [expr {$ringBot-0.25}] [expr {$uC3+$unit+2.06}] [expr {$fb+$unit+0.25}]
 }
@@ -228,11 +228,10 @@ proc bands_half {} {
             set nm [expr {$s < 0 ? "P" : "N"}]
             if {$kind eq "on"} {
                 dev N015 MO$nm$b\_$n [X $uA] $yo
-                # inner contact to the vss rail, outer contact to the trunk
-                sR metal1 [expr {$uVss}] [expr {$yd-0.08}] [expr {$uA-0.155}] [expr {$yd+0.08}]
-                sR metal1 [expr {$uA+0.155}] [expr {$yd-0.08}] [expr {$uA+0.95}] [expr {$yd+0.08}]
-                V 1 [X [expr {$uA+0.85}]] $yd
-                H metal2 [X [expr {$uA+0.85}]] [X $ut] $yd
+                # inner contact to the bus, outer contact to the vss rail
+                sR metal1 [expr {$ut}] [expr {$yd-0.08}] [expr {$uA-0.155}] [expr {$yd+0.08}]
+                V 1 [X $ut] $yd
+                sR metal1 [expr {$uA+0.155}] [expr {$yd-0.08}] [expr {$uVss}] [expr {$yd+0.08}]
                 # gate riser, then in to the code line
                 sR metal1 [expr {$uA-0.15}] [expr {$yo+0.155}] [expr {$uA+0.15}] [expr {$yg+0.15}]
                 S 1 3 [X $uA] $yg
@@ -259,7 +258,7 @@ proc bands_half {} {
         set ds {}
         foreach t $band($b,ties) {
             lassign $t kind yo yd yg
-            lappend ds [list $yd $ut [expr {$kind eq "on" ? $uA+1.05 : $uB-0.7}]]
+            lappend ds [list $yd $ut [expr {$kind eq "on" ? $ut : $uB-0.7}]]
         }
         foreach f $band($b,sw) { lappend ds [list [lindex $f 1] 0.125 $ut] }
         lappend ds [list $::blk($b,ym) $ut $ut]
@@ -326,9 +325,9 @@ foreach side {-1 1} {
         Vt metal3 [X [dict get $trunk $b]] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.4
     }
     # vss rail on a p-tap strip, up to the fixed unit's drop
-    sR metal1 0.8 -3.25 1.1 [expr {$yF+0.15}]
-    sR psd 0.77 2.0 1.13 [expr {$band(0,end)+0.2}]
-    sR psc 0.87 2.1 1.03 [expr {$band(0,end)+0.1}]
+    sR metal1 [expr {$uVss-0.15}] -3.25 [expr {$uVss+0.15}] [expr {$yF+0.15}]
+    sR psd [expr {$uVss-0.18}] 2.0 [expr {$uVss+0.18}] [expr {$band(0,end)+0.2}]
+    sR psc [expr {$uVss-0.08}] 2.1 [expr {$uVss+0.08}] [expr {$band(0,end)+0.1}]
     S 1 3 [X $uVss] -3.05
     # leg rail on Metal4, clear of the tie well, from the ring's drop
     set offs {}
@@ -338,7 +337,7 @@ foreach side {-1 1} {
     Vt metal4 [X [expr {$uC1-1.0}]] 1.0 $yLeg
     H metal4 [X $uRfp] [X [expr {$uC1-1.0}]] 1.0
     # off-tie well: taps under a tie_well rail, every 8 um for LU.a
-    sR nwell 3.115 1.8 7.1 [expr {$otop+1.0}]
+    sR nwell 3.415 1.8 7.4 [expr {$otop+1.0}]
     sR metal1 [expr {$uWell-0.15}] -2.35 [expr {$uWell+0.15}] [expr {$otop+0.4}]
     for {set yt 2.6} {$yt < $otop+0.4} {set yt [expr {$yt+8.0}]} {
         sR hvnsd [expr {$uWell-0.18}] [expr {$yt-0.18}] [expr {$uWell+0.18}] [expr {$yt+0.18}]
@@ -365,7 +364,7 @@ foreach {name x} {MD1 -8.3 MD2 0 MD3 8.3} {
 # tie_well: MD1 diode, MD2 source and well, both off-tie wells
 V 1 -10.45 [expr {$yD+0.05}]
 Vt metal2 -10.45 [expr {$yD+0.05}] -2.2
-H metal2 -10.45 6.3 -2.2
+H metal2 -10.45 6.6 -2.2
 V 1 2.22 [expr {$yD-1.0}]
 Vt metal2 2.22 [expr {$yD-1.0}] -2.2
 # divider_low: MD2 diode, MD3 source and well
@@ -378,7 +377,7 @@ H metal2 -2.15 10.52 -6.6
 V 1 6.15 [expr {$yD+0.05}]
 Vt metal2 6.15 [expr {$yD+0.05}] -3.05
 V 2 6.15 -3.05
-H metal3 -0.95 6.15 -3.05
+H metal3 -2.8 6.15 -3.05
 
 # LABELS
 # Ports in the schematic's order; the middle nodes and tie_well for the benches' probes.
@@ -396,7 +395,7 @@ foreach b {0 1 2 3 4} {
     incr idx
 }
 L vout metal1 -6.08 [expr {$yD-0.6}] 8
-L vss metal1 -0.95 $ymid 9
+L vss metal1 -$uVss $ymid 9
 foreach b {0 1 2 3 4} {
     L mp$b metal3 -$uBus $blk($b,ym)
     L mn$b metal3 $uBus $blk($b,ym)
