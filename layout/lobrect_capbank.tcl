@@ -11,14 +11,9 @@ proc R {layer x1 y1 x2 y2} {
     box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
     paint $layer
 }
-proc Er {layer x1 y1 x2 y2} {
-    box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
-    erase $layer
-}
 set side -1
 proc X {u} { return [expr {$::side*$u}] }
 proc sR {layer u1 y1 u2 y2} { R $layer [X $u1] $y1 [X $u2] $y2 }
-proc sEr {layer u1 y1 u2 y2} { Er $layer [X $u1] $y1 [X $u2] $y2 }
 proc H {layer x1 x2 y {w 0.3}} { set h [expr {$w/2.0}]; R $layer $x1 [expr {$y-$h}] $x2 [expr {$y+$h}] }
 proc Vt {layer x y1 y2 {w 0.3}} { set h [expr {$w/2.0}]; R $layer [expr {$x-$h}] $y1 [expr {$x+$h}] $y2 }
 
@@ -65,7 +60,6 @@ proc dev {kind name x y} {
 # nodes short. The drain stubs of a band are all its middle node, so they only keep clear of
 # the gate pads they pass over.
 set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 1.2
-set trunk {4 1.2 3 1.2 2 1.2 1 1.2 0 1.2}
 set nsw {4 4 3 2 2 1 1 1 0 1}
 set wsw {4 N32 3 N32 2 N32 1 N16 0 N08}
 set hsw {N32 1.875 N16 1.075 N08 0.675}
@@ -92,9 +86,7 @@ foreach b {4 3 2 1 0} {
     # band are one net, and those closer than that are joined by a fill
     set yc(on) [expr {$start+0.6}]; set yc(off) [expr {$start+0.6}]
     set band($b,ties) {}
-    # an off tie's source drops 0.7 um below its drain to reach the leg rail on Metal4, and
-    # that drop's pads keep clear of the drain stubs as well
-    set gA {}; set gB {}; set dA {}; set dB {}; set sS {}
+    set gA {}; set dB {}
     foreach t $order {
         while 1 {
             if {$t eq "on"} {
@@ -102,35 +94,23 @@ foreach b {4 3 2 1 0} {
                 if {[clear $yg $dB]} break
             } else {
                 set yo [expr {$yc(off)+0.9}]; set yd [expr {$yo-0.095}]; set yg [expr {$yo+0.9}]; set h 2.0
-                set yS [expr {$yd-0.7}]
                 if {[clear $yd $gA]} break
             }
             set yc($t) [expr {$yc($t)+0.05}]
         }
-        if {$t eq "on"} { lappend gA $yg; lappend dA $yd } else { lappend gB $yg; lappend dB $yd; lappend sS $yS }
+        if {$t eq "on"} { lappend gA $yg } else { lappend dB $yd }
         lappend band($b,ties) [list $t $yo $yd $yg]
         set yc($t) [expr {$yc($t)+$h}]
     }
-    set used {}
     set band($b,sw) {}
     set kind [dict get $wsw $b]
     set hb [dict get $hsw $kind]
     set ys $start
     for {set k 0} {$k < [dict get $nsw $b]} {incr k} {
-        while 1 {
-            set yo [expr {$ys+$hb}]
-            set found ""
-            for {set yt [expr {$yo-$hb+0.35}]} {$yt <= $yo+$hb-0.9} {set yt [expr {$yt+0.05}]} {
-                if {[clear $yt $used]} { set found $yt; break }
-            }
-            if {$found ne ""} break
-            set ys [expr {$ys+0.1}]
-        }
-        lappend band($b,sw) [list $yo $found]
+        set yo [expr {$ys+$hb}]
+        lappend band($b,sw) [list $yo [expr {$yo-$hb+0.35}]]
         set ys [expr {$yo+$hb+0.7}]
     }
-    set band($b,used) [concat $gA $gB $dA $dB [lmap f $band($b,sw) {lindex $f 1}]]
-    set band($b,sS) $sS
     set band($b,start) $start
     set band($b,end) [expr {max($yc(on),$yc(off),$ys)}]
     set y0 [expr {$band($b,end)+0.8}]
@@ -144,7 +124,7 @@ foreach b {4 3 2 1 0} {
 # two nets are 1.8 um apart and units of one net 0.6 um.
 set unit 1.145
 set uC1 8.6; set uC2 10.345; set uC3 13.29
-set same 1.745; set other 2.945
+set same 1.745
 
 # block b: its rows, centred on its band where the blocks above and below allow
 set nrow {4 8 3 4 2 2 1 1 0 1}
@@ -169,7 +149,7 @@ proc drop {u y} {
 }
 
 proc array_half {} {
-    global unit uC1 uC2 uC3 same blk ringBot ringTop yLeg yF trunk nrow band
+    global unit uC1 uC2 uC3 same blk ringBot ringTop yLeg yF uBus nrow band
     # dummy ring on the leg
     foreach yb [list $ringBot $ringTop] {
         foreach u [list $uC1 $uC2] { unitcap $u $yb }
@@ -186,7 +166,7 @@ proc array_half {} {
         sR via5 [expr {$uC3+$unit+1.12}] [expr {$y-0.31}] [expr {$uC3+$unit+1.74}] [expr {$y+0.31}]
     }
     drop $uC1 $yLeg
-    # one Metal5 block per bit, dropped to its trunk on Metal4
+    # one Metal5 block per bit, strapped on Metal5 to its bus
     foreach b {4 3 2 1 0} {
         set r [dict get $nrow $b]
         for {set k 0} {$k < $r} {incr k} {
@@ -200,10 +180,10 @@ proc array_half {} {
         set ym [expr {($blk($b,bot)+$blk($b,top))/2.0}]
         if {abs($ym-$band($b,start)) < 0.65} { set ym [expr {$band($b,start)+0.65}] }
         set ::blk($b,ym) $ym
-        set ut [dict get $trunk $b]
+        set ut $uBus
         sR metal5 [expr {$ut-0.3}] [expr {$ym-0.3}] [expr {$uC1-0.6}] [expr {$ym+0.3}]
         S 3 5 [X $ut] $ym
-        lappend ::trunkY($::side,$b) $ym
+        lappend ::busY($::side,$b) $ym
     }
     # fixed unit above the ring: top plate on the sheet, bottom plate to vss
     set fb [expr {$yF-$unit/2.0}]
@@ -217,10 +197,10 @@ proc array_half {} {
 }
 
 proc bands_half {} {
-    global band uA uB uVss uRfp trunk wsw hsw
+    global band uA uB uVss uRfp uBus wsw hsw
     set s $::side
     foreach b {4 3 2 1 0} {
-        set ut [dict get $trunk $b]
+        set ut $uBus
         set n 0
         set gA {}; set gB {}
         foreach t $band($b,ties) {
@@ -232,25 +212,24 @@ proc bands_half {} {
                 sR metal1 [expr {$ut}] [expr {$yd-0.08}] [expr {$uA-0.155}] [expr {$yd+0.08}]
                 V 1 [X $ut] $yd
                 sR metal1 [expr {$uA+0.155}] [expr {$yd-0.08}] [expr {$uVss}] [expr {$yd+0.08}]
-                # gate riser, then in to the code line
+                # gate riser up to the column's code line
                 sR metal1 [expr {$uA-0.15}] [expr {$yo+0.155}] [expr {$uA+0.15}] [expr {$yg+0.15}]
                 S 1 3 [X $uA] $yg
                 lappend gA $yg
             } else {
                 dev HP MT$nm$b\_$n [X $uB] $yo
-                # inner contact to the trunk, outer contact to the leg rail
+                # inner contact to the bus; the outer one drops 0.7 um to the leg rail on Metal4
                 sR metal1 [expr {$uB-0.545}] [expr {$yd-0.08}] [expr {$uB-0.8}] [expr {$yd+0.08}]
                 V 1 [X [expr {$uB-0.9}]] $yd
                 H metal2 [X [expr {$uB-0.9}]] [X $ut] $yd
                 sR metal1 [expr {$uB+0.285}] [expr {$yd-0.08}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
                 sR metal1 [expr {$uRfp-0.15}] [expr {$yd-0.85}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
                 S 1 4 [X $uRfp] [expr {$yd-0.7}]
-                lappend ::legY $s [expr {$yd-0.7}]
                 sR metal1 [expr {$uB-0.15}] [expr {$yo+0.195}] [expr {$uB+0.15}] [expr {$yg+0.15}]
                 S 1 3 [X $uB] $yg
                 lappend gB $yg
             }
-            lappend ::trunkY($s,$b) $yd
+            lappend ::busY($s,$b) $yd
             incr n
         }
         # drain stubs closer than 0.62 um are joined where they run side by side and share
@@ -289,7 +268,7 @@ proc bands_half {} {
 }
 
 proc switches {} {
-    global band trunk wsw hsw
+    global band uBus wsw hsw
     foreach b {4 3 2 1 0} {
         set kind [dict get $wsw $b]
         set hb [dict get $hsw $kind]
@@ -298,10 +277,10 @@ proc switches {} {
             lassign $f yo yt
             dev $kind MS$b\_$k 0 $yo
             foreach s {-1 1} {
-                set ut [dict get $trunk $b]
+                set ut $uBus
                 Vsw [expr {$s*0.255}] $yt
                 H metal2 [expr {$s*0.255}] [expr {$s*$ut}] $yt
-                lappend ::trunkY($s,$b) $yt
+                lappend ::busY($s,$b) $yt
             }
             R metal1 -0.15 [expr {$yo+$hb-0.23}] 0.15 [expr {$yo+$hb+0.25}]
             S 1 3 0 [expr {$yo+$hb+0.1}]
@@ -318,11 +297,11 @@ foreach side {-1 1} {
     set ::side $side
     array_half
     bands_half
-    # trunks
+    # middle-node bus, one piece per band
     foreach b {4 3 2 1 0} {
-        set ys $::trunkY($side,$b)
+        set ys $::busY($side,$b)
         set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
-        Vt metal3 [X [dict get $trunk $b]] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.4
+        Vt metal3 [X $uBus] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.4
     }
     # vss rail on a p-tap strip, up to the fixed unit's drop
     sR metal1 [expr {$uVss-0.15}] -3.25 [expr {$uVss+0.15}] [expr {$yF+0.15}]
