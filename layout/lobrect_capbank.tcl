@@ -118,55 +118,53 @@ foreach b {4 3 2 1 0} {
 }
 
 # ARRAY
-# Unit top plates share one TopMetal1 sheet on the leg; bottom plates are one Metal5 block
-# per bit, the middle node. The ring of dummy units sits on the leg's own Metal5 under the
-# same sheet, so each dummy is shorted. Different Metal5 nets keep 0.6 um apart, so units of
-# two nets are 1.8 um apart and units of one net 0.6 um.
+# The leg is on the top plates and the middle node on the Metal5 bottom plates. Each bit is one
+# Metal5 island of units 0.6 um apart, and islands of two bits are 0.6 um apart. One TopMetal1
+# strap per leg runs over the islands, so it sees almost no substrate.
 set unit 1.145
-set uC1 8.6; set uC2 10.345; set uC3 13.29
+set uC1 8.6; set uC2 10.345
 set same 1.745
-
-# block b: its rows, centred on its band where the blocks above and below allow
 set nrow {4 8 3 4 2 2 1 1 0 1}
-set prevTop -1e9
-foreach b {4 3 2 1 0} {
-    set h [expr {[dict get $nrow $b]*$same-0.6}]
-    set bot [expr {($band($b,start)+$band($b,end))/2.0-$h/2.0}]
-    if {$bot < $prevTop+1.8} { set bot [expr {$prevTop+1.8}] }
-    set blk($b,bot) $bot
-    set blk($b,top) [expr {$bot+$h}]
-    set prevTop $blk($b,top)
+
+# islands packed down from bit 0, which sits level with its band
+set top [expr {($band(0,start)+$band(0,end)+$unit)/2.0}]
+foreach b {0 1 2 3 4} {
+    set blk($b,top) $top
+    set blk($b,bot) [expr {$top-[dict get $nrow $b]*$same+0.6}]
+    # strap where the island meets its band, clear of the band's Metal4 code link
+    set lo [expr {max($blk($b,bot)+0.3,$band($b,start)+0.65)}]
+    set hi [expr {min($blk($b,top)-0.3,$band($b,end))}]
+    set blk($b,ym) [expr {($lo+$hi)/2.0}]
+    set top [expr {$blk($b,bot)-1.8}]
 }
-set ringBot [expr {$blk(4,bot)-1.8-$unit}]
-set ringTop [expr {$blk(0,top)+1.8}]
-set yLeg [expr {$ringBot+$unit/2.0}]
-set yF [expr {max($ringTop+$unit,$band(0,end)+0.4)+1.8+$unit/2.0}]
+set yTap [expr {$blk(4,bot)-1.51}]
+set strapBot [expr {$yTap-0.63}]
+set dummyBot [expr {$strapBot-1.89-$unit}]
+set dummyTop [expr {$blk(0,top)+2.14}]
 
 proc unitcap {u ybot} { sR mimcc $u $ybot [expr {$u+$::unit}] [expr {$ybot+$::unit}] }
-proc drop {u y} {
-    sR metal5 [expr {$u-1.3}] [expr {$y-0.35}] [expr {$u-0.6}] [expr {$y+0.35}]
-    V 4 [X [expr {$u-1.0}]] $y
+
+# Dummy pair: both plates on vss through a local p-tap, with its own TopMetal1 pad 1.64 um
+# from the leg strap (TM1.b).
+proc dummies {yb} {
+    global unit uC1 uC2
+    unitcap $uC1 $yb
+    unitcap $uC2 $yb
+    sR metal5 [expr {$uC1-0.6}] [expr {$yb-0.6}] [expr {$uC2+$unit+0.6}] [expr {$yb+$unit+0.6}]
+    set y [expr {$yb+$unit/2.0}]
+    sR metal5 6.76 [expr {$y-0.31}] [expr {$uC1-0.6}] [expr {$y+0.31}]
+    sR via5 6.76 [expr {$y-0.31}] 7.38 [expr {$y+0.31}]
+    sR metal6 6.44 [expr {$yb-0.25}] [expr {$uC2+$unit+0.25}] [expr {$yb+$unit+0.25}]
+    S 1 5 [X 7.65] $y
+    sR metal1 7.5 [expr {$y-0.15}] 8.45 [expr {$y+0.15}]
+    sR psd 8.0 [expr {$y-0.25}] 8.5 [expr {$y+0.25}]
+    sR psc 8.17 [expr {$y-0.08}] 8.33 [expr {$y+0.08}]
 }
 
 proc array_half {} {
-    global unit uC1 uC2 uC3 same blk ringBot ringTop yLeg yF uBus nrow band
-    # dummy ring on the leg
-    foreach yb [list $ringBot $ringTop] {
-        foreach u [list $uC1 $uC2] { unitcap $u $yb }
-        sR metal5 [expr {$uC1-0.6}] [expr {$yb-0.6}] [expr {$uC3+$unit+0.6}] [expr {$yb+$unit+0.6}]
-    }
-    set n [expr {int(floor(($ringTop-$ringBot)/$same+1e-6))}]
-    set step [expr {($ringTop-$ringBot)/$n}]
-    for {set k 0} {$k <= $n} {incr k} { unitcap $uC3 [expr {$ringBot+$k*$step}] }
-    sR metal5 [expr {$uC3-0.6}] [expr {$ringBot-0.6}] [expr {$uC3+$unit+0.6}] [expr {$ringTop+$unit+0.6}]
-    # sheet to ring, clear of the units by MIM.c + MIM.d + M5.b
-    set ymid [expr {($ringBot+$ringTop+$unit)/2.0}]
-    foreach y [list [expr {$ringBot+$unit/2.0}] $ymid [expr {$ringTop+$unit/2.0}]] {
-        sR metal5 [expr {$uC3+$unit+0.6}] [expr {$y-0.31}] [expr {$uC3+$unit+1.74}] [expr {$y+0.31}]
-        sR via5 [expr {$uC3+$unit+1.12}] [expr {$y-0.31}] [expr {$uC3+$unit+1.74}] [expr {$y+0.31}]
-    }
-    drop $uC1 $yLeg
-    # one Metal5 block per bit, strapped on Metal5 to its bus
+    global unit uC1 uC2 same blk uBus nrow yTap strapBot dummyBot dummyTop
+
+    # bit islands and their straps to the bus
     foreach b {4 3 2 1 0} {
         set r [dict get $nrow $b]
         for {set k 0} {$k < $r} {incr k} {
@@ -176,24 +174,24 @@ proc array_half {} {
         }
         set uR [expr {$b > 0 ? $uC2+$unit+0.6 : $uC1+$unit+0.6}]
         sR metal5 [expr {$uC1-0.6}] [expr {$blk($b,bot)-0.6}] $uR [expr {$blk($b,top)+0.6}]
-        # strap clear of the band's Metal4 code link
-        set ym [expr {($blk($b,bot)+$blk($b,top))/2.0}]
-        if {abs($ym-$band($b,start)) < 0.65} { set ym [expr {$band($b,start)+0.65}] }
-        set ::blk($b,ym) $ym
-        set ut $uBus
-        sR metal5 [expr {$ut-0.3}] [expr {$ym-0.3}] [expr {$uC1-0.6}] [expr {$ym+0.3}]
-        S 3 5 [X $ut] $ym
+        set ym $blk($b,ym)
+        sR metal5 [expr {$uBus-0.3}] [expr {$ym-0.3}] [expr {$uC1-0.6}] [expr {$ym+0.3}]
+        S 3 5 [X $uBus] $ym
         lappend ::busY($::side,$b) $ym
     }
-    # fixed unit above the ring: top plate on the sheet, bottom plate to vss
-    set fb [expr {$yF-$unit/2.0}]
-    unitcap $uC1 $fb
-    sR metal5 [expr {$uC1-0.6}] [expr {$fb-0.6}] [expr {$uC1+$unit+0.6}] [expr {$fb+$unit+0.6}]
-    drop $uC1 $yF
-    H metal4 [X [expr {$uC1-1.0}]] [X $::uVss] $yF
-    S 1 4 [X $::uVss] $yF
-    # the leg's TopMetal1 sheet
-    sR metal6 [expr {$uC1-0.25}] [expr {$ringBot-0.25}] [expr {$uC3+$unit+2.06}] [expr {$fb+$unit+0.25}]
+
+    # leg strap, narrowed to one column over bit 0
+    sR metal6 [expr {$uC1-0.25}] $strapBot [expr {$uC2+$unit+0.25}] [expr {$blk(1,top)+0.25}]
+    sR metal6 [expr {$uC1-0.25}] [expr {$blk(1,top)}] [expr {$uC1+1.395}] [expr {$blk(0,top)+0.25}]
+
+    # leg tap below bit 4, down to the leg rail
+    sR metal5 [expr {$uC1-1.2}] [expr {$yTap-0.31}] [expr {$uC1+0.82}] [expr {$yTap+0.31}]
+    sR via5 [expr {$uC1+0.2}] [expr {$yTap-0.31}] [expr {$uC1+0.82}] [expr {$yTap+0.31}]
+    V 4 [X [expr {$uC1-1.0}]] $yTap
+    H metal4 [X $::uRfp] [X [expr {$uC1-1.0}]] $yTap
+
+    dummies $dummyBot
+    dummies $dummyTop
 }
 
 proc bands_half {} {
@@ -303,18 +301,17 @@ foreach side {-1 1} {
         set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
         Vt metal3 [X $uBus] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.4
     }
-    # vss rail on a p-tap strip, up to the fixed unit's drop
-    sR metal1 [expr {$uVss-0.15}] -3.25 [expr {$uVss+0.15}] [expr {$yF+0.15}]
+    # vss rail on a p-tap strip
+    sR metal1 [expr {$uVss-0.15}] -3.25 [expr {$uVss+0.15}] [expr {$band(0,end)+0.2}]
     sR psd [expr {$uVss-0.18}] 2.0 [expr {$uVss+0.18}] [expr {$band(0,end)+0.2}]
     sR psc [expr {$uVss-0.08}] 2.1 [expr {$uVss+0.08}] [expr {$band(0,end)+0.1}]
     S 1 3 [X $uVss] -3.05
-    # leg rail on Metal4, clear of the tie well, from the ring's drop
+    # leg rail on Metal4, only as long as the off ties and the tap need
     set offs {}
     foreach b {4 3 2 1 0} { foreach t $band($b,ties) { if {[lindex $t 0] eq "off"} { lappend offs [lindex $t 2] } } }
     set otop [tcl::mathfunc::max {*}$offs]
-    Vt metal4 [X $uRfp] 0.8 [expr {$otop-0.5}]
-    Vt metal4 [X [expr {$uC1-1.0}]] 1.0 $yLeg
-    H metal4 [X $uRfp] [X [expr {$uC1-1.0}]] 1.0
+    set obot [expr {min([tcl::mathfunc::min {*}$offs]-0.9,$yTap-0.15)}]
+    Vt metal4 [X $uRfp] $obot [expr {$otop-0.5}]
     # off-tie well: taps under a tie_well rail, every 8 um for LU.a
     sR nwell 3.415 1.8 7.4 [expr {$otop+1.0}]
     sR metal1 [expr {$uWell-0.15}] -2.35 [expr {$uWell+0.15}] [expr {$otop+0.4}]

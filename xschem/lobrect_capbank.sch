@@ -13,15 +13,6 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=code3}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=code4}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vout}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
-T {FIXED PAIR} -200 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CFP model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=CFN model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 170 0 0 {name=l3 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} -200 230 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {one unit a leg: part of the nominal C
-that needs no gate drive at cold start} -170 80 0 0 0.2 0.2 {}
 T {BIT 0} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=code0}
