@@ -38,9 +38,9 @@ proc Vsw {x y} {
 # Generator, parameters, and the offset of the device origin (gate centre) from the box
 # corner the generator is given.
 array set KIND {
-    N08  {sg13_lv_nmos {w 0.8 l 0.13 nf 1 guard 0} 0.405 0.675}
-    N16  {sg13_lv_nmos {w 1.6 l 0.13 nf 1 guard 0} 0.405 1.075}
-    N32  {sg13_lv_nmos {w 3.2 l 0.13 nf 1 guard 0} 0.405 1.875}
+    N07  {sg13_lv_nmos {w 0.7 l 0.13 nf 1 guard 0} 0.405 0.625}
+    N14  {sg13_lv_nmos {w 1.4 l 0.13 nf 1 guard 0} 0.405 0.975}
+    N28  {sg13_lv_nmos {w 2.8 l 0.13 nf 1 guard 0} 0.405 1.675}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1 guard 0} 1.185 0.865}
     PD   {sg13_lv_pmos {w 0.15 l 4.0 nf 1 guard 0} 2.68 0.56}
@@ -61,8 +61,8 @@ proc dev {kind name x y} {
 # the gate pads they pass over.
 set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 1.2
 set nsw {4 4 3 2 2 1 1 1 0 1}
-set wsw {4 N32 3 N32 2 N32 1 N16 0 N08}
-set hsw {N32 1.875 N16 1.075 N08 0.675}
+set wsw {4 N28 3 N28 2 N28 1 N14 0 N07}
+set hsw {N28 1.675 N14 0.975 N07 0.625}
 set non {4 8 3 4 2 2 1 1 0 1}
 set noff {4 4 3 2 2 1 1 1 0 1}
 

@@ -14,12 +14,12 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=code4}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vout}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {BIT 0} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 120 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 70 0 1 {name=l7 sig_type=std_logic lab=mp0}
 C {lab_pin.sym} 120 130 0 1 {name=l8 sig_type=std_logic lab=mn0}
-T {switch, 0.8 um a unit pair} 140 140 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair} 140 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MOP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l9 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 520 100 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -52,12 +52,12 @@ T {1.145 um units: a 1.14 um square is 1.2996 um2, under MIM.f
 top plate on the leg, so the large Metal5 bottom plate loads
 the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 700 0 0 {name=l29 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 120 700 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 670 0 1 {name=l31 sig_type=std_logic lab=mp1}
 C {lab_pin.sym} 120 730 0 1 {name=l32 sig_type=std_logic lab=mn1}
-T {switch, 0.8 um a unit pair} 140 740 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair} 140 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MOP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l33 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 520 700 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -88,12 +88,12 @@ C {lab_pin.sym} 1400 770 0 0 {name=l51 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 830 0 0 {name=l52 sig_type=std_logic lab=mn1}
 T {minimum units} 1440 700 0 0 0.2 0.2 {}
 T {BIT 2} 0 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1300 0 0 {name=l53 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 120 1300 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1270 0 1 {name=l55 sig_type=std_logic lab=mp2}
 C {lab_pin.sym} 120 1330 0 1 {name=l56 sig_type=std_logic lab=mn2}
-T {switch, 0.8 um a unit pair, one 3.2 um finger} 140 1340 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair, one 2.8 um finger} 140 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1300 0 0 {name=MOP2[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1300 0 0 {name=l57 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 520 1300 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 1400 1370 0 0 {name=l75 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 1430 0 0 {name=l76 sig_type=std_logic lab=mn2}
 T {minimum units} 1440 1300 0 0 0.2 0.2 {}
 T {BIT 3} 0 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1900 0 0 {name=l77 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 120 1900 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1870 0 1 {name=l79 sig_type=std_logic lab=mp3}
 C {lab_pin.sym} 120 1930 0 1 {name=l80 sig_type=std_logic lab=mn3}
-T {switch, 0.8 um a unit pair, one 3.2 um finger per four units} 140 1940 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair, one 2.8 um finger per four units} 140 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MOP3[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1900 0 0 {name=l81 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 520 1900 0 1 {name=l82 sig_type=std_logic lab=vss}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 120 2530 0 1 {name=l104 sig_type=std_logic lab=mn4}
-T {switch, 0.8 um a unit pair, one 3.2 um finger per four units} 140 2540 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair, one 2.8 um finger per four units} 140 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[7:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l105 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 520 2500 0 1 {name=l106 sig_type=std_logic lab=vss}
