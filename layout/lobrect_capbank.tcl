@@ -59,7 +59,7 @@ proc dev {kind name x y} {
 # switches, and its block's Metal5 strap comes in over the ties, which keeps the middle
 # nodes short. The drain stubs of a band are all its middle node, so they only keep clear of
 # the gate pads they pass over.
-set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 1.2
+set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 0.95
 set nsw {4 4 3 2 2 1 1 1 0 1}
 set wsw {4 N28 3 N28 2 N28 1 N14 0 N07}
 set hsw {N28 1.675 N14 0.975 N07 0.625}
@@ -299,7 +299,7 @@ foreach side {-1 1} {
     foreach b {4 3 2 1 0} {
         set ys $::busY($side,$b)
         set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
-        Vt metal3 [X $uBus] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.4
+        Vt metal3 [X $uBus] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.2
     }
     # vss rail on a p-tap strip
     sR metal1 [expr {$uVss-0.15}] -3.25 [expr {$uVss+0.15}] [expr {$band(0,end)+0.2}]
