@@ -122,15 +122,16 @@ foreach b {4 3 2 1 0} {
 # Metal5 island of units 0.6 um apart, and islands of two bits are 0.6 um apart. One TopMetal1
 # strap per leg runs over the islands, so it sees almost no substrate.
 set unit 1.145
+set unit0 1.26      ;# LSB unit, larger to make up for its share of the middle-node wiring
 set uC1 8.6; set uC2 10.345
 set same 1.745
 set nrow {4 8 3 4 2 2 1 1 0 1}
 
 # islands packed down from bit 0, which sits level with its band
-set top [expr {($band(0,start)+$band(0,end)+$unit)/2.0}]
+set top [expr {($band(0,start)+$band(0,end)+$unit0)/2.0}]
 foreach b {0 1 2 3 4} {
     set blk($b,top) $top
-    set blk($b,bot) [expr {$top-[dict get $nrow $b]*$same+0.6}]
+    set blk($b,bot) [expr {$b == 0 ? $top-$unit0 : $top-[dict get $nrow $b]*$same+0.6}]
     # strap where the island meets its band, clear of the band's Metal4 code link
     set lo [expr {max($blk($b,bot)+0.3,$band($b,start)+0.65)}]
     set hi [expr {min($blk($b,top)-0.3,$band($b,end))}]
@@ -142,7 +143,10 @@ set strapBot [expr {$yTap-0.63}]
 set dummyBot [expr {$strapBot-1.89-$unit}]
 set dummyTop [expr {$blk(0,top)+2.14}]
 
-proc unitcap {u ybot} { sR mimcc $u $ybot [expr {$u+$::unit}] [expr {$ybot+$::unit}] }
+proc unitcap {u ybot {size 0}} {
+    if {$size == 0} { set size $::unit }
+    sR mimcc $u $ybot [expr {$u+$size}] [expr {$ybot+$size}]
+}
 
 # Dummy pair: both plates on vss through a local p-tap, with its own TopMetal1 pad 1.64 um
 # from the leg strap (TM1.b).
@@ -162,17 +166,21 @@ proc dummies {yb} {
 }
 
 proc array_half {} {
-    global unit uC1 uC2 same blk uBus nrow yTap strapBot dummyBot dummyTop
+    global unit unit0 uC1 uC2 same blk uBus nrow yTap strapBot dummyBot dummyTop
 
     # bit islands and their straps to the bus
     foreach b {4 3 2 1 0} {
         set r [dict get $nrow $b]
         for {set k 0} {$k < $r} {incr k} {
             set yb [expr {$blk($b,bot)+$k*$same}]
-            unitcap $uC1 $yb
-            if {$b > 0} { unitcap $uC2 $yb }
+            if {$b > 0} {
+                unitcap $uC1 $yb
+                unitcap $uC2 $yb
+            } else {
+                unitcap $uC1 $yb $unit0
+            }
         }
-        set uR [expr {$b > 0 ? $uC2+$unit+0.6 : $uC1+$unit+0.6}]
+        set uR [expr {$b > 0 ? $uC2+$unit+0.6 : $uC1+$unit0+0.6}]
         sR metal5 [expr {$uC1-0.6}] [expr {$blk($b,bot)-0.6}] $uR [expr {$blk($b,top)+0.6}]
         set ym $blk($b,ym)
         sR metal5 [expr {$uBus-0.3}] [expr {$ym-0.3}] [expr {$uC1-0.6}] [expr {$ym+0.3}]
@@ -182,7 +190,7 @@ proc array_half {} {
 
     # leg strap, narrowed to one column over bit 0
     sR metal6 [expr {$uC1-0.25}] $strapBot [expr {$uC2+$unit+0.25}] [expr {$blk(1,top)+0.25}]
-    sR metal6 [expr {$uC1-0.25}] [expr {$blk(1,top)}] [expr {$uC1+1.395}] [expr {$blk(0,top)+0.25}]
+    sR metal6 [expr {$uC1-0.2}] [expr {$blk(1,top)}] [expr {$uC1+1.44}] [expr {$blk(0,top)+0.25}]
 
     # leg tap below bit 4, down to the leg rail
     sR metal5 [expr {$uC1-1.2}] [expr {$yTap-0.31}] [expr {$uC1+0.82}] [expr {$yTap+0.31}]

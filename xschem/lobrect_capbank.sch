@@ -42,15 +42,15 @@ C {lab_pin.sym} 1120 100 0 1 {name=l22 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 70 0 1 {name=l23 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 130 0 1 {name=l24 sig_type=std_logic lab=mn0}
 T {off ties, minimum hv} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.26e-6 l=1.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=mp0}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.26e-6 l=1.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=mn0}
-T {1.145 um units: a 1.14 um square is 1.2996 um2, under MIM.f
-top plate on the leg, so the large Metal5 bottom plate loads
-the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
+T {1.26 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
+and its own strap, so a plain unit gave a step 15 to 25 % short on the extraction.
+Top plate on the leg, so the Metal5 bottom plate loads the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 700 0 0 {name=l29 sig_type=std_logic lab=code1}
