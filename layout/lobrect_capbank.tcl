@@ -55,10 +55,10 @@ proc dev {kind name x y} {
 
 # BANDS
 # Each bit has a band: its switches on the centre line and, on each side, its on ties
-# (column A) and off ties (column B). The middle node runs on a short Metal3 bus beside the
-# switches, and its block's Metal5 strap comes in over the ties, which keeps the middle
-# nodes short. The drain stubs of a band are all its middle node, so they only keep clear of
-# the gate pads they pass over.
+# (column A) and off ties (column B). The middle node runs on a short, narrow Metal2 bus
+# halfway between the code line and the column A gate line, which are both AC ground, and its
+# island's Metal5 strap comes in over the ties. The drain stubs of a band are all its middle
+# node, so they only keep clear of the gate pads they pass over.
 set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 0.95
 set nsw {4 4 3 2 2 1 1 1 0 1}
 set wsw {4 N28 3 N28 2 N28 1 N14 0 N07}
@@ -184,7 +184,7 @@ proc array_half {} {
         sR metal5 [expr {$uC1-0.6}] [expr {$blk($b,bot)-0.6}] $uR [expr {$blk($b,top)+0.6}]
         set ym $blk($b,ym)
         sR metal5 [expr {$uBus-0.3}] [expr {$ym-0.3}] [expr {$uC1-0.6}] [expr {$ym+0.3}]
-        S 3 5 [X $uBus] $ym
+        S 2 5 [X $uBus] $ym
         lappend ::busY($::side,$b) $ym
     }
 
@@ -238,8 +238,7 @@ proc bands_half {} {
             lappend ::busY($s,$b) $yd
             incr n
         }
-        # drain stubs closer than 0.62 um are joined where they run side by side and share
-        # one via2 on the bus
+        # drain stubs closer than 0.62 um are joined where they run side by side
         set ds {}
         foreach t $band($b,ties) {
             lassign $t kind yo yd yg
@@ -259,7 +258,6 @@ proc bands_half {} {
                 if {$lo > $ut-0.2} { set lo [expr {$ut-0.2}] }
                 sR metal2 $lo [expr {$ya-0.2}] $hi [expr {$yb+0.2}]
             }
-            V 2 [X $ut] $y1
             set cl [list $d]
         }
         # gate lines of columns A and B on Metal3, tied to the code line on Metal4
@@ -307,7 +305,7 @@ foreach side {-1 1} {
     foreach b {4 3 2 1 0} {
         set ys $::busY($side,$b)
         set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
-        Vt metal3 [X $uBus] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.2
+        Vt metal2 [X $uBus] [expr {$lo-0.2}] [expr {$hi+0.2}] 0.2
     }
     # vss rail on a p-tap strip
     sR metal1 [expr {$uVss-0.15}] -3.25 [expr {$uVss+0.15}] [expr {$band(0,end)+0.2}]
@@ -381,8 +379,8 @@ foreach b {0 1 2 3 4} {
 L vout metal1 -6.08 [expr {$yD-0.6}] 8
 L vss metal1 -$uVss $ymid 9
 foreach b {0 1 2 3 4} {
-    L mp$b metal3 -$uBus $blk($b,ym)
-    L mn$b metal3 $uBus $blk($b,ym)
+    L mp$b metal2 -$uBus $blk($b,ym)
+    L mn$b metal2 $uBus $blk($b,ym)
 }
 L tie_well metal2 0 -2.2
 
