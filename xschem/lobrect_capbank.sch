@@ -213,17 +213,22 @@ C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
-T {Switch width trades Q against the code-0 load and the range. Per unit pair, with 0.8 V of drive
-(code-0 C with the fixed pair and range at typ, lowest Q from code 8 to 20 at slow_cold):
-0.7 um: 10.8 fF, 24.4 fF, 73
-0.8 um: 11.5 fF, 23.7 fF, 85 (chosen)
-0.9 um: 12.2 fF, 23.0 fF, 97
+T {Switch width trades Q against the code-0 load. Per unit pair, on the extraction with 0.8 V of drive
+(code-0 C and range at typ, lowest Q over codes 0 to 14 at slow_cold):
+0.7 um: 18.5 fF, 22.1 fF, 91 (chosen)
+0.8 um: 19.3 fF, 21.3 fF, 107
 Fingers stop at 3.2 um and every device is repeated rather than widened, so each bit has the
 same off-state load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
 0.04 pA at slow_cold and the operating point falls back to a transient start. At 2/3 of vout
-each tie is about 30 MOhm at typ, 5 GOhm at slow_cold and 1 MOhm at fast_hot, where it is
-under the 40/(w x) rule but costs little Q because it shunts the unit capacitor, not vss.
-One off tie per four units (one each on bits 0 to 2) keeps the fast_hot step error under 0.4 LSB.} 0 3480 0 0 0.2 0.2 {}
+each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
+A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, where x is the
+middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which bits 1 to 4
+meet at every corner. Bit 0 needs 1.3 MOhm and has 0.9 MOhm at fast_hot (branch Q 28), because
+its middle node is as heavy as its unit. Its share of the bank is small, and the bank keeps
+a Q of 98 or more at every code at fast_hot.
+One off tie per four units, and one each on bits 0 to 2.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V. Their count grows with the bit (one per
-two units) so that their off-state load scales like the units.} 0 3640 0 0 0.2 0.2 {}
+two units) so that their off-state load scales like the units. They also carry part of an on
+bit's current: one per four units saved 0.5 fF at code 0 but took the slow_cold Q at code 14
+from 91 to 88.} 0 3800 0 0 0.2 0.2 {}
