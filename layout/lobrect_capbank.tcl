@@ -26,11 +26,12 @@ proc V {n x y} {
     R via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 proc S {a b x y} { for {set n $a} {$n < $b} {incr n} { V $n $x $y } }
-# Via1 on a switch contact: a narrow, tall Metal2 pad, so that the pads on the two
-# contacts of one finger keep their spacing.
+# Via1 on a switch contact: a narrow Metal2 pad no taller than the via needs, because the
+# pads on the two contacts of one finger face each other 0.25 um apart across the middle
+# nodes. The stub to the bus meets the area rule.
 proc Vsw {x y} {
     R metal1 [expr {$x-0.13}] [expr {$y-0.15}] [expr {$x+0.13}] [expr {$y+0.15}]
-    R metal2 [expr {$x-0.13}] [expr {$y-0.3}] [expr {$x+0.13}] [expr {$y+0.3}]
+    R metal2 [expr {$x-0.13}] [expr {$y-0.15}] [expr {$x+0.13}] [expr {$y+0.15}]
     R via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 
