@@ -215,8 +215,8 @@ T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
 T {Switch width trades Q against the code-0 load. Per unit pair, on the extraction with 0.8 V of drive
 (code-0 C and range at typ, lowest Q over codes 0 to 14 at slow_cold):
-0.7 um: 18.5 fF, 22.1 fF, 91 (chosen)
-0.8 um: 19.3 fF, 21.3 fF, 107
+0.7 um: 18.3 fF, 22.3 fF, 90 (chosen)
+0.8 um: 19.1 fF, 21.5 fF, 106
 Fingers stop at 3.2 um and every device is repeated rather than widened, so each bit has the
 same off-state load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
@@ -224,9 +224,9 @@ T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
 A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, where x is the
 middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which bits 1 to 4
-meet at every corner. Bit 0 needs 1.3 MOhm and has 0.9 MOhm at fast_hot (branch Q 28), because
+meet at every corner. Bit 0 needs 1.25 MOhm and has 0.92 MOhm at fast_hot (branch Q 29), because
 its middle node is as heavy as its unit. Its share of the bank is small, and the bank keeps
-a Q of 98 or more at every code at fast_hot.
+a Q of 98 or more at every code at fast_hot. A longer bit-0 tie would meet the rule.
 One off tie per four units, and one each on bits 0 to 2.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V. Their count grows with the bit (one per
 two units) so that their off-state load scales like the units. They also carry part of an on
