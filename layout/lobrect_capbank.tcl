@@ -44,6 +44,7 @@ array set KIND {
     N28  {sg13_lv_nmos {w 2.8 l 0.13 nf 1 guard 0} 0.405 1.675}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1 guard 0} 1.185 0.865}
+    HPL  {sg13_hv_pmos {w 0.3 l 0.9 nf 1 guard 0} 1.41 0.865}
     PD   {sg13_lv_pmos {w 0.15 l 4.0 nf 1 guard 0} 2.68 0.56}
 }
 proc dev {kind name x y} {
@@ -123,7 +124,7 @@ foreach b {4 3 2 1 0} {
 # Metal5 island of units 0.6 um apart, and islands of two bits are 0.6 um apart. One TopMetal1
 # strap per leg runs over the islands, so it sees almost no substrate.
 set unit 1.145
-set unit0 1.26      ;# LSB unit, larger to make up for its share of the middle-node wiring
+set unit0 1.27      ;# LSB unit, larger to make up for its share of the middle-node wiring
 set uC1 8.6; set uC2 10.345
 set same 1.745
 set nrow {4 8 3 4 2 2 1 1 0 1}
@@ -224,16 +225,24 @@ proc bands_half {} {
                 S 1 3 [X $uA] $yg
                 lappend gA $yg
             } else {
-                dev HP MT$nm$b\_$n [X $uB] $yo
+                # The bit-0 tie has a 0.9 um gate for the tie rule and sits 0.225 um further
+                # out, so its inner contact and the well edge stay where the others have them.
+                if {$b == 0} {
+                    set ug [expr {$uB+0.225}]; set uo [expr {$ug+0.51}]
+                    dev HPL MT$nm$b\_$n [X $ug] $yo
+                } else {
+                    set ug $uB; set uo [expr {$ug+0.285}]
+                    dev HP MT$nm$b\_$n [X $ug] $yo
+                }
                 # inner contact to the bus; the outer one drops 0.7 um to the leg rail on Metal4
                 sR metal1 [expr {$uB-0.545}] [expr {$yd-0.08}] [expr {$uB-0.8}] [expr {$yd+0.08}]
                 V 1 [X [expr {$uB-0.9}]] $yd
                 H metal2 [X [expr {$uB-0.9}]] [X $ut] $yd
-                sR metal1 [expr {$uB+0.285}] [expr {$yd-0.08}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
+                sR metal1 $uo [expr {$yd-0.08}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
                 sR metal1 [expr {$uRfp-0.15}] [expr {$yd-0.85}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
                 S 1 4 [X $uRfp] [expr {$yd-0.7}]
-                sR metal1 [expr {$uB-0.15}] [expr {$yo+0.195}] [expr {$uB+0.15}] [expr {$yg+0.15}]
-                S 1 3 [X $uB] $yg
+                sR metal1 [expr {$ug-0.15}] [expr {$yo+0.195}] [expr {$ug+0.15}] [expr {$yg+0.15}]
+                S 1 3 [X $ug] $yg
                 lappend gB $yg
             }
             lappend ::busY($s,$b) $yd

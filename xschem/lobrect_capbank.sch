@@ -31,24 +31,24 @@ C {lab_pin.sym} 720 100 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 70 0 1 {name=l15 sig_type=std_logic lab=mn0}
 C {lab_pin.sym} 720 130 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {on ties, minimum} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MTP0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MTP0 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 100 0 0 {name=l17 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 920 100 0 1 {name=l18 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 920 70 0 1 {name=l19 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 920 130 0 1 {name=l20 sig_type=std_logic lab=mp0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 100 0 0 {name=MTN0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 100 0 0 {name=MTN0 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 100 0 0 {name=l21 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 1120 100 0 1 {name=l22 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 70 0 1 {name=l23 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 130 0 1 {name=l24 sig_type=std_logic lab=mn0}
-T {off ties, minimum hv} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.26e-6 l=1.26e-6 m=1 spiceprefix=X}
+T {off ties, 0.9 um gate to meet the tie rule at fast_hot} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=mp0}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.26e-6 l=1.26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=mn0}
-T {1.26 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
+T {1.27 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
 and its own strap, so a plain unit gave a step 15 to 25 % short on the extraction.
 Top plate on the leg, so the Metal5 bottom plate loads the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
@@ -223,10 +223,9 @@ T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv
 0.04 pA at slow_cold and the operating point falls back to a transient start. At 2/3 of vout
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
 A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, where x is the
-middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which bits 1 to 4
-meet at every corner. Bit 0 needs 1.25 MOhm and has 0.92 MOhm at fast_hot (branch Q 29), because
-its middle node is as heavy as its unit. Its share of the bank is small, and the bank keeps
-a Q of 98 or more at every code at fast_hot. A longer bit-0 tie would meet the rule.
+middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which every bit
+meets at every corner. Bit 0 needs the most, 1.27 MOhm at fast_hot, because its middle node is
+as heavy as its unit, so its tie has a 0.9 um gate (4.3 MOhm) where a 0.45 um one gave 0.9 MOhm.
 One off tie per four units, and one each on bits 0 to 2.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V. Their count grows with the bit (one per
 two units) so that their off-state load scales like the units. They also carry part of an on
