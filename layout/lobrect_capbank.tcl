@@ -140,8 +140,27 @@ foreach b {0 1 2 3 4} {
     set blk($b,ym) [expr {($lo+$hi)/2.0}]
     set top [expr {$blk($b,bot)-1.8}]
 }
-set yTap [expr {$blk(4,bot)-1.51}]
-set strapBot [expr {$yTap-0.63}]
+
+# Each off tie reaches its leg through a TopVia1 pad at its outer contact and a TopMetal1
+# finger from the strap. The pad goes below the contact where it keeps clear of the Metal5 straps.
+set tieVias {}
+foreach b {4 3 2 1 0} {
+    foreach t $band($b,ties) {
+        lassign $t kind yo yd yg
+        if {$kind ne "off"} continue
+        foreach dy {-0.7 -1.0 -1.3 0.7 1.0} {
+            set yv [expr {$yd+$dy}]
+            set ok 1
+            foreach c {0 1 2 3 4} { if {abs($yv-$blk($c,ym)) < 0.85} { set ok 0 } }
+            if {$ok} break
+        }
+        dict set tieVia [g $yd] $yv
+        lappend tieVias $yv
+    }
+}
+set tieVias [lsort -real $tieVias]
+proc tie_via {yd} { return [dict get $::tieVia [g $yd]] }
+set strapBot [expr {min([lindex $tieVias 0]-0.82,$blk(4,bot)-0.25)}]
 set dummyBot [expr {$strapBot-1.89-$unit}]
 set dummyTop [expr {$blk(0,top)+2.14}]
 
@@ -194,11 +213,13 @@ proc array_half {} {
     sR metal6 [expr {$uC1-0.25}] $strapBot [expr {$uC2+$unit+0.25}] [expr {$blk(1,top)+0.25}]
     sR metal6 [expr {$uC1-0.2}] [expr {$blk(1,top)}] [expr {$uC1+1.44}] [expr {$blk(0,top)+0.25}]
 
-    # leg tap below bit 4, down to the leg rail
-    sR metal5 [expr {$uC1-1.2}] [expr {$yTap-0.31}] [expr {$uC1+0.82}] [expr {$yTap+0.31}]
-    sR via5 [expr {$uC1+0.2}] [expr {$yTap-0.31}] [expr {$uC1+0.82}] [expr {$yTap+0.31}]
-    V 4 [X [expr {$uC1-1.0}]] $yTap
-    H metal4 [X $::uRfp] [X [expr {$uC1-1.0}]] $yTap
+    # fingers out to the off ties, merged where TopMetal1 spacing would not fit between them
+    set run [list [lindex $::tieVias 0]]
+    foreach yv [concat [lrange $::tieVias 1 end] 1e9] {
+        if {$yv-[lindex $run end] < 3.28} { lappend run $yv; continue }
+        sR metal6 [expr {$::uRfp-0.82}] [expr {[lindex $run 0]-0.82}] $uC1 [expr {[lindex $run end]+0.82}]
+        set run [list $yv]
+    }
 
     dummies $dummyBot
     dummies $dummyTop
@@ -234,13 +255,16 @@ proc bands_half {} {
                     set ug $uB; set uo [expr {$ug+0.285}]
                     dev HP MT$nm$b\_$n [X $ug] $yo
                 }
-                # inner contact to the bus; the outer one drops 0.7 um to the leg rail on Metal4
+                # inner contact to the bus, outer contact up to the leg
                 sR metal1 [expr {$uB-0.545}] [expr {$yd-0.08}] [expr {$uB-0.8}] [expr {$yd+0.08}]
                 V 1 [X [expr {$uB-0.9}]] $yd
                 H metal2 [X [expr {$uB-0.9}]] [X $ut] $yd
                 sR metal1 $uo [expr {$yd-0.08}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
-                sR metal1 [expr {$uRfp-0.15}] [expr {$yd-0.85}] [expr {$uRfp+0.15}] [expr {$yd+0.08}]
-                S 1 4 [X $uRfp] [expr {$yd-0.7}]
+                set yv [tie_via $yd]
+                sR metal1 [expr {$uRfp-0.15}] [expr {min($yv-0.15,$yd-0.08)}] [expr {$uRfp+0.15}] [expr {max($yv+0.15,$yd+0.08)}]
+                S 1 5 [X $uRfp] $yv
+                sR metal5 [expr {$uRfp-0.31}] [expr {$yv-0.31}] [expr {$uRfp+0.31}] [expr {$yv+0.31}]
+                sR via5 [expr {$uRfp-0.31}] [expr {$yv-0.31}] [expr {$uRfp+0.31}] [expr {$yv+0.31}]
                 sR metal1 [expr {$ug-0.15}] [expr {$yo+0.195}] [expr {$ug+0.15}] [expr {$yg+0.15}]
                 S 1 3 [X $ug] $yg
                 lappend gB $yg
@@ -322,12 +346,9 @@ foreach side {-1 1} {
     sR psd [expr {$uVss-0.18}] 2.0 [expr {$uVss+0.18}] [expr {$band(0,end)+0.2}]
     sR psc [expr {$uVss-0.08}] 2.1 [expr {$uVss+0.08}] [expr {$band(0,end)+0.1}]
     S 1 3 [X $uVss] -3.05
-    # leg rail on Metal4, only as long as the off ties and the tap need
     set offs {}
     foreach b {4 3 2 1 0} { foreach t $band($b,ties) { if {[lindex $t 0] eq "off"} { lappend offs [lindex $t 2] } } }
     set otop [tcl::mathfunc::max {*}$offs]
-    set obot [expr {min([tcl::mathfunc::min {*}$offs]-0.9,$yTap-0.15)}]
-    Vt metal4 [X $uRfp] $obot [expr {$otop-0.5}]
     # off-tie well: taps under a tie_well rail, every 8 um for LU.a
     sR nwell 3.415 1.8 7.4 [expr {$otop+1.0}]
     sR metal1 [expr {$uWell-0.15}] -2.35 [expr {$uWell+0.15}] [expr {$otop+0.4}]
@@ -379,8 +400,8 @@ proc L {name layer x y {idx 0}} {
     if {$idx > 0} { port make $idx }
 }
 set ymid [expr {($band(4,start)+$band(0,end))/2.0}]
-L rfp metal4 -$uRfp $ymid 1
-L rfn metal4 $uRfp $ymid 2
+L rfp metal6 [expr {-$uC1-1.7}] $ymid 1
+L rfn metal6 [expr {$uC1+1.7}] $ymid 2
 set idx 3
 foreach b {0 1 2 3 4} {
     L code$b metal3 0 [expr {($band($b,start)+$band($b,end))/2.0}] $idx
