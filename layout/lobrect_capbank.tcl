@@ -301,7 +301,6 @@ proc bands_half {} {
         V 3 [X $uA] $yl
         V 3 [X $uB] $yl
         H metal4 0 [X $uB] $yl
-        V 3 0 $yl
     }
 }
 
@@ -321,11 +320,11 @@ proc switches {} {
                 lappend ::busY($s,$b) $yt
             }
             R metal1 -0.15 [expr {$yo+$hb-0.23}] 0.15 [expr {$yo+$hb+0.25}]
-            S 1 3 0 [expr {$yo+$hb+0.1}]
+            S 1 4 0 [expr {$yo+$hb+0.1}]
             incr k
         }
-        # code line on Metal3 along the band
-        Vt metal3 0 [expr {$band($b,start)-0.2}] [expr {$band($b,end)+0.2}]
+        # code line on Metal4 along the band, two levels above the switch contacts
+        Vt metal4 0 [expr {$band($b,start)-0.2}] [expr {$band($b,end)+0.2}]
     }
 }
 
@@ -404,7 +403,7 @@ L rfp metal6 [expr {-$uC1-1.7}] $ymid 1
 L rfn metal6 [expr {$uC1+1.7}] $ymid 2
 set idx 3
 foreach b {0 1 2 3 4} {
-    L code$b metal3 0 [expr {($band($b,start)+$band($b,end))/2.0}] $idx
+    L code$b metal4 0 [expr {($band($b,start)+$band($b,end))/2.0}] $idx
     incr idx
 }
 L vout metal1 -6.08 [expr {$yD-0.6}] 8
