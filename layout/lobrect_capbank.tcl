@@ -40,8 +40,8 @@ proc Vsw {x y} {
 # corner the generator is given.
 array set KIND {
     N07  {sg13_lv_nmos {w 0.7 l 0.13 nf 1 guard 0} 0.405 0.625}
-    N14  {sg13_lv_nmos {w 1.4 l 0.13 nf 1 guard 0} 0.405 0.975}
-    N28  {sg13_lv_nmos {w 2.8 l 0.13 nf 1 guard 0} 0.405 1.675}
+    N14  {sg13_lv_nmos {w 1.4 l 0.13 nf 1 guard 0 diffcov 50} 0.405 0.975}
+    N28  {sg13_lv_nmos {w 2.8 l 0.13 nf 1 guard 0 diffcov 50} 0.405 1.675}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1 guard 0} 1.185 0.865}
     HPL  {sg13_hv_pmos {w 0.3 l 0.9 nf 1 guard 0} 1.41 0.865}
@@ -110,7 +110,7 @@ foreach b {4 3 2 1 0} {
     set ys $start
     for {set k 0} {$k < [dict get $nsw $b]} {incr k} {
         set yo [expr {$ys+$hb}]
-        lappend band($b,sw) [list $yo [expr {$yo-$hb+0.35}]]
+        lappend band($b,sw) [list $yo [expr {$kind eq "N07" ? $yo-$hb+0.35 : $yo-0.2}]]
         set ys [expr {$yo+$hb+0.7}]
     }
     set band($b,start) $start
