@@ -66,7 +66,7 @@ set nsw {4 4 3 2 2 1 1 1 0 1}
 set wsw {4 N28 3 N28 2 N28 1 N14 0 N07}
 set hsw {N28 1.675 N14 0.975 N07 0.625}
 set non {4 8 3 4 2 2 1 1 0 1}
-set noff {4 4 3 2 2 1 1 1 0 1}
+set noff {4 1 3 1 2 1 1 1 0 1}
 
 proc clear {y used} {
     foreach v $used { if {abs($v-$y) < 0.62} { return 0 } }

@@ -141,17 +141,17 @@ C {lab_pin.sym} 720 1900 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1870 0 1 {name=l87 sig_type=std_logic lab=mn3}
 C {lab_pin.sym} 720 1930 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {on ties, one per two units} 540 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=MTP3[1:0] l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=MTP3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1900 0 0 {name=l89 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 920 1900 0 1 {name=l90 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 920 1870 0 1 {name=l91 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 920 1930 0 1 {name=l92 sig_type=std_logic lab=mp3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1900 0 0 {name=MTN3[1:0] l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1900 0 0 {name=MTN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 1900 0 0 {name=l93 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 1120 1900 0 1 {name=l94 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 1870 0 1 {name=l95 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 1930 0 1 {name=l96 sig_type=std_logic lab=mn3}
-T {off ties, one per four units} 940 1940 0 0 0.2 0.2 {}
+T {off ties, one a side} 940 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CP3[7:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1770 0 0 {name=l97 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 1830 0 0 {name=l98 sig_type=std_logic lab=mp3}
@@ -177,17 +177,17 @@ C {lab_pin.sym} 720 2500 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 2470 0 1 {name=l111 sig_type=std_logic lab=mn4}
 C {lab_pin.sym} 720 2530 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {on ties, one per two units} 540 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2500 0 0 {name=MTP4[3:0] l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2500 0 0 {name=MTP4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 2500 0 0 {name=l113 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 920 2500 0 1 {name=l114 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 920 2470 0 1 {name=l115 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 920 2530 0 1 {name=l116 sig_type=std_logic lab=mp4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2500 0 0 {name=MTN4[3:0] l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2500 0 0 {name=MTN4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 2500 0 0 {name=l117 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 1120 2500 0 1 {name=l118 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 2470 0 1 {name=l119 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 2530 0 1 {name=l120 sig_type=std_logic lab=mn4}
-T {off ties, one per four units} 940 2540 0 0 0.2 0.2 {}
+T {off ties, one a side} 940 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
