@@ -87,6 +87,9 @@ foreach b {4 3 2 1 0} {
     # gate pads keep 0.62 um from the drain stubs that pass over them; drain stubs of one
     # band are one net, and those closer than that are joined by a fill
     set yc(on) [expr {$start+0.6}]; set yc(off) [expr {$start+0.6}]
+    # a lone off tie sits halfway up its band, level with its island, so the strap stays short
+    set span [expr {[dict get $nsw $b]*(2*[dict get $hsw [dict get $wsw $b]]+0.7)}]
+    if {$nOff == 1} { set yc(off) [expr {$start+max(0.6,$span/2.0-1.0)}] }
     set band($b,ties) {}
     set gA {}; set dB {}
     foreach t $order {
