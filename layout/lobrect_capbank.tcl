@@ -27,8 +27,8 @@ proc V {n x y} {
 }
 proc S {a b x y} { for {set n $a} {$n < $b} {incr n} { V $n $x $y } }
 # Via1 on a switch contact: a narrow Metal2 pad no taller than the via needs, because the
-# pads on the two contacts of one finger face each other 0.25 um apart across the middle
-# nodes. The stub to the bus meets the area rule.
+# two contacts of one finger are only 0.25 um apart. On the wider switches the rfp-side and
+# rfn-side pads sit at different heights, so they do not face each other across the gate.
 proc Vsw {x y} {
     R metal1 [expr {$x-0.13}] [expr {$y-0.15}] [expr {$x+0.13}] [expr {$y+0.15}]
     R metal2 [expr {$x-0.13}] [expr {$y-0.15}] [expr {$x+0.13}] [expr {$y+0.15}]
@@ -113,7 +113,12 @@ foreach b {4 3 2 1 0} {
     set ys $start
     for {set k 0} {$k < [dict get $nsw $b]} {incr k} {
         set yo [expr {$ys+$hb}]
-        lappend band($b,sw) [list $yo [expr {$kind eq "N07" ? $yo-$hb+0.35 : $yo-0.2}]]
+        if {$kind eq "N07"} {
+            lappend band($b,sw) [list $yo [expr {$yo-$hb+0.35}] [expr {$yo-$hb+0.35}]]
+        } else {
+            set dy [expr {$kind eq "N28" ? 0.45 : 0.15}]
+            lappend band($b,sw) [list $yo [expr {$yo-$dy}] [expr {$yo+$dy}]]
+        }
         set ys [expr {$yo+$hb+0.7}]
     }
     set band($b,start) $start
@@ -281,7 +286,7 @@ proc bands_half {} {
             lassign $t kind yo yd yg
             lappend ds [list $yd $ut [expr {$kind eq "on" ? $ut : $uB-0.7}]]
         }
-        foreach f $band($b,sw) { lappend ds [list [lindex $f 1] 0.125 $ut] }
+        foreach f $band($b,sw) { lappend ds [list [lindex $f [expr {$s < 0 ? 1 : 2}]] 0.125 $ut] }
         lappend ds [list $::blk($b,ym) $ut $ut]
         set ds [lsort -real -index 0 $ds]
         set cl [list [lindex $ds 0]]
@@ -314,10 +319,11 @@ proc switches {} {
         set hb [dict get $hsw $kind]
         set k 0
         foreach f $band($b,sw) {
-            lassign $f yo yt
+            lassign $f yo ytP ytN
             dev $kind MS$b\_$k 0 $yo
             foreach s {-1 1} {
                 set ut $uBus
+                set yt [expr {$s < 0 ? $ytP : $ytN}]
                 Vsw [expr {$s*0.255}] $yt
                 H metal2 [expr {$s*0.255}] [expr {$s*$ut}] $yt
                 lappend ::busY($s,$b) $yt
