@@ -169,16 +169,16 @@ foreach b {4 3 2 1 0} {
 set tieVias [lsort -real $tieVias]
 proc tie_via {yd} { return [dict get $::tieVia [g $yd]] }
 set strapBot [expr {min([lindex $tieVias 0]-0.82,$blk(4,bot)-0.25)}]
-set dummyBot [expr {$strapBot-1.89-$unit}]
-set dummyTop [expr {$blk(0,top)+2.14}]
+set dummyBot [expr {$strapBot-2.89-$unit}]
+set dummyTop [expr {$blk(0,top)+3.14}]
 
 proc unitcap {u ybot {size 0}} {
     if {$size == 0} { set size $::unit }
     sR mimcc $u $ybot [expr {$u+$size}] [expr {$ybot+$size}]
 }
 
-# Dummy pair: both plates on vss through a local p-tap, with its own TopMetal1 pad 1.64 um
-# from the leg strap (TM1.b).
+# Dummy pair: both plates on vss through a local p-tap. Its TopMetal1 pad is kept 2.64 um from
+# the leg strap, 1 um more than TM1.b, because the thick TopMetal1 sidewall loads the leg.
 proc dummies {yb} {
     global unit uC1 uC2
     unitcap $uC1 $yb
