@@ -151,7 +151,7 @@ C {lab_pin.sym} 1080 1900 0 0 {name=l93 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 1120 1900 0 1 {name=l94 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 1870 0 1 {name=l95 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 1930 0 1 {name=l96 sig_type=std_logic lab=mn3}
-T {off ties, one a side} 940 1940 0 0 0.2 0.2 {}
+T {off ties, minimum hv, one a side: every tie adds a TopVia1 stack on the leg} 940 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CP3[7:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1770 0 0 {name=l97 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 1830 0 0 {name=l98 sig_type=std_logic lab=mp3}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1080 2500 0 0 {name=l117 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 1120 2500 0 1 {name=l118 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 2470 0 1 {name=l119 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 2530 0 1 {name=l120 sig_type=std_logic lab=mn4}
-T {off ties, one a side} 940 2540 0 0 0.2 0.2 {}
+T {off ties, minimum hv, one a side: every tie adds a TopVia1 stack on the leg} 940 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
@@ -213,10 +213,12 @@ C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
-T {Switch width trades Q against the code-0 load. Per unit pair, on the extraction with 0.8 V of drive
-(code-0 C and range at typ, lowest Q over codes 0 to 14 at slow_cold):
-0.7 um: 18.3 fF, 22.3 fF, 90 (chosen)
-0.8 um: 19.1 fF, 21.5 fF, 106
+T {Switch width trades Q against the code-0 load. At 0.7 um a unit pair the extraction gives 15.5 fF
+at code 0 and a 23.7 fF range at typ, and Q of at least 96 over codes 0 to 10 at slow_cold.
+On the earlier layout 0.8 um cost 0.8 fF more at code 0. Contacts cover half of each wide finger,
+so the two sides face each other over half its width. Halving every switch in the extracted
+netlist saved 1.8 fF but took
+the typ Q at code 10 to 71.
 Fingers stop at 3.2 um and every device is repeated rather than widened, so each bit has the
 same off-state load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
@@ -226,8 +228,10 @@ A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, 
 middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which every bit
 meets at every corner. Bit 0 needs the most, 1.27 MOhm at fast_hot, because its middle node is
 as heavy as its unit, so its tie has a 0.9 um gate (4.3 MOhm) where a 0.45 um one gave 0.9 MOhm.
-One off tie per four units, and one each on bits 0 to 2.} 0 3500 0 0 0.2 0.2 {}
+One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
+finger, about 0.65 fF on the leg, so four ties a side on bit 4 and two on bit 3 cost 1.4 fF at code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V. Their count grows with the bit (one per
 two units) so that their off-state load scales like the units. They also carry part of an on
 bit's current: one per four units saved 0.5 fF at code 0 but took the slow_cold Q at code 14
-from 91 to 88.} 0 3800 0 0 0.2 0.2 {}
+from 91 to 88. Four instead of eight on bit 4 saved 0.3 fF but put the 15 to 16 step at
+0.48 LSB at fast_hot.} 0 3800 0 0 0.2 0.2 {}
