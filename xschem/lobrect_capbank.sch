@@ -217,8 +217,7 @@ T {Switch width trades Q against the code-0 load. At 0.7 um a unit pair the extr
 at code 0 and a 23.7 fF range at typ, and Q of at least 96 over codes 0 to 10 at slow_cold.
 On the earlier layout 0.8 um cost 0.8 fF more at code 0. Contacts cover half of each wide finger,
 so the two sides face each other over half its width. Halving every switch in the extracted
-netlist saved 1.8 fF but took
-the typ Q at code 10 to 71.
+netlist saved 1.8 fF but took the typ Q at code 10 to 71.
 Fingers stop at 3.2 um and every device is repeated rather than widened, so each bit has the
 same off-state load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
