@@ -195,7 +195,7 @@ proc dummies {yb} {
 }
 
 proc array_half {} {
-    global unit unit0 uC1 uC2 same blk uBus nrow yTap strapBot dummyBot dummyTop
+    global unit unit0 uC1 uC2 same blk uBus nrow strapBot dummyBot dummyTop
 
     # bit islands and their straps to the bus
     foreach b {4 3 2 1 0} {
