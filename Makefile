@@ -57,7 +57,7 @@ coils: netlist
 	$(PYTHON) tools/match.py < build/rectifier_z.txt
 
 trim-table: netlist
-	$(PYTHON) tools/trim_sweep.py --low $(or $(LOW),5) --high $(or $(HIGH),16)
+	$(PYTHON) tools/trim_sweep.py --start $(or $(START),13 13 13)
 
 # RECORDED SWEEPS
 limiter-sweep: netlist

@@ -4,6 +4,7 @@ lobrect clamp: -10 dBm on 100 kOhm
 .param ramp_s = 0
 .param window_cycles = 180
 .include benches/parts.inc
+xpins vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
 rload vout 0 100k
 .param vstart = 1.4
 .include benches/start.inc
@@ -11,6 +12,12 @@ rload vout 0 100k
 .csparam window_cycles = {window_cycles}
 
 .control
+* PRECHARGE CHECK
+save v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+tran 10p 10p
+write start.raw v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
+
 save all @n.xdut.xlimit.xm4.nsg13_lv_nmos[ids]
 tran 10p 2u 1.39u 20p
 write run.raw

@@ -5,6 +5,7 @@ lobrect efficiency: -20 to -8 dBm into a held 1.0 V
 .param window_cycles = 90
 .param vhold = 1.0
 .include benches/parts.inc
+xpins vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
 vhold vout 0 {vhold}
 .param vstart = {vhold}
 .include benches/start.inc
@@ -14,6 +15,12 @@ vhold vout 0 {vhold}
 .csparam window_cycles = {window_cycles}
 
 .control
+* PRECHARGE CHECK
+save v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+tran 10p 10p
+write start.raw v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
+
 echo "f0 $&f0" > params.txt
 echo "rs $&rs" >> params.txt
 echo "vhold $&vhold" >> params.txt

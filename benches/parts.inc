@@ -25,10 +25,11 @@ rcoil_p coil_p rfp {rcoil}
 lcoil_n sec_n coil_n {lcoil}
 rcoil_n coil_n rfn {rcoil}
 
-* TRIM CODE PINS
+* TRIM CODE
+* each deck drives the code pins itself, from the fuses (fuse_pins) or from the tester (tester_pins)
 .include benches/trim_table.inc
 .include benches/fuse_pins.inc
-xfuse vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
+.include benches/tester_pins.inc
 
 * MACRO
 .include spice/lobrect.spice

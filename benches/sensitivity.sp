@@ -4,6 +4,7 @@ lobrect sensitivity: current into a held 1.0 V
 .param ramp_s = 0
 .param window_cycles = 90
 .include benches/parts.inc
+xpins vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
 vhold vout 0 1.0
 .param vstart = 1.0
 .include benches/start.inc
@@ -11,6 +12,12 @@ vhold vout 0 1.0
 .csparam window_cycles = {window_cycles}
 
 .control
+* PRECHARGE CHECK
+save v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+tran 10p 10p
+write start.raw v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
+
 save i(vhold)
 tran 10p 0.6u 0.29u 20p
 write run.raw i(vhold)

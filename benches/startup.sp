@@ -4,6 +4,7 @@ lobrect startup: from every node at 0 V, -15 dBm on 100 kOhm, code pins fed from
 .param ramp_s = 200n
 .param level = 0.9
 .include benches/parts.inc
+xpins vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
 rload vout 0 100k
 .csparam level = {level}
 

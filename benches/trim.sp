@@ -4,6 +4,7 @@ lobrect trim: chosen code against both neighbours, -17 dBm on 100 kOhm
 .param ramp_s = 0
 .param window_cycles = 270
 .include benches/parts.inc
+xpins 0 code0 code1 code2 code3 code4 tester_pins code={code}
 rload vout 0 100k
 .param vstart = {vtrim}
 .include benches/start.inc
@@ -12,6 +13,12 @@ rload vout 0 100k
 .csparam chosen = {code}
 
 .control
+* PRECHARGE CHECK
+save v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+tran 10p 10p
+write start.raw v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
+
 echo "f0 $&f0" > params.txt
 echo "window_cycles $&window_cycles" >> params.txt
 echo "code $&chosen" >> params.txt

@@ -33,6 +33,16 @@ def write_raw(path, names, columns, binary=True):
             handle.write(("\n".join(lines) + "\nValues:\n" + body).encode())
 
 
+def write_start(folder, vout=1.0, gate_nmos=0.27):
+    """A precharged first point as the decks write it: output 1.0 V, legs 0.5 V, gates 0.27 V from their rails."""
+    names = ["time"] + list(post.START_NODES)
+    values = {"v(vout)": vout, "v(rfp)": 0.5, "v(rfn)": 0.5, "v(xdut.xrect.gp1)": 0.73,
+              "v(xdut.xrect.gp2)": 0.73, "v(xdut.xrect.gn1)": gate_nmos, "v(xdut.xrect.gn2)": 0.27}
+    time = np.array([0.0, 1e-11])
+    write_raw(folder / "start.raw", names, [time] + [np.full(2, values[name]) for name in names[1:]])
+    (folder / "start.txt").write_text("1 0.5 0.73 0.27\n")
+
+
 def figure(text, name):
     for line in text.splitlines():
         fields = line.split(" = ")
@@ -206,6 +216,7 @@ def test_missing_vector(tmp_path):
 
 def test_post_fails_without_run(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_start(tmp_path)
     assert post.main(["post.py", "sensitivity"]) == 1
     assert "parameters" in capsys.readouterr().err
 
@@ -216,8 +227,33 @@ def test_post_held_current(tmp_path, capsys, monkeypatch):
     current = 12e-6 + 2e-6 * np.cos(2 * math.pi * 2 * F0 * time)
     write_raw(tmp_path / "run.raw", ["time", "i(vhold)"], [time, current])
     (tmp_path / "params.txt").write_text("f0 9e8\nwindow_cycles 10\n")
+    write_start(tmp_path)
     assert post.main(["post.py", "sensitivity"]) == 0
     assert figure(capsys.readouterr().out, "iout_ua") == pytest.approx(12.0, rel=1e-4)
+
+
+# PRECHARGE
+
+def test_precharge_kept(tmp_path):
+    write_start(tmp_path)
+    post.check_precharge(str(tmp_path))
+
+
+@pytest.mark.parametrize("vout, gate_nmos", [(0.0, 0.27), (0.99, 0.27), (1.0, 0.0)])
+def test_precharge_lost_fails(tmp_path, vout, gate_nmos):
+    write_start(tmp_path, vout=vout, gate_nmos=gate_nmos)
+    with pytest.raises(WaveformError, match="did not start from its precharge"):
+        post.check_precharge(str(tmp_path))
+
+
+def test_precharge_levels_missing_fails(tmp_path):
+    write_start(tmp_path)
+    (tmp_path / "start.txt").write_text("1 0.5\n")
+    with pytest.raises(WaveformError, match="2 precharge levels"):
+        post.check_precharge(str(tmp_path))
+    (tmp_path / "start.txt").unlink()
+    with pytest.raises(WaveformError, match="no precharge levels"):
+        post.check_precharge(str(tmp_path))
 
 
 def test_startup_never_reaching_level_fails(tmp_path, capsys, monkeypatch):
@@ -246,6 +282,7 @@ def test_trim_margin_against_better_neighbour(tmp_path, capsys, monkeypatch, out
     for tag, level in zip(("below", "chosen", "above"), outputs):
         write_raw(tmp_path / f"run_{tag}.raw", ["time", "v(vout)"], [time, np.full_like(time, level)])
     (tmp_path / "params.txt").write_text("f0 9e8\nwindow_cycles 10\ncode 12\n")
+    write_start(tmp_path)
     assert post.main(["post.py", "trim"]) == 0
     assert figure(capsys.readouterr().out, "margin_mv") == pytest.approx(20.0)
 
@@ -255,6 +292,7 @@ def test_held_source_sign_in_ngspice(tmp_path, monkeypatch, capsys):
     (tmp_path / "deck.sp").write_text(open(os.path.join(CASES, "held_source.sp")).read())
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
     (tmp_path / "params.txt").write_text("f0 9e8\nwindow_cycles 10\n")
+    write_start(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "sensitivity"]) == 0
     assert figure(capsys.readouterr().out, "iout_ua") == pytest.approx(5.0, rel=1e-6)

@@ -104,6 +104,43 @@ def load(folder, name):
     return rfmeas.read_raw(os.path.join(folder, name))
 
 
+START_NODES = {
+    "v(vout)": 0,
+    "v(rfp)": 1,
+    "v(rfn)": 1,
+    "v(xdut.xrect.gp1)": 2,
+    "v(xdut.xrect.gp2)": 2,
+    "v(xdut.xrect.gn1)": 3,
+    "v(xdut.xrect.gn2)": 3,
+}
+START_TOLERANCE = 1e-3
+
+
+def check_precharge(folder):
+    """The run's first point must be the precharge that start.inc sets.
+
+    start.txt holds the output, leg, PMOS gate and NMOS gate levels; start.raw the first point."""
+    path = os.path.join(folder, "start.txt")
+    try:
+        fields = open(path).read().split()
+    except OSError:
+        raise WaveformError(f"{path}: the deck wrote no precharge levels") from None
+    try:
+        levels = [float(field) for field in fields]
+    except ValueError:
+        raise WaveformError(f"{path}: unreadable precharge levels {fields}") from None
+    if len(levels) != 4:
+        raise WaveformError(f"{path}: {len(levels)} precharge levels instead of 4")
+    wave = load(folder, "start.raw")
+    wrong = []
+    for node, index in START_NODES.items():
+        first = float(rfmeas.signal(wave, node)[0])
+        if abs(first - levels[index]) > START_TOLERANCE:
+            wrong.append(f"{node} {first:.4f} V instead of {levels[index]:.4f} V")
+    if wrong:
+        raise WaveformError("the run did not start from its precharge: " + ", ".join(wrong))
+
+
 def open_run(folder):
     """Parameters, waveforms and time axis of a bench's single run."""
     params = read_params(folder)
@@ -115,6 +152,7 @@ def open_run(folder):
 
 def output_level(folder):
     """Output on a resistive load: function and clamp."""
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
     edges = windows(time, params)
@@ -137,6 +175,7 @@ def held_current(folder):
 
     ngspice counts a source's current from its + node through it, so current delivered into
     vhold is positive and current drawn from it (leakage) is negative."""
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     current = rfmeas.signal(wave, "i(vhold)")
     edges = windows(time, params)
@@ -155,6 +194,7 @@ def port_at(wave, params, edge):
 
 
 def match(folder):
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     edges = windows(time, params)
     results = [port_at(wave, params, edge) for edge in edges]
@@ -168,6 +208,7 @@ def match(folder):
 
 
 def efficiency(folder):
+    check_precharge(folder)
     params = read_params(folder)
     powers = sorted(value for key, value in params.items() if key.startswith("pin_"))
     if not powers:
@@ -199,6 +240,7 @@ def efficiency(folder):
 
 
 def ripple(folder):
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
     period, = need(params, "pulse_period")
@@ -255,6 +297,7 @@ def startup(folder):
 
 
 def trim(folder):
+    check_precharge(folder)
     params = read_params(folder)
     chosen, = need(params, "code")
     outputs = {}

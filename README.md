@@ -29,12 +29,16 @@ output.
 | rfp, rfn | analog input | about VOUT/2 DC | differential RF from the series coils |
 | vout | supply output | 1.0 to 1.5 V | rectified output, storage capacitor on chip |
 | vss | ground | 0 V | substrate |
-| code0 to code4 | digital input | vout or vss | match trim code, binary, code4 is the MSB |
+| code0 to code4 | digital input | vout or vss in the field, 0.8 V or 0 V during trim | match trim code, binary, code4 is the MSB |
 
-The code pins must be driven statically by the fuses, each tied to vout (a 1) or vss (a 0) through
-at most 100 kOhm, following vout from 0 V without clock, reset or firmware. A code loaded by the MCU
-after its own reset leaves the bank off while vout rises, and the output then stalls below the
-MCU's supply range. The start-up testbench drives the pins through 100 kOhm.
+In the field the code pins must be driven statically by the fuses, each tied to vout (a 1) or vss
+(a 0) through at most 100 kOhm, following vout from 0 V without clock, reset or firmware. A code
+loaded by the MCU after its own reset leaves the bank off while vout rises, and the output then
+stalls below the MCU's supply range. The start-up testbench drives the pins through 100 kOhm.
+
+During trim the tester drives the code pins itself, a 1 at 0.8 V and a 0 at 0 V, through at most
+10 kOhm, whatever the output does. A code that follows vout at -17 dBm would leave the bank without
+gate drive while the output is still low. The match and trim testbenches drive the pins this way.
 
 ## Results
 
