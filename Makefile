@@ -11,7 +11,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
 
 all: netlist
 
@@ -58,6 +58,10 @@ coils: netlist
 
 trim-table: netlist
 	$(PYTHON) tools/trim_sweep.py --start $(or $(START),13 13 13)
+
+# PLOTS
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png; done
 
 # RECORDED SWEEPS
 limiter-sweep: netlist
