@@ -29,11 +29,15 @@ xwirep rfp 0 cparasitic c=1f
 xwiren rfn 0 cparasitic c=1f
 
 * RECTIFIER
-xdut rfp rfn vout 0 lobrect_rectifier
+* gp1 and gp2 are ports so that the floating wells of DP1 and DP2 hang on them beside the
+* rectifier, with those of DF3 and DF4 on the legs.
+.include spice/lobrect_rectifier_wells.spice
+xdut rfp rfn vout 0 gp1 gp2 lobrect_rectifier
+xwells rfp rfn gp1 gp2 0 lobrect_rectifier_wells
 vhold vout 0 1.0
 
-.ic v(rfp)=0.5 v(rfn)=0.5 v(xdut.gp1)=0.72 v(xdut.gp2)=0.72 v(xdut.gn1)=0.27 v(xdut.gn2)=0.27
-.save v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) i(vhold) i(vip) i(vin)
+.ic v(rfp)=0.5 v(rfn)=0.5 v(gp1)=0.72 v(gp2)=0.72 v(xdut.gn1)=0.27 v(xdut.gn2)=0.27
+.save v(rfp) v(rfn) v(gp1) v(gp2) v(xdut.gn1) v(xdut.gn2) i(vhold) i(vip) i(vin)
 
 .control
 * 900 cycles, three windows of 150 cycles at the end
@@ -72,8 +76,8 @@ let low1 = (v(rfp)-abs(v(rfp)))/2
 let low2 = (v(rfn)-abs(v(rfn)))/2
 let high1 = (v(rfp)+1.0+abs(v(rfp)-1.0))/2
 let high2 = (v(rfn)+1.0+abs(v(rfn)-1.0))/2
-let drvp1 = high1-v(xdut.gp1)
-let drvp2 = high2-v(xdut.gp2)
+let drvp1 = high1-v(gp1)
+let drvp2 = high2-v(gp2)
 let drvn1 = v(xdut.gn1)-low1
 let drvn2 = v(xdut.gn2)-low2
 meas tran drive_p1 max drvp1 from=$&t3 to=$&tend
@@ -91,9 +95,9 @@ let drive_n_v = (drive_n1+drive_n2-abs(drive_n1-drive_n2))/2
 let vgs = abs(v(xdut.gn1))
 let x = abs(v(xdut.gn2))
 let vgs = (vgs+x+abs(vgs-x))/2
-let x = abs(v(xdut.gp1)-1.0)
+let x = abs(v(gp1)-1.0)
 let vgs = (vgs+x+abs(vgs-x))/2
-let x = abs(v(xdut.gp2)-1.0)
+let x = abs(v(gp2)-1.0)
 let vgs = (vgs+x+abs(vgs-x))/2
 let x = abs(v(rfp)-1.0)
 let vgs = (vgs+x+abs(vgs-x))/2
@@ -107,9 +111,9 @@ let vgs = (vgs+x+abs(vgs-x))/2
 let vgd = abs(v(xdut.gn1)-v(rfp))
 let x = abs(v(xdut.gn2)-v(rfn))
 let vgd = (vgd+x+abs(vgd-x))/2
-let x = abs(v(xdut.gp1)-v(rfp))
+let x = abs(v(gp1)-v(rfp))
 let vgd = (vgd+x+abs(vgd-x))/2
-let x = abs(v(xdut.gp2)-v(rfn))
+let x = abs(v(gp2)-v(rfn))
 let vgd = (vgd+x+abs(vgd-x))/2
 * Vds: switches and diodes from a leg to a rail, bias devices from a gate node to its rail
 let vds = abs(v(rfp))
@@ -123,9 +127,9 @@ let x = abs(v(xdut.gn1))
 let vds = (vds+x+abs(vds-x))/2
 let x = abs(v(xdut.gn2))
 let vds = (vds+x+abs(vds-x))/2
-let x = abs(v(xdut.gp1)-1.0)
+let x = abs(v(gp1)-1.0)
 let vds = (vds+x+abs(vds-x))/2
-let x = abs(v(xdut.gp2)-1.0)
+let x = abs(v(gp2)-1.0)
 let vds = (vds+x+abs(vds-x))/2
 meas tran vgs_max_v max vgs from=$&t3 to=$&tend
 meas tran vgd_max_v max vgd from=$&t3 to=$&tend

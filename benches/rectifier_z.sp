@@ -28,12 +28,16 @@ xwirep rfp 0 cparasitic c=1f
 xwiren rfn 0 cparasitic c=1f
 
 * RECTIFIER AND LOAD
-xdut rfp rfn vout 0 lobrect_rectifier
+* gp1 and gp2 are ports so that the floating wells of DP1 and DP2 hang on them beside the
+* rectifier, with those of DF3 and DF4 on the legs.
+.include spice/lobrect_rectifier_wells.spice
+xdut rfp rfn vout 0 gp1 gp2 lobrect_rectifier
+xwells rfp rfn gp1 gp2 0 lobrect_rectifier_wells
 rload vout 0 100k
 cload vout 0 10p
 
 .ic v(vout)={vout0_v} v(rfp)={vout0_v/2} v(rfn)={vout0_v/2}
-+ v(xdut.gp1)={vout0_v-0.25} v(xdut.gp2)={vout0_v-0.25} v(xdut.gn1)=0.25 v(xdut.gn2)=0.25
++ v(gp1)={vout0_v-0.25} v(gp2)={vout0_v-0.25} v(xdut.gn1)=0.25 v(xdut.gn2)=0.25
 .save v(rfp) v(rfn) v(vout) i(vip) i(vin)
 
 .control

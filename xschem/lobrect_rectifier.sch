@@ -14,6 +14,8 @@ C {iopin.sym} -400 -200 0 0 {name=p1 lab=rfp}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=rfn}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=vout}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=vss}
+C {iopin.sym} -400 -40 0 0 {name=p5 lab=gp1}
+C {iopin.sym} -400 0 0 0 {name=p6 lab=gp2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN1 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l1 sig_type=std_logic lab=gn1}
 C {lab_pin.sym} 220 -30 0 1 {name=l2 sig_type=std_logic lab=rfp}
@@ -54,7 +56,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=CP1 model=cap_cmim w=2.8e-6 l=2.8e-
 C {lab_pin.sym} 800 270 0 1 {name=l19 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 800 330 0 1 {name=l20 sig_type=std_logic lab=rfn}
 T {12.2 fF: gp1 also carries the
-4.4 fF well of DP1, so CP1 is
+well of DP1, so CP1 is
 larger than CN1 for the same k.} 910 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=CN2 model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 1 {name=l21 sig_type=std_logic lab=gn2}
@@ -114,7 +116,8 @@ C {lab_pin.sym} 820 870 0 1 {name=l46 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 820 930 0 1 {name=l47 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 820 900 0 1 {name=l48 sig_type=std_logic lab=gp1}
 T {Least hv device, because its well
-floats on gp1 (CWP1). Longer or
+floats on gp1 (a port: its
+junction is hung on it outside). Longer or
 wider left the drive unchanged
 and added well.} 910 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 900 0 0 {name=DN2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -143,7 +146,7 @@ C {lab_pin.sym} 820 1170 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1230 0 1 {name=l63 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 820 1200 0 1 {name=l64 sig_type=std_logic lab=rfp}
 T {Minimum device, as DF1. Its well
-floats on rfp (CWF3).} 910 1150 0 0 0.2 0.2 {}
+floats on rfp.} 910 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=DF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1200 0 0 {name=l65 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1420 1170 0 1 {name=l66 sig_type=std_logic lab=rfn}
@@ -155,32 +158,10 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l69 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 2020 1170 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1230 0 1 {name=l71 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 2020 1200 0 1 {name=l72 sig_type=std_logic lab=rfn}
-T {Matches DF3. Well on rfn (CWF4).} 2110 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CWF3 model=cparasitic C=2.66f spiceprefix=X}
-C {lab_pin.sym} 200 1470 0 1 {name=l73 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 200 1530 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {DF3 well: 1.73 x 0.92 um,
-1.59 um2 and 5.30 um.} 310 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=CWP1 model=cparasitic C=4.38f spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 1 {name=l75 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 800 1530 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {DP1 well: 2.67 x 1.54 um,
-4.11 um2 and 8.42 um.} 910 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=CWF4 model=cparasitic C=2.66f spiceprefix=X}
-C {lab_pin.sym} 1400 1470 0 1 {name=l77 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 1400 1530 0 1 {name=l78 sig_type=std_logic lab=vss}
-T {DF4 well, as DF3.} 1510 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=CWP2 model=cparasitic C=4.38f spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 1 {name=l79 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 2000 1530 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {DP2 well, as DP1.} 2110 1450 0 0 0.2 0.2 {}
-T {PSP has no well-to-substrate junction, so the four wells that float on a leg or a gate node
-are added here as their zero-bias junction capacitance to vss (reverse bias of 0.5 to 1 V lowers
-it by 15 to 20%, so the figure is on the safe side for Cp and for k).
-Bottom: 0.0998 fF/um2, the n-well to substrate junction of the kit's ESD diode models
-(diodevdd, dsub_2kv_mod cj). Edge: 0.471 fF/um, the n-well edge of the kit's isolbox model
-(ddnwpsub, doutcaparea_mod cjsw at xd = 0), the only n-well sidewall value in the kit.
-Well outline: active of l + 2 x 0.34 um (z1 of the kit's MOS models) plus a 0.30 um n-tap butted
-to the drain, by max(w, 0.30 um), grown on every side by the NWell enclosure of SG13G2 Layout
-Rules, section 5.1 (NW.c 0.31 um for lv, NW.c1 0.62 um for hv).
-Wells on vout (DF1, DF2) and on vss (DN1, DN2) are not floating and need no element.} 120 1650 0 0 0.2 0.2 {}
+T {Matches DF3. Well on rfn.} 2110 1150 0 0 0.2 0.2 {}
+T {The four floating n-wells (DF3's on rfp, DF4's on rfn, DP1's on gp1, DP2's on gp2) are
+not in this cell: PSP has no well-to-substrate junction and no drawn device here could match a
+capacitor in LVS. gp1 and gp2 are ports so that the level above hangs DP1's and DP2's wells on
+them, with DF3's and DF4's on rfp and rfn, as the kit's ddnwpsub diodes sized from the drawn
+wells: spice/lobrect_rectifier_wells.spice.
+Wells on vout (DF1, DF2, MP, MBP) and on vss (DN1, DN2) are not floating and need no element.} 120 1450 0 0 0.2 0.2 {}
