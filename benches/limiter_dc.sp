@@ -1,5 +1,7 @@
 lobrect limiter DC sweep
-xdut vout 0 lobrect_limiter
+.include spice/lobrect_limiter_wells.spice
+xdut vout 0 stack2 gate lobrect_limiter
+xwells stack2 gate 0 lobrect_limiter_wells
 vout vout 0 0
 
 .control

@@ -1,12 +1,13 @@
 lobrect limiter loop gain at the clamp point
-xdut vout 0 lobrect_limiter
+.include spice/lobrect_limiter_wells.spice
+xdut vout 0 stack2 gate lobrect_limiter
+xwells stack2 gate 0 lobrect_limiter_wells
 vout vout 0 dc 1.45 ac 1
 
-* Probe into the gate node. A hierarchical node name reaches inside the cell without changing it.
-iprobe 0 xdut.gate dc 0 ac 0
+iprobe 0 gate dc 0 ac 0
 
 .control
-save i(vout) v(xdut.gate)
+save i(vout) v(gate)
 
 * CLAMP POINT
 dc vout 0 2.5 0.002
@@ -42,7 +43,7 @@ end
 alter vout ac = 0
 alter iprobe ac = 1
 ac lin 1 1k 1k
-let r_gate_kohm = mag(v(xdut.gate))/1e3
+let r_gate_kohm = mag(v(gate))/1e3
 print r_gate_kohm
 .endc
 

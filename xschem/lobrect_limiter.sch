@@ -6,6 +6,10 @@ S {}
 E {}
 C {iopin.sym} -300 -340 0 0 {name=p1 lab=vout}
 C {iopin.sym} -300 -300 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -260 0 0 {name=p3 lab=stack2}
+C {iopin.sym} -300 -220 0 0 {name=p4 lab=gate}
+T {stack2 and gate carry the floating wells of M2 and M3,
+whose junctions to the substrate are added in the level above} -260 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=stack1}
@@ -31,6 +35,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 90 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {3.7 MOhm: a longer R lowers the clamp at the same 1.0 V leakage} 60 50 0 0 0.2 0.2 {}
 T {gate node near 1.5 MOhm at the clamp point} 60 70 0 0 0.2 0.2 {}
+T {drawn as 90 straight legs of 80 um in series on Metal1} 60 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=M4 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=l15 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 380 -60 0 0 {name=l16 sig_type=std_logic lab=gate}
@@ -38,16 +43,5 @@ C {lab_pin.sym} 420 -30 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -60 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {W 6u: a wider shunt uses up the fast_hot budget at 1.0 V before it lowers the clamp} 480 -80 0 0 0.2 0.2 {}
 T {L 2u: at L 0.13u the shunt alone leaks 0.4 uA at Vgs 0, ff 85 C} 480 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 160 0 0 {name=CW2 model=cparasitic C=20.9f spiceprefix=X}
-C {lab_pin.sym} 400 130 0 1 {name=l19 sig_type=std_logic lab=stack2}
-C {lab_pin.sym} 400 190 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {M2 well: 17.60 x 1.62 um,
-28.5 um2 and 38.4 um.} 510 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 160 0 0 {name=CW3 model=cparasitic C=20.9f spiceprefix=X}
-C {lab_pin.sym} 800 130 0 1 {name=l21 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 800 190 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {M3 well, as M2.} 910 110 0 0 0.2 0.2 {}
-T {PSP has no well-to-substrate junction, so the wells of M2 and M3 are added as their zero-bias
-junction capacitance to vss, with the outline and junction values used for the rectifier wells.} 400 230 0 0 0.2 0.2 {}
 T {The 1.0 V leakage rows hold. The clamp does not: about 1.68 V at typ and 1.84 V at slow_cold
 at -10 dBm on 100 kOhm, against 1.5 V.} -300 160 0 0 0.2 0.2 {}
