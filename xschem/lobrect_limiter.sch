@@ -30,12 +30,13 @@ C {lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -60 0 1 {name=l12 sig_type=std_logic lab=gate}
 T {as M2, well on the gate node} 80 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 60 0 0 {name=R1 w=0.5e-6 l=7200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 20 90 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {3.7 MOhm: a longer R lowers the clamp at the same 1.0 V leakage} 60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 60 0 0 {name=R1[0:89] w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 30 0 1 {name=l13 sig_type=std_logic lab=gate,chain[1:89]}
+C {lab_pin.sym} 20 90 0 1 {name=l14 sig_type=std_logic lab=chain[1:89],vss}
+T {3.7 MOhm in all: a longer R lowers the clamp at the same 1.0 V leakage} 60 50 0 0 0.2 0.2 {}
 T {gate node near 1.5 MOhm at the clamp point} 60 70 0 0 0.2 0.2 {}
-T {drawn as 90 straight legs of 80 um in series on Metal1} 60 90 0 0 0.2 0.2 {}
+T {90 straight legs of 80 um in series, as drawn. One 7200 um rppd would put half of its
+poly capacitance on the gate node and understate the loop's phase margin by about 10 deg.} 60 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=M4 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=l15 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 380 -60 0 0 {name=l16 sig_type=std_logic lab=gate}
