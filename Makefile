@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lobrect_rectifier lobrect_capbank lobrect_limiter lobrect_storage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -34,6 +35,15 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout for $*, see $(@D)/$*.log"; exit 1; }
+
+# Magic writes rppd without EXTBlock, so the limiter's GDS gets it from a KLayout pass
+build/layout/lobrect_limiter.gds: layout/lobrect_limiter.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) > lobrect_limiter.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout for lobrect_limiter, see $(@D)/lobrect_limiter.log"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 xschem/lobrect_capbank.sch: tools/capbank_sch.py
 	$(PYTHON) tools/capbank_sch.py
