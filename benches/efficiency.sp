@@ -16,9 +16,9 @@ vhold vout 0 {vhold}
 
 .control
 * PRECHARGE CHECK
-save v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+save v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
 tran 10p 10p
-write start.raw v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+write start.raw v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
 echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
 
 echo "f0 $&f0" > params.txt
@@ -29,10 +29,10 @@ let index = 0
 foreach power -20 -18 -16 -14 -12 -10 -8
   alterparam pin_dbm = $power
   reset
-  save i(vhold) v(port) i(vport) @n.xdut.xrect.xdp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xdn1.nsg13_hv_pmos[ids]
+  save i(vhold) v(port) i(vport)
   tran 10p 0.6u 0.29u 20p
   set index_text = "$&index"
-  write run_{$index_text}.raw i(vhold) v(port) i(vport) @n.xdut.xrect.xdp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xdn1.nsg13_hv_pmos[ids]
+  write run_{$index_text}.raw i(vhold) v(port) i(vport)
   echo "pin_$&index $power" >> params.txt
   let index = index + 1
 end

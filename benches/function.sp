@@ -13,12 +13,12 @@ rload vout 0 100k
 
 .control
 * PRECHARGE CHECK
-save v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+save v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
 tran 10p 10p
-write start.raw v(vout) v(rfp) v(rfn) v(xdut.xrect.gp1) v(xdut.xrect.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+write start.raw v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
 echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
 
-save all @n.xdut.xlimit.xm4.nsg13_lv_nmos[ids]
+save all
 tran 10p 2u 1.39u 20p
 write run.raw
 echo "f0 $&f0" > params.txt

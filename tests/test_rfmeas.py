@@ -36,8 +36,8 @@ def write_raw(path, names, columns, binary=True):
 def write_start(folder, vout=1.0, gate_nmos=0.27):
     """A precharged first point as the decks write it: output 1.0 V, legs 0.5 V, gates 0.27 V from their rails."""
     names = ["time"] + list(post.START_NODES)
-    values = {"v(vout)": vout, "v(rfp)": 0.5, "v(rfn)": 0.5, "v(xdut.xrect.gp1)": 0.73,
-              "v(xdut.xrect.gp2)": 0.73, "v(xdut.xrect.gn1)": gate_nmos, "v(xdut.xrect.gn2)": 0.27}
+    values = {"v(vout)": vout, "v(rfp)": 0.5, "v(rfn)": 0.5, "v(xdut.gp1)": 0.73,
+              "v(xdut.gp2)": 0.73, "v(xdut.xrect.gn1)": gate_nmos, "v(xdut.xrect.gn2)": 0.27}
     time = np.array([0.0, 1e-11])
     write_raw(folder / "start.raw", names, [time] + [np.full(2, values[name]) for name in names[1:]])
     (folder / "start.txt").write_text("1 0.5 0.73 0.27\n")
@@ -296,3 +296,38 @@ def test_held_source_sign_in_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "sensitivity"]) == 0
     assert figure(capsys.readouterr().out, "iout_ua") == pytest.approx(5.0, rel=1e-6)
+
+
+# SWITCH GATE DRIVE
+
+def switch_devices():
+    return [
+        ("xdut.xrect.xa", {"d": "rfp", "g": "xdut.xrect.gn1", "s": "0", "b": "0"}),
+        ("xdut.xrect.xb", {"d": "rfn", "g": "xdut.xrect.gn2", "s": "0", "b": "0"}),
+        ("xdut.xrect.xc", {"d": "rfp", "g": "xdut.gp1", "s": "vout", "b": "vout"}),
+        ("xdut.xrect.xd", {"d": "rfn", "g": "xdut.gp2", "s": "vout", "b": "vout"}),
+        ("xdut.xrect.xbias", {"d": "xdut.xrect.gn1", "g": "rfp", "s": "0", "b": "0"}),
+    ]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gate_drive_found_by_nets(reverse):
+    time = np.linspace(0, 1e-9, 11)
+    wave = {"time": time, "v(rfp)": np.full(11, -0.1), "v(rfn)": np.full(11, 0.0),
+            "v(vout)": np.full(11, 1.0), "v(xdut.xrect.gn1)": np.full(11, 0.6),
+            "v(xdut.xrect.gn2)": np.full(11, 0.5), "v(xdut.gp1)": np.full(11, 0.4),
+            "v(xdut.gp2)": np.full(11, 0.2)}
+    devices = switch_devices()
+    if reverse:
+        devices.reverse()
+    device, drive = post.gate_drive(wave, devices, 0.0)
+    assert device == "xdut.xrect.xd"
+    assert drive == pytest.approx(0.8)
+
+
+def test_gate_drive_missing_switch_fails():
+    time = np.linspace(0, 1e-9, 11)
+    wave = {"time": time, "v(rfp)": np.zeros(11), "v(rfn)": np.zeros(11), "v(vout)": np.ones(11),
+            "v(xdut.xrect.gn1)": np.zeros(11), "v(xdut.xrect.gn2)": np.zeros(11), "v(xdut.gp1)": np.ones(11)}
+    with pytest.raises(WaveformError, match="xdut.gp2"):
+        post.gate_drive(wave, switch_devices()[:3], 0.0)

@@ -78,25 +78,34 @@ def stress_figures(wave, folder, start):
     return figures
 
 
+SWITCH_GATES = {"xdut.xrect.gn1": "n", "xdut.xrect.gn2": "n", "xdut.gp1": "p", "xdut.gp2": "p"}
+
+
 def gate_drive(wave, devices, start):
-    """Peak |Vgs| of the four switches, taking the lower (NMOS) or higher (PMOS) channel end as source."""
+    """Peak |Vgs| of the four switches, taking the lower (NMOS) or higher (PMOS) channel end as source.
+
+    The switches are found by their nets (gate on a switch gate node, channel on a leg), because an
+    extracted netlist names its devices afresh and splits them into fingers."""
     time = rfmeas.time_axis(wave)
     keep = time >= start
     drives = []
+    gates = set()
     for path, nets in devices:
-        leaf = path.rsplit(".", 1)[-1]
-        if not path.startswith("xdut.xrect.") or leaf not in ("xmn1", "xmn2", "xmp1", "xmp2"):
+        kind = SWITCH_GATES.get(nets["g"])
+        if kind is None or not {nets["d"], nets["s"]} & {"rfp", "rfn"}:
             continue
         gate = rfmeas.node_voltage(wave, nets["g"])
         drain = rfmeas.node_voltage(wave, nets["d"])
         source = rfmeas.node_voltage(wave, nets["s"])
-        if leaf.startswith("xmn"):
+        if kind == "n":
             drive = gate - np.minimum(drain, source)
         else:
             drive = np.maximum(drain, source) - gate
         drives.append((path, float(max(drive[keep]))))
-    if len(drives) != 4:
-        raise WaveformError(f"found {len(drives)} of the four rectifier switches")
+        gates.add(nets["g"])
+    if gates != set(SWITCH_GATES):
+        missing = ", ".join(sorted(set(SWITCH_GATES) - gates))
+        raise WaveformError(f"no rectifier switch found on {missing}")
     return rfmeas.largest(drives)
 
 
@@ -108,8 +117,8 @@ START_NODES = {
     "v(vout)": 0,
     "v(rfp)": 1,
     "v(rfn)": 1,
-    "v(xdut.xrect.gp1)": 2,
-    "v(xdut.xrect.gp2)": 2,
+    "v(xdut.gp1)": 2,
+    "v(xdut.gp2)": 2,
     "v(xdut.xrect.gn1)": 3,
     "v(xdut.xrect.gn2)": 3,
 }
@@ -165,8 +174,6 @@ def output_level(folder):
     device, drive = gate_drive(wave, devices, edges[0][0])
     figures["gate_drive_v"] = drive
     figures["gate_drive_at"] = device
-    shunt = rfmeas.signal(wave, "i(@n.xdut.xlimit.xm4.nsg13_lv_nmos[ids])")
-    figures["shunt_ua"] = rfmeas.mean(time, shunt, *edges[-1]) * 1e6
     return figures
 
 
@@ -229,9 +236,6 @@ def efficiency(folder):
         figures[f"eff_pct_{tag}"] = percent
         figures[f"s11_db_{tag}"] = port_at(wave, params, edges[-1])["s11_db"]
         figures[f"iout_err_ua_{tag}"] = rfmeas.remaining_error(values) * 1e6
-        for diode in ("dp1", "dn1"):
-            current = rfmeas.signal(wave, f"i(@n.xdut.xrect.x{diode}.nsg13_hv_pmos[ids])")
-            figures[f"i{diode}_na_{tag}"] = abs(rfmeas.mean(time, current, *edges[-1])) * 1e9
         table.append((pin_dbm, percent))
     best = rfmeas.largest([(f"{power:.0f} dBm", percent) for power, percent in table])
     figures["peak_pct"] = best[1]
