@@ -104,3 +104,72 @@ or run that covers it. "Recorded" means a run whose figures are in design_notes.
        following vout from 0 V with no clock, reset or firmware, through at most 100 kOhm. The
        start-up bench drives them through 100 kOhm.
      - startup row; start-up with the pins held low run once (recorded)
+
+The first cut on transistors was read again as at a design review, with short runs on a copy where
+a figure is given. R13 to R17 are fixed in the layout work; R18 and R19 belong to the model's
+characterisation and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At slow_cold the operating point fails and ngspice's transient fallback drops the .ic
+       lines, so function and match start from vout = 0 V instead of 1.0 V and 0.9 V. The
+       bank's off middle nodes sit near 0.2 V there, held only by hv ties in deep weak
+       inversion (about 1 TOhm) against the switches' gate leakage.
+     - wrong figures at slow_cold
+     - Off ties that keep a DC path on every middle node at every corner (see the cap bank
+       section of design_notes.md). Every precharged bench writes its first point and its post
+       script fails when any precharged node is more than 1 mV from its start.
+     - precharge check in function, sensitivity, efficiency, match, clamp, ripple and trim
+       (tests: ``test_precharge_*``); bank operating point at three corners (recorded)
+   * - R14
+     - With the code pins fed from vout, the macro at -17 dBm and slow_cold stalls at 0.415 V:
+       S11 -2.2 dB and codes 12 to 14 all read 0.414 V. The trim misses were not the code's.
+     - blocks s11 and trim at slow_cold
+     - The tester drives the code pins during trim (0.8 V through 10 kOhm, stated in the port
+       table); match and trim benches drive them so. Cold start at -17 dBm with fuse-driven pins
+       recorded per corner.
+     - rows s11 and trim at every corner; ``startup --at pin_dbm=-17`` (recorded)
+   * - R15
+     - The bank is not binary: steps of 0.73, 1.31 and 1.72 fF (codes 0 to 1, 7 to 8, 15 to 16)
+       at typ, +1.4 LSB at the MSB, because each bit's ties are the same whatever its size. Q is
+       78.8 at code 13, slow_cold.
+     - degrades trim and efficiency
+     - Ties scaled with the bit; every step within half an LSB at each corner; bank Q of 80 at
+       the trimmed code (the bank's own configuration).
+     - bank bench (dnl_max_lsb, q_trim); row bank_q of lobrect_capbank
+   * - R16
+     - The rectifier and limiter leaves held six cparasitic well estimates that no drawn device
+       matches, and a 7.2 mm rppd that cannot be drawn straight.
+     - blocks LVS
+     - Leaves hold only drawn devices; the wells hang beside the cells at the level above; the
+       rppd is 90 straight legs of 80 um joined on metal.
+     - lvs of lobrect_rectifier, lobrect_capbank and lobrect_limiter
+   * - R17
+     - Magic's IHP extraction has no n-well capacitance, so the floating wells (DF3, DF4, DP1,
+       DP2 and the limiter's self-biased wells) would vanish from the extracted netlists.
+     - degrades match and trim
+     - Each floating well is the kit's n-well-to-substrate diode (ddnwpsub) sized from the drawn
+       well, in spice/lobrect_rectifier_wells.spice and spice/lobrect_limiter_wells.spice, placed
+       beside the cells by the top level and the block benches. The wells' vertical PNPs are left
+       out (design_notes.md gives their estimated current).
+     - every row on the extraction; rectifier_z (cp_ff)
+   * - R18
+     - Sensitivity, match and start-up never ran at the crossings (ss at 85 C, ff at -25 C, the
+       passives crossed against the transistors).
+     - unknown margins
+     - To run once on the final extraction with the model's characterisation.
+     - not run yet
+   * - R19
+     - The off-bit hv ties have their source on the leg and their gate at 0 V, so they conduct
+       near each leg's peak, and the bank's C and Q under the RF swing differ from the AC bench.
+     - degrades the model's trim
+     - Bank C and Q per code from a large-signal run, which the model takes.
+     - not run yet

@@ -130,6 +130,31 @@ The kept sizing at the five crossings, limiter alone, from `make limiter-sweep` 
 | ss 85 C | 30.9 nA | 14.6 uA | above 1.8 V | above 1.8 V |
 | ff -25 C | 19.6 nA | 52.3 uA | 1.59 V | 1.72 V |
 
+## Device stress at -10 dBm
+
+At -10 dBm on 100 kOhm the worst lv terminal voltage is 2.00 V at typ (`signoff sim
+signoff/lobrect.toml clamp --corner typ`), MP1 from gate to drain, with the output at 1.68 V. Each
+leg swings from about 0.2 V above vout (while its PMOS conducts) to about 0.15 V below vss (while its
+NMOS conducts). MP1, MN1 and MBN1 each span a leg and the opposite rail, so one of them always sees
+the output plus one such drop. Nothing short of the clamp lowers the figure below 1.5 V. Two
+attempts on copies of the rectifier at typ confirm it:
+
+| Attempt | Output | Worst lv terminal voltage | Set by |
+|---|---|---|---|
+| kept rectifier | 1.676 V | 2.001 V | MP1 gate to drain |
+| MBP1 and MBP2 at 0.6 um, the PMOS gates' peak held closer to vout | 1.686 V | 1.916 V | MN1 drain to source (the leg's peak) |
+| MN1 and MN2 at 2.4 um, a shallower leg trough | 1.682 V | 1.986 V | MP1 gate to drain |
+
+The row stress_clamp therefore carries out_of_reach in signoff/lobrect.toml, and follows the clamp.
+
+## Code pins during trim
+
+At -17 dBm and slow_cold, with the code pins following vout, the macro stalled at 0.415 V and the
+bank had no gate drive, so S11 read -2.2 dB whatever the code. The tester drives the pins itself
+during trim, at 0.8 V for a 1 through 10 kOhm (benches/tester_pins.inc), and the match and trim
+benches now do the same. At typ this gives S11 of -21.4 dB with the output at 0.974 V (`signoff
+sim signoff/lobrect.toml match --corner typ`, schematic with the first-cut bank).
+
 ## Start-up with the code pins held low
 
 A run of the start-up testbench at typ with every code pin held at vss (`signoff sim
