@@ -45,9 +45,6 @@ build/layout/lobrect_limiter.gds: layout/lobrect_limiter.tcl layout/extblock.py
 	@test -s $@ || { echo "no layout for lobrect_limiter, see $(@D)/lobrect_limiter.log"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-xschem/lobrect_capbank.sch: tools/capbank_sch.py
-	$(PYTHON) tools/capbank_sch.py
-
 # MAIN RUN
 typ: netlist
 	signoff sim $(CONFIG) function --corner $(CORNER)
