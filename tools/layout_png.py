@@ -27,11 +27,11 @@ def main(argv):
     view.load_layout(gds, True)
     view.load_layer_props(LYP)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
-    view.save_image(out, width, min(height, 2 * width))
-    print(f"{out}: {width} px wide, {box.width():.1f} x {box.height():.1f} um")
+    box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
+    height = int(width * box.height() / max(box.width(), 1e-9))
+    view.zoom_box(box)
+    view.save_image(out, width, max(height, 1))
+    print(f"{out}: {width} x {height} px, {box.width() - 1:.1f} x {box.height() - 1:.1f} um")
     return 0
 
 
