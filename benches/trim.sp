@@ -13,6 +13,12 @@ rload vout 0 100k
 .csparam chosen = {code}
 
 .control
+* reset evaluates .csparam again, so keep the chosen code in a vector of our own, made
+* before the first analysis so that it lives in the constant plot
+let picked = chosen
+let below = picked - 1
+let above = picked + 1
+
 * PRECHARGE CHECK
 save v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
 tran 10p 10p
@@ -23,10 +29,6 @@ echo "f0 $&f0" > params.txt
 echo "window_cycles $&window_cycles" >> params.txt
 echo "code $&chosen" >> params.txt
 
-* reset evaluates .csparam again, so keep the chosen code in a vector of our own
-let picked = chosen
-let below = picked - 1
-let above = picked + 1
 if below >= 0
   alterparam code = $&below
   reset

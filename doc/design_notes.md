@@ -83,10 +83,28 @@ one unit.
 
 ## Limiter
 
-Three sg13_lv_pmos diodes (1/16 um) feed a 3.7 MOhm rppd resistor (0.5 x 7200 um), whose top drives
-a 6/2 um sg13_lv_nmos shunt. The top diode's bulk is on vout, and the two lower ones use self body
-bias (bulk on the drain, each in its own well, with the well junction as a 20.9 fF cparasitic), which
-steepens the knee. Three diodes are the fewest that hold the current from 1.0 V to 20 nA at typ.
+Three sg13_lv_pmos diodes (1/16 um) feed a 3.7 MOhm rppd resistor (0.5 x 7200 um, drawn as 90
+straight legs of 80 um joined on Metal1), whose top drives a 6/2 um sg13_lv_nmos shunt. The top
+diode's bulk is on vout, and the two lower ones use self body bias (bulk on the drain, each in its
+own well), which steepens the knee. Three diodes are the fewest that hold the current from 1.0 V to
+20 nA at typ. The two floating wells are 18.32 x 3.10 um as drawn (the generator's guard ring sets
+them), 29.8 fF each at 0 V, and hang on the ports stack2 and gate from the level above
+(spice/lobrect_limiter_wells.spice).
+
+The schematic shows the resistor as its 90 legs. One 7200 um rppd puts half of its poly
+capacitance on the gate node and gave a phase margin 10 degrees below the extraction's.
+
+Drawn limiter, from `signoff run signoff/lobrect_limiter.toml` (extraction) and `signoff sim
+signoff/lobrect.toml BENCH --schematic` (schematic):
+
+| Corner | Phase margin, schematic / extraction | Current at 1.0 V | Voltage at 15 uA | Voltage at 35 uA |
+|---|---|---|---|---|
+| typ | 114.2 / 114.9 deg | 18.30 / 18.30 nA | 1.714 / 1.714 V | above 1.8 V |
+| slow_cold | 105.6 / 106.3 deg | 1.348 / 1.348 nA | above 1.8 V | above 1.8 V |
+| fast_hot | 125.2 / 125.8 deg | 883.7 / 883.5 nA | 1.440 / 1.440 V | 1.643 / 1.643 V |
+
+The cell is 8,230 um2. Its extracted wiring is 839 fF, of which 792 fF sits on the 90 resistor
+body nets, which float and load nothing; the real nets carry 47.5 fF.
 
 The clamp cannot be held by this topology together with the 1.0 V rows. With the output held and
 the limiter removed, the rectifier pushes 32.0, 30.2 and 31.3 uA into 1.5 V at -10 dBm (typ,
@@ -209,4 +227,8 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | limiter | a wide short shunt leaking 0.46 uA at fast_hot with Vgs = 0 | DIBL and the low threshold at 85 C | shunt at L = 2 um |
 | limiter | two diodes drawing 75 nA or more at typ from 1.0 V | lv thresholds near 0.19 V at 1 nA per um | three diodes |
 | limiter | a 15 uA measure past the end of the sweep kept a stale value | ngspice keeps a failed measure's old value | the bench checks the current at 1.8 V before it measures |
+| limiter | limiter_dc on the extraction at slow_cold read 48.8 nA at 1.0 V instead of 1.35 nA | swept up from 0 V, the floating wells defeat gmin and source stepping and ngspice holds a false solution | both limiter sweeps run downwards and stop at 0.9 and 1.0 V |
+| limiter | layout script rerun failed with a device drawn away from its placement point | a leftover .mag named generated subcells that were never saved | the script deletes its .mag files first |
+| limiter | phase margin 10 degrees apart between schematic and extraction | one long rppd lumps its poly capacitance on the gate node | the schematic shows the 90 legs |
+| benches | trim bench failing with '&picked: no such variable' once it checked its precharge | a vector made after the first analysis lives in that analysis's plot | the chosen code is copied before any analysis |
 | benches | trim bench reporting the lower neighbour's output for the chosen code | reset evaluates .csparam again, so the chosen code vector took the last code run | the chosen code is copied into a vector of the bench's own before the first reset |
