@@ -173,6 +173,24 @@ during trim, at 0.8 V for a 1 through 10 kOhm (benches/tester_pins.inc), and the
 benches now do the same. At typ this gives S11 of -21.4 dB with the output at 0.974 V (`signoff
 sim signoff/lobrect.toml match --corner typ`, schematic with the first-cut bank).
 
+## Trim codes at the corners, schematic
+
+With the bank of binary unit slices and the tester driving the code pins, `make trim-table
+START="11 7 15"` ran the trim bench at each corner from a start code, three codes a call, until the
+best code had a lower output on each side. Outputs at -17 dBm on 100 kOhm, schematic, each code
+settled from a precharge:
+
+| Corner | Code kept | Outputs of the codes run |
+|---|---|---|
+| typ | 10 | 7: 0.9372, 8: 0.9616, 9: 0.9704, 10: 0.9731, 11: 0.9707, 12: 0.9550 V |
+| slow_cold | 9 | 6: 0.9486, 7: 0.9687, 8: 0.9836, 9: 0.9842, 10: 0.9747, 11: 0.9605 V |
+| fast_hot | 11 | 8: 0.9030, 9: 0.9137, 10: 0.9235, 11: 0.9276, 12: 0.9269, 13: 0.9242, 14: 0.9146, 15: 0.9069, 16: 0.8838 V |
+
+With those codes S11 is -25.5 dB at typ, -29.3 dB at slow_cold and -18.7 dB at fast_hot (`signoff
+sim signoff/lobrect.toml match --corner CORNER`, schematic). Both s11 and trim hold at the three
+corners on the schematic. At fast_hot the curve is flat over codes 10 to 13 (4 mV), because the
+coils' loss and the rectifier's Rp there make the match broad.
+
 ## Start-up with the code pins held low
 
 A run of the start-up testbench at typ with every code pin held at vss (`signoff sim
