@@ -1,0 +1,356 @@
+# lobrect_rectifier layout: Magic script, run by `make layout` in build/layout.
+# Writes lobrect_rectifier.mag and lobrect_rectifier.gds in the current folder.
+#
+# The cell is drawn about x = 0 as two mirror halves, rfp on the left and rfn on the right.
+# Switches: MN1/MN2 and MP1/MP2 each as a cross-quad of single fingers (w/2 each; LVS merges
+# the parallel halves) with a shorted dummy at each row end:
+#     top row     D  MN1 MN2  D        (and the same for the PMOS above)
+#     bottom row  D  MN2 MN1  D
+# Drains outside, sources inside on a central spine to the rail below each quad.
+# Layers: M1 in the devices, M2 horizontal, M3 vertical (leg trunks at x = -/+2.4),
+# M4 for the legs' runs to the coupling caps, M5/TopMetal1 for the caps.
+# All coordinates in um.
+
+set cellname lobrect_rectifier
+# start from an empty cell: drop what an earlier run left in this folder
+foreach f [glob -nocomplain *.mag] { file delete $f }
+load $cellname
+box 0um 0um 0um 0um
+
+# Every coordinate is rounded to the 5 nm grid here, so that spacings computed in floating
+# point land where they were meant.
+proc g {v} { return [format %.3f [expr {round($v*200.0)/200.0}]] }
+proc R {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# Square via of the given kind centred on x y, with 0.05 um of metal on every side.
+proc V {kind x y} {
+    set lo [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $kind]
+    set hi [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $kind]
+    R $lo [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R $hi [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R $kind [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+
+# Via stack from metal a to metal b (1..5) at x y.
+proc S {a b x y} {
+    for {set i $a} {$i < $b} {incr i} { V via$i $x $y }
+}
+
+# Horizontal and vertical wires of width w between centre points.
+proc H {layer x1 x2 y {w 0.3}} {
+    set h [expr {$w/2.0}]
+    R $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
+}
+proc Vt {layer x y1 y2 {w 0.3}} {
+    set h [expr {$w/2.0}]
+    R $layer [expr {$x-$h}] [expr {min($y1,$y2)-$h}] [expr {$x+$h}] [expr {max($y1,$y2)+$h}]
+}
+
+# DEVICES
+# Each kind: generator, parameters, and the lower-left corner of its cell relative to the
+# device's own origin (the centre of its gate), as the generator draws it with no bottom gate
+# contact and no via over the contacts. Terminals relative to the origin, as M1 rectangles:
+#   L and R the left and right diffusion contacts, G the gate contact on top.
+array set KIND {
+    N06  {sg13_lv_nmos {w 0.6 l 0.13 nf 1} -0.405 -0.575}
+    N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1} -0.435 -0.39}
+    P10  {sg13_lv_pmos {w 1.0 l 0.13 nf 1} -0.715 -0.905}
+    P015 {sg13_lv_pmos {w 0.15 l 0.13 nf 1} -0.745 -0.595}
+    HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1} -1.185 -0.865}
+}
+array set TERM {
+    N06  {L {-0.385 -0.325 -0.125 0.135} R {0.125 -0.325 0.385 0.135} G {-0.13 0.345 0.13 0.505}}
+    N015 {L {-0.415 -0.215 -0.155 -0.055} R {0.155 -0.215 0.415 -0.055} G {-0.13 0.155 0.13 0.315}}
+    P10  {L {-0.385 -0.525 -0.125 0.335} R {0.125 -0.525 0.385 0.335} G {-0.13 0.545 0.13 0.705}}
+    P015 {L {-0.415 -0.215 -0.155 -0.055} R {0.155 -0.215 0.415 -0.055} G {-0.13 0.155 0.13 0.315}}
+    HP   {L {-0.545 -0.175 -0.285 -0.015} R {0.285 -0.175 0.545 -0.015} G {-0.205 0.195 0.205 0.355}}
+}
+
+proc dev {kind name x y} {
+    global KIND
+    lassign $KIND($kind) gen pars llx lly
+    box [g [expr {$x+$llx}]]um [g [expr {$y+$lly}]]um [g [expr {$x+$llx}]]um [g [expr {$y+$lly}]]um
+    magic::gencell sg13g2::$gen $name {*}$pars botc 0 viasrc 0 viadrn 0 viagate 0
+    select clear
+}
+
+# Terminal rectangle {x1 y1 x2 y2} and centre {x y} of a placed device.
+proc T {kind which x y} {
+    global TERM
+    lassign [dict get $TERM($kind) $which] a b c d
+    return [list [expr {$x+$a}] [expr {$y+$b}] [expr {$x+$c}] [expr {$y+$d}]]
+}
+proc C {kind which x y} {
+    lassign [T $kind $which $x $y] a b c d
+    return [list [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]]
+}
+
+# Mirrored drawing: m = 1 draws the left half as written, m = -1 its mirror on the right.
+set m 1
+proc mR {layer x1 y1 x2 y2} {
+    global m
+    set a [expr {$m*$x1}]; set b [expr {$m*$x2}]
+    R $layer [expr {min($a,$b)}] $y1 [expr {max($a,$b)}] $y2
+}
+proc mV {kind x y} { global m; V $kind [expr {$m*$x}] $y }
+proc mS {a b x y} { global m; S $a $b [expr {$m*$x}] $y }
+proc mH {layer x1 x2 y {w 0.3}} { global m; H $layer [expr {$m*$x1}] [expr {$m*$x2}] $y $w }
+proc mVt {layer x y1 y2 {w 0.3}} { global m; Vt $layer [expr {$m*$x}] $y1 $y2 $w }
+proc mdev {kind name x y} { global m; dev $kind $name [expr {$m*$x}] $y }
+
+# Via1 onto a gate contact, shifted up so that its M1 keeps 0.21 um from the source contacts.
+proc Vg {x y} {
+    R metal1 [expr {$x-0.14}] [expr {$y-0.15}] [expr {$x+0.14}] [expr {$y+0.18}]
+    R metal2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+proc mVg {x y} { global m; Vg [expr {$m*$x}] $y }
+
+# ---------------------------------------------------------------- SWITCH QUADS
+# A quad of one kind: rows at yb and yt, columns at -/+0.55, dummies at -/+1.6.
+# g = {dy of the gate contact centre, its top}, d = {contact bottom, contact top}.
+# Nets: top row left device and bottom row right device are the rfp switch (gate g1),
+# the others the rfn switch (gate g2). The rail runs under the bottom row.
+proc quad {kind pre yb yt ctop gpad} {
+    set c 0.55; set x0 1.6
+    foreach {x y n} [list -$c $yt ${pre}1a $c $yt ${pre}2a -$c $yb ${pre}2b $c $yb ${pre}1b \
+                         -$x0 $yt ${pre}Da $x0 $yt ${pre}Db -$x0 $yb ${pre}Dc $x0 $yb ${pre}Dd] {
+        dev $kind $n $x $y
+    }
+    lassign $gpad gy gtop
+    lassign $ctop cbot ctp
+    # drains outside: top row straight out on M2 at the contact centre
+    set dy -0.095
+    V via1 -0.805 [expr {$yt+$dy}]
+    H metal2 -0.805 -2.4 [expr {$yt+$dy}]
+    V via2 -2.4 [expr {$yt+$dy}]
+    V via1 0.805 [expr {$yt+$dy}]
+    H metal2 0.805 2.4 [expr {$yt+$dy}]
+    V via2 2.4 [expr {$yt+$dy}]
+    # bottom row: rfp from the right device to the left trunk at the contact centre,
+    # rfn from the left device down on M1 to a track 0.51 um lower, to the right trunk
+    V via1 0.805 [expr {$yb+$dy}]
+    H metal2 0.805 -2.4 [expr {$yb+$dy}]
+    V via2 -2.4 [expr {$yb+$dy}]
+    set ylow [expr {$yb+$dy-0.51}]
+    Vt metal1 -0.805 [expr {$yb+$dy}] $ylow 0.26
+    V via1 -0.805 $ylow
+    H metal2 -0.805 2.4 $ylow
+    V via2 2.4 $ylow
+    # sources inside: bars over both inner contacts and a spine down to the rail
+    foreach y [list $yb $yt] {
+        R metal1 -0.425 [expr {$y+$cbot}] 0.425 [expr {$y+$ctp}]
+    }
+    R metal1 -0.13 [expr {$yb-1.2}] 0.13 [expr {$yt+$ctp}]
+    # gates: g1 bottom (right) up to M2 at the via, left, M3 up to the top-left gate
+    set v1 [expr {$yb+$gy+0.07}]
+    Vg 0.55 $v1
+    H metal2 0.55 -0.55 $v1
+    V via2 -0.55 $v1
+    set vt [expr {$yt+$gy+0.07}]
+    Vt metal3 -0.55 $v1 $vt
+    Vg -0.55 $vt
+    V via2 -0.55 $vt
+    # g2 bottom (left) up on M1 to a track 0.51 um higher, right, M3 up to the top-right gate
+    set v2 [expr {$v1+0.51}]
+    R metal1 -0.68 [expr {$yb+$gy-0.08}] -0.42 [expr {$v2+0.15}]
+    V via1 -0.55 $v2
+    H metal2 -0.55 0.55 $v2
+    V via2 0.55 $v2
+    Vt metal3 0.55 $v2 $vt
+    Vg 0.55 $vt
+    V via2 0.55 $vt
+    # dummies: both contacts and the gate on a bar outside, down to the rail
+    foreach s {-1 1} {
+        set xo [expr {$s*1.855}]
+        set xi [expr {$s*1.345}]
+        R metal1 [expr {min($s*1.985,$s*1.725)}] [expr {$yb-1.2}] [expr {max($s*1.985,$s*1.725)}] [expr {$yt+$gtop}]
+        foreach y [list $yb $yt] {
+            R metal1 [expr {min($s*1.73,$s*1.215)}] [expr {$y+$gy-0.08}] [expr {max($s*1.73,$s*1.215)}] [expr {$y+$gy+0.08}]
+            R metal1 [expr {min($s*1.475,$s*1.215)}] [expr {$y+$ctp-0.01}] [expr {max($s*1.475,$s*1.215)}] [expr {$y+$gy}]
+        }
+    }
+    # rail over a row of taps
+    R metal1 -2.1 [expr {$yb-1.2}] 2.1 [expr {$yb-0.94}]
+}
+
+# NMOS: rows at 0 and 1.7, vss rail at -1.2 .. -0.94 on a p-tap row
+set yB 0.0; set yT 1.7
+quad N06 MN $yB $yT {-0.325 0.135} {0.425 0.505}
+R psd -2.0 -1.22 2.0 -0.92
+R psc -1.93 -1.15 1.93 -0.99
+
+# PMOS: rows at 3.75 and 5.85, vout rail at 2.55 .. 2.81 on an n-tap row, one well
+set yBP 3.77; set yTP 5.87
+quad P10 MP $yBP $yTP {-0.525 0.335} {0.625 0.705}
+R nsd -2.0 [expr {$yBP-1.24}] 2.0 [expr {$yBP-0.94}]
+R nsc -1.93 [expr {$yBP-1.17}] 1.93 [expr {$yBP-1.01}]
+R nwell -5.145 [expr {$yBP-1.48}] 5.145 [expr {$yTP+0.715}]
+
+# leg trunks on M3
+Vt metal3 -2.4 [expr {$yB-0.095}] 7.1
+Vt metal3 2.4 [expr {$yB-0.605}] 6.3
+
+# gate runs out of the quads: gn on M2 at the NMOS top gate via, gp at the PMOS one
+set ygn [expr {$yT+0.495}]
+set ygp [expr {$yTP+0.695}]
+
+# ---------------------------------------------------------------- ONE HALF
+# Written for the left (rfp) half; m = -1 mirrors it onto the right with rfn, gn2, gp2.
+proc half {sfx} {
+    global ygn ygp
+    # MBN1: gate on the leg, drain on gn, source on vss
+    mdev N015 MBN$sfx -3.3 0.2
+    mR metal1 -3.715 -1.0 -3.455 0.145
+    mR metal1 -3.145 -0.015 -2.67 0.145
+    mVt metal1 -2.8 0.065 $ygn 0.26
+    mV via1 -2.8 $ygn
+    mVg -3.3 0.505
+    mH metal2 -3.3 -2.4 0.505
+    mV via2 -2.4 0.505
+    # DN: hv diode in its own well on vss; source on gn
+    mdev HP DN$sfx -5.3 0.3
+    mR metal1 -5.015 0.125 -4.4 0.285
+    mVt metal1 -4.53 0.205 $ygn 0.26
+    mV via1 -4.53 $ygn
+    mR metal1 -5.845 0.125 -5.585 0.655
+    mR metal1 -5.845 0.495 -5.095 0.655
+    mVt metal1 -5.715 0.205 -1.0 0.26
+    mR hvnsd -6.495 0.025 -6.135 0.385
+    mR hvnsc -6.395 0.125 -6.235 0.285
+    mR metal1 -6.445 0.075 -6.185 0.335
+    mVt metal1 -6.315 0.205 -1.0 0.26
+    mR nwell -7.115 -0.595 -4.115 1.005
+    # gn run on M2 from the quad out to the cap riser
+    mH metal2 -0.55 -7.4 $ygn
+    # MBP: gate on the leg, drain on gp, source on vout (vout well)
+    mdev P015 MBP$sfx -3.3 3.5
+    mR metal1 -3.715 2.7 -3.455 3.445
+    mV via1 -3.015 3.315
+    mV via2 -3.015 3.315
+    mR metal2 -3.215 3.105 -2.815 3.465
+    mVt metal3 -3.015 3.315 $ygp
+    mV via2 -3.015 $ygp
+    mVg -3.3 3.825
+    mH metal2 -4.115 -2.4 3.825
+    mV via2 -2.4 3.825
+    # DF1: source on the leg, drain and gate on vout (vout well)
+    mdev P015 DFO$sfx -4.4 3.5
+    mR metal1 -4.815 3.285 -4.555 3.815
+    mR metal1 -4.815 3.655 -4.27 3.815
+    mR metal1 -4.815 2.7 -4.555 3.445
+    mV via1 -4.115 3.315
+    mVt metal2 -4.115 3.315 3.825
+    # vout rail out to DP's source
+    mR metal1 -6.0 2.55 -2.1 2.81
+    # DP: hv diode in its own well on gp; source on vout
+    mdev HP DP$sfx -7.1 5.0
+    mR metal1 -6.815 4.825 -5.74 4.985
+    mR metal1 -6.0 2.7 -5.74 4.985
+    mR hvnsd -8.295 4.725 -7.935 5.085
+    mR hvnsc -8.195 4.825 -8.035 4.985
+    mR metal1 -8.245 4.775 -7.985 5.035
+    mR metal1 -8.245 4.825 -7.385 4.985
+    mR metal1 -8.245 4.775 -7.985 $ygp
+    mR metal1 -8.245 5.195 -6.895 5.355
+    mV via1 -8.115 $ygp
+    mR nwell -8.915 4.105 -5.915 5.705
+    # gp run on M2 from the quad out past DP
+    mH metal2 -0.55 -8.115 $ygp
+    # DF3: drain, gate and well on the leg, source on vss (own well)
+    mdev P015 DFW$sfx -7.1 2.6
+    mR metal1 -6.945 2.385 -6.185 2.545
+    mR metal1 -6.445 0.075 -6.185 2.545
+    mR nsd -8.165 2.285 -7.805 2.645
+    mR nsc -8.065 2.385 -7.905 2.545
+    mR metal1 -8.115 2.335 -7.855 2.595
+    mR metal1 -8.115 2.385 -7.255 2.545
+    mR metal1 -7.535 2.385 -7.235 2.915
+    mR metal1 -7.515 2.755 -6.97 2.915
+    mV via1 -7.385 2.72
+    mH metal2 -7.385 -2.4 2.72
+    mV via2 -2.4 2.72
+    mR nwell -8.405 2.005 -6.355 2.925
+    # vss rail out to DN
+    mR metal1 -6.5 -1.2 -2.1 -0.94
+    # COUPLING CAPS: CP (gp) and CN (gn), bottom plates joined on M5, on the opposite leg
+    box [expr {$::m*-3.2-2.0}]um 7.6um [expr {$::m*-3.2-2.0}]um 7.6um
+    magic::gencell sg13g2::cap_cmim CP$sfx w 2.8 l 2.8
+    box [expr {$::m*-3.2-1.7}]um 12.4um [expr {$::m*-3.2-1.7}]um 12.4um
+    magic::gencell sg13g2::cap_cmim CN$sfx w 2.2 l 2.2
+    select clear
+    mR metal5 -4.0 11.5 -2.5 12.5
+    # top plates on TopMetal1 out to a riser: gp at x = -6.4, gn at x = -7.4
+    mR metal6 -4.4 8.4 -2.0 10.8
+    mH metal6 -4.4 -7.22 9.6 1.64
+    mR metal5 -6.75 9.25 -6.05 9.95
+    mR via5 -6.71 9.29 -6.09 9.91
+    mS 3 5 -6.4 9.6
+    mR metal4 -6.6 9.4 -6.2 9.8
+    mVt metal3 -6.4 $ygp 9.6
+    mV via2 -6.4 $ygp
+    mR metal6 -4.1 13.2 -2.3 15.0
+    mH metal6 -4.1 -8.22 14.1 1.64
+    mR metal5 -7.75 13.75 -7.05 14.45
+    mR via5 -7.71 13.79 -7.09 14.41
+    mS 3 5 -7.4 14.1
+    mR metal4 -7.6 13.9 -7.2 14.3
+    mVt metal3 -7.4 $ygn 14.1
+    mV via2 -7.4 $ygn
+}
+
+set m 1
+half L
+set m -1
+half R
+set m 1
+
+# legs to the caps of the other side: rfn on M4 at y 6.3 under to the left plates,
+# rfp on M3 at y 7.1 to the right plates
+V via3 2.4 6.3
+H metal4 2.4 -1.6 6.3
+Vt metal4 -1.6 6.3 7.0
+V via4 -1.6 7.0
+R metal5 -1.75 6.85 -1.45 7.7
+H metal3 -2.4 1.6 7.1
+V via3 1.6 7.1
+V via4 1.6 7.1
+R metal4 1.4 6.9 1.8 7.3
+R metal5 1.45 6.95 1.75 7.7
+
+# on the right the DF4 run and the PMOS bottom rfn track are one net: close the gap
+R metal2 2.25 2.8 2.55 [expr {$yBP-0.68}]
+
+# ---------------------------------------------------------------- LABELS
+# Ports on metal in this cell, in the schematic's order; gn1 and gn2 for the benches' probes.
+proc L {name layer x y {idx 0}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name FreeSans 0.1 0 0 0 c $layer
+    if {$idx > 0} { port make $idx }
+}
+L rfp metal3 -2.4 3.0 1
+L rfn metal3 2.4 3.0 2
+L vout metal1 0 2.68 3
+L vss metal1 0 -1.07 4
+L gp1 metal2 -1.5 $ygp 5
+L gp2 metal2 1.5 $ygp 6
+L gn1 metal2 -1.5 $ygn
+L gn2 metal2 1.5 $ygn
+
+# ---------------------------------------------------------------- CHECK AND WRITE
+select top cell
+expand
+drc check
+drc catchup
+set bb [box values]
+puts "BBOX $bb"
+puts "MAGIC_DRC [drc list count total]"
+drc count
+set why [drc listall why]
+foreach {rule boxes} $why { puts "DRCRULE [llength $boxes] $rule"; foreach b $boxes { puts "   AT [lmap v $b {format %.3f $v}]" } }
+writeall force
+gds write $cellname.gds
+quit -noprompt
