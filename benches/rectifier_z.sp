@@ -9,11 +9,14 @@ rectifier large-signal input impedance at -17 dBm on 100 kOhm
 .param vsrc={sqrt(8*rs_kohm*1e3*pav_uw*1e-6)}
 .param ltank={1/((2*3.14159265358979*fin)**2*ctot_ff*1e-15)}
 .csparam fin_c={fin}
+.csparam ctot_c={ctot_ff}
 
 * SOURCE
 * Floating Thevenin source split over both legs, with the rest of the L-match as a lossless
 * tank (cmatch and ltank, resonant with the rectifier at 900 MHz) so that the harmonics see
 * the bank's capacitive short. The impedance is taken at the rectifier side of vip and vin.
+* cp_ff is only the first guess: the control section measures the cell's own Cp and sets
+* cmatch from it, as the bank's trim does in the macro.
 vsp sp mid sin(0 {vsrc/2} {fin})
 vsn mid sn sin(0 {vsrc/2} {fin})
 rsp sp ap {rs_kohm*500}
@@ -41,7 +44,34 @@ cload vout 0 10p
 .save v(rfp) v(rfn) v(vout) i(vip) i(vin)
 
 .control
-* 1350 cycles, three windows of 150 cycles at the end
+* MATCH TO THE CELL
+* 600 cycles with the guessed tank, Cp over the last 150 at the cell's side of vip and vin,
+* then cmatch set so that the shunt capacitance is the match's total again.
+let tune_end = 600/fin_c
+tran 20p $&tune_end
+linearize v(rfp) v(rfn) i(vip) i(vin)
+let omega = 2*pi*fin_c
+let nwin = floor(150/fin_c/20p)
+let last = length(time)-1
+let first = last-nwin+1
+let tt = time[first,last]
+let vd = v(rfp)[first,last]-v(rfn)[first,last]
+let id = (i(vip)[first,last]-i(vin)[first,last])/2
+let vre = mean(vd*cos(omega*tt))
+let vim = mean(vd*sin(omega*tt))
+let ire = mean(id*cos(omega*tt))
+let iim = mean(id*sin(omega*tt))
+let cp_tune_ff = (ire*vim-iim*vre)/(vre*vre+vim*vim)/omega*1e15
+let cmatch_ff = ctot_c-cp_tune_ff
+let cnew = cmatch_ff*1e-15
+set cnewv = "$&cnew"
+alter cmatch = $cnewv
+echo "cp_tune_ff = $&cp_tune_ff"
+echo "cmatch_ff = $&cmatch_ff"
+
+* 1350 cycles, three windows of 150 cycles at the end (vectors kept in const, which every
+* plot sees)
+setplot const
 let period = 1/fin_c
 let tend = 1350*period
 tran 20p $&tend

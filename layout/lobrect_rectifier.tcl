@@ -188,11 +188,11 @@ set yBP 3.77; set yTP 5.87
 quad P10 MP $yBP $yTP {-0.525 0.335} {0.625 0.705}
 R nsd -2.0 [expr {$yBP-1.24}] 2.0 [expr {$yBP-0.94}]
 R nsc -1.93 [expr {$yBP-1.17}] 1.93 [expr {$yBP-1.01}]
-R nwell -5.145 [expr {$yBP-1.48}] 5.145 [expr {$yTP+0.715}]
+R nwell -2.315 [expr {$yBP-1.48}] 2.315 [expr {$yTP+0.715}]
 
 # leg trunks on M3
-Vt metal3 -2.4 [expr {$yB-0.095}] 7.1
-Vt metal3 2.4 [expr {$yB-0.605}] 6.3
+Vt metal3 -2.4 -1.6 [expr {$yTP-0.095}]
+Vt metal3 2.4 [expr {$yB-0.605}] [expr {$yTP-0.095}]
 
 # gate runs out of the quads: gn on M2 at the NMOS top gate via, gp at the PMOS one
 set ygn [expr {$yT+0.495}]
@@ -224,8 +224,8 @@ proc half {sfx} {
     mR metal1 -6.445 0.075 -6.185 0.335
     mVt metal1 -6.315 0.205 -1.0 0.26
     mR nwell -7.115 -0.595 -4.115 1.005
-    # gn run on M2 from the quad out to the cap riser
-    mH metal2 -0.55 -7.4 $ygn
+    # gn run on M2 from the quad out to DN
+    mH metal2 -0.55 -4.53 $ygn
     # MBP: gate on the leg, drain on gp, source on vout (vout well)
     mdev P015 MBP$sfx -3.3 3.5
     mR metal1 -3.715 2.7 -3.455 3.445
@@ -244,62 +244,57 @@ proc half {sfx} {
     mR metal1 -4.815 2.7 -4.555 3.445
     mV via1 -4.115 3.315
     mVt metal2 -4.115 3.315 3.825
-    # vout rail out to DP's source
-    mR metal1 -6.0 2.55 -2.1 2.81
-    # DP: hv diode in its own well on gp; source on vout
-    mdev HP DP$sfx -7.1 5.0
-    mR metal1 -6.815 4.825 -5.74 4.985
-    mR metal1 -6.0 2.7 -5.74 4.985
-    mR hvnsd -8.295 4.725 -7.935 5.085
-    mR hvnsc -8.195 4.825 -8.035 4.985
-    mR metal1 -8.245 4.775 -7.985 5.035
-    mR metal1 -8.245 4.825 -7.385 4.985
-    mR metal1 -8.245 4.775 -7.985 $ygp
-    mR metal1 -8.245 5.195 -6.895 5.355
-    mV via1 -8.115 $ygp
-    mR nwell -8.915 4.105 -5.915 5.705
-    # gp run on M2 from the quad out past DP
-    mH metal2 -0.55 -8.115 $ygp
-    # DF3: drain, gate and well on the leg, source on vss (own well)
-    mdev P015 DFW$sfx -7.1 2.6
-    mR metal1 -6.945 2.385 -6.185 2.545
-    mR metal1 -6.445 0.075 -6.185 2.545
-    mR nsd -8.165 2.285 -7.805 2.645
-    mR nsc -8.065 2.385 -7.905 2.545
-    mR metal1 -8.115 2.335 -7.855 2.595
-    mR metal1 -8.115 2.385 -7.255 2.545
-    mR metal1 -7.535 2.385 -7.235 2.915
-    mR metal1 -7.515 2.755 -6.97 2.915
-    mV via1 -7.385 2.72
-    mH metal2 -7.385 -2.4 2.72
-    mV via2 -2.4 2.72
-    mR nwell -8.405 2.005 -6.355 2.925
+    # vout rail out to DP's source; the vout well around MBP and DF1 only
+    mR metal1 -5.3 2.55 -2.1 2.81
+    mR nwell -5.145 2.29 -2.0 4.2
+    # DP: hv diode in its own well on gp, tap on the quad's side; source on vout
+    mdev HP DP$sfx -4.75 5.72
+    mR metal1 -5.295 2.7 -5.035 5.705
+    mR hvnsd -3.915 5.445 -3.555 5.805
+    mR hvnsc -3.815 5.545 -3.655 5.705
+    mR metal1 -3.865 5.495 -3.605 5.755
+    mR metal1 -4.465 5.545 -3.605 5.705
+    mR metal1 -4.955 5.915 -3.605 6.075
+    mR metal1 -3.865 5.495 -3.605 6.565
+    mV via1 -3.735 $ygp
+    mR nwell -5.935 4.825 -2.935 6.425
+    # gp run on M2 from the quad out to DP
+    mH metal2 -0.55 -3.735 $ygp
+    # DF3: drain, gate and well on the leg, source on vss (own well), left of DF1
+    mdev P015 DFW$sfx -6.51 3.5
+    mR metal1 -6.355 0.2 -6.095 3.445
+    mR nsd -7.555 3.185 -7.195 3.545
+    mR nsc -7.455 3.285 -7.295 3.445
+    mR metal1 -7.505 3.235 -7.245 3.495
+    mR metal1 -7.505 3.285 -6.665 3.445
+    mR metal1 -6.945 3.165 -6.645 3.815
+    mR metal1 -6.945 3.655 -6.38 3.815
+    mV via1 -6.795 3.315
+    mH metal2 -6.795 -4.115 3.315
+    mR nwell -7.815 2.905 -5.765 3.825
     # vss rail out to DN
     mR metal1 -6.5 -1.2 -2.1 -0.94
-    # COUPLING CAPS: CP (gp) and CN (gn), bottom plates joined on M5, on the opposite leg
-    box [expr {$::m*-3.2-2.0}]um 7.6um [expr {$::m*-3.2-2.0}]um 7.6um
-    magic::gencell sg13g2::cap_cmim CP$sfx w 2.8 l 2.8
-    box [expr {$::m*-3.2-1.7}]um 12.4um [expr {$::m*-3.2-1.7}]um 12.4um
+    # COUPLING CAPS over the side devices: CN (gn) at the NMOS level, CP (gp) at the PMOS
+    # level, bottom plates joined on M5 and fed from the other leg
+    box [expr {$::m*-4.6-1.7}]um -1.0um [expr {$::m*-4.6-1.7}]um -1.0um
     magic::gencell sg13g2::cap_cmim CN$sfx w 2.2 l 2.2
+    box [expr {$::m*-4.9-2.0}]um 3.9um [expr {$::m*-4.9-2.0}]um 3.9um
+    magic::gencell sg13g2::cap_cmim CP$sfx w 2.8 l 2.8
     select clear
-    mR metal5 -4.0 11.5 -2.5 12.5
-    # top plates on TopMetal1 out to a riser: gp at x = -6.4, gn at x = -7.4
-    mR metal6 -4.4 8.4 -2.0 10.8
-    mH metal6 -4.4 -7.22 9.6 1.64
-    mR metal5 -6.75 9.25 -6.05 9.95
-    mR via5 -6.71 9.29 -6.09 9.91
-    mS 3 5 -6.4 9.6
-    mR metal4 -6.6 9.4 -6.2 9.8
-    mVt metal3 -6.4 $ygp 9.6
-    mV via2 -6.4 $ygp
-    mR metal6 -4.1 13.2 -2.3 15.0
-    mH metal6 -4.1 -8.22 14.1 1.64
-    mR metal5 -7.75 13.75 -7.05 14.45
-    mR via5 -7.71 13.79 -7.09 14.41
-    mS 3 5 -7.4 14.1
-    mR metal4 -7.6 13.9 -7.2 14.3
-    mVt metal3 -7.4 $ygn 14.1
-    mV via2 -7.4 $ygn
+    mR metal5 -4.0 2.35 -2.9 3.95
+    # top plates on TopMetal1 to a TopVia1 beside the quad, straight down onto the gate runs
+    mR metal6 -5.5 1.375 -0.88 3.015
+    mR metal5 -2.01 1.885 -1.39 2.505
+    mR via5 -2.01 1.885 -1.39 2.505
+    mS 2 5 -1.7 $ygn
+    mR metal4 -1.9 [expr {$ygn-0.2}] -1.5 [expr {$ygn+0.2}]
+    mR metal3 -1.9 [expr {$ygn-0.2}] -1.5 [expr {$ygn+0.2}]
+    mR metal6 -6.1 5.745 -0.88 7.385
+    mR metal5 -2.01 6.255 -1.39 6.875
+    mR via5 -2.01 6.255 -1.39 6.875
+    mS 2 5 -1.7 $ygp
+    mR metal4 -1.9 [expr {$ygp-0.2}] -1.5 [expr {$ygp+0.2}]
+    mR metal3 -1.9 [expr {$ygp-0.2}] -1.5 [expr {$ygp+0.2}]
 }
 
 set m 1
@@ -308,21 +303,17 @@ set m -1
 half R
 set m 1
 
-# legs to the caps of the other side: rfn on M4 at y 6.3 under to the left plates,
-# rfp on M3 at y 7.1 to the right plates
-V via3 2.4 6.3
-H metal4 2.4 -1.6 6.3
-Vt metal4 -1.6 6.3 7.0
-V via4 -1.6 7.0
-R metal5 -1.75 6.85 -1.45 7.7
-H metal3 -2.4 1.6 7.1
-V via3 1.6 7.1
-V via4 1.6 7.1
-R metal4 1.4 6.9 1.8 7.3
-R metal5 1.45 6.95 1.75 7.7
-
-# on the right the DF4 run and the PMOS bottom rfn track are one net: close the gap
-R metal2 2.25 2.8 2.55 [expr {$yBP-0.68}]
+# legs to the caps of the other side: rfn on M4 at y 3.15 onto the strip that joins the left
+# plates, rfp on M4 under the block onto a tab below the right CN plate
+V via3 2.4 3.15
+H metal4 2.4 -3.2 3.15
+V via4 -3.2 3.15
+R metal4 -3.4 2.95 -3.0 3.35
+V via3 -2.4 -1.6
+H metal4 -2.4 3.2 -1.6
+V via4 3.2 -1.6
+R metal4 3.0 -1.8 3.4 -1.4
+R metal5 3.05 -1.75 3.35 -0.95
 
 # ---------------------------------------------------------------- LABELS
 # Ports on metal in this cell, in the schematic's order; gn1 and gn2 for the benches' probes.
