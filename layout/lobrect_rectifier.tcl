@@ -122,34 +122,40 @@ proc quad {kind pre yb yt ctop gpad} {
     }
     lassign $gpad gy gtop
     lassign $ctop cbot ctp
-    # drains outside: top row straight out on M2 at the contact centre
+    # drains outside: top row straight out on M2 at the bottom of the contact, as far as it
+    # can be from the gate run above
     set dy -0.095
-    V via1 -0.805 [expr {$yt+$dy}]
-    H metal2 -0.805 -2.4 [expr {$yt+$dy}]
-    V via2 -2.4 [expr {$yt+$dy}]
-    V via1 0.805 [expr {$yt+$dy}]
-    H metal2 0.805 2.4 [expr {$yt+$dy}]
-    V via2 2.4 [expr {$yt+$dy}]
-    # bottom row: rfp from the right device to the left trunk at the contact centre,
-    # rfn from the left device down on M1 to a track 0.51 um lower, to the right trunk
+    set yd [expr {$yt+$cbot+0.15}]
+    V via1 -0.805 $yd
+    H metal2 -0.805 -2.4 $yd
+    V via2 -2.4 $yd
+    V via1 0.805 $yd
+    H metal2 0.805 2.4 $yd
+    V via2 2.4 $yd
+    # bottom row: rfp from the right device to the left trunk at the contact centre on M2,
+    # rfn from the left device down on M1 to a track 0.51 um lower on M3, so that the two
+    # legs never run side by side on one layer
     V via1 0.805 [expr {$yb+$dy}]
     H metal2 0.805 -2.4 [expr {$yb+$dy}]
     V via2 -2.4 [expr {$yb+$dy}]
     set ylow [expr {$yb+$dy-0.51}]
     Vt metal1 -0.805 [expr {$yb+$dy}] $ylow 0.26
     V via1 -0.805 $ylow
-    H metal2 -0.805 2.4 $ylow
-    V via2 2.4 $ylow
+    V via2 -0.805 $ylow
+    R metal2 -0.955 [expr {$ylow-0.33}] -0.655 [expr {$ylow+0.15}]
+    H metal3 -0.805 2.4 $ylow
     # sources inside: bars over both inner contacts and a spine down to the rail
     foreach y [list $yb $yt] {
         R metal1 -0.425 [expr {$y+$cbot}] 0.425 [expr {$y+$ctp}]
     }
     R metal1 -0.13 [expr {$yb-1.2}] 0.13 [expr {$yt+$ctp}]
-    # gates: g1 bottom (right) up to M2 at the via, left, M3 up to the top-left gate
+    # gates: g1 bottom (right) up to M3 at the via, left, M3 up to the top-left gate
+    # (g1 crosses on M3 and g2 on M2, so the two gates never run side by side on one layer)
     set v1 [expr {$yb+$gy+0.07}]
     Vg 0.55 $v1
-    H metal2 0.55 -0.55 $v1
-    V via2 -0.55 $v1
+    R metal2 0.4 [expr {$v1-0.23}] 0.8 [expr {$v1+0.15}]
+    V via2 0.55 $v1
+    H metal3 0.55 -0.55 $v1
     set vt [expr {$yt+$gy+0.07}]
     Vt metal3 -0.55 $v1 $vt
     Vg -0.55 $vt
@@ -191,8 +197,8 @@ R nsc -1.93 [expr {$yBP-1.17}] 1.93 [expr {$yBP-1.01}]
 R nwell -2.315 [expr {$yBP-1.48}] 2.315 [expr {$yTP+0.715}]
 
 # leg trunks on M3
-Vt metal3 -2.4 -1.6 [expr {$yTP-0.095}]
-Vt metal3 2.4 [expr {$yB-0.605}] [expr {$yTP-0.095}]
+Vt metal3 -2.4 -1.6 [expr {$yTP-0.375}]
+Vt metal3 2.4 [expr {$yB-0.605}] [expr {$yTP-0.375}]
 
 # gate runs out of the quads: gn on M2 at the NMOS top gate via, gp at the PMOS one
 set ygn [expr {$yT+0.495}]
@@ -227,13 +233,14 @@ proc half {sfx} {
     # gn run on M2 from the quad out to DN
     mH metal2 -0.55 -4.53 $ygn
     # MBP: gate on the leg, drain on gp, source on vout (vout well)
+    # (drain on the outer contact, so that the gp riser keeps 0.7 um from the leg's trunk)
     mdev P015 MBP$sfx -3.3 3.5
-    mR metal1 -3.715 2.7 -3.455 3.445
-    mV via1 -3.015 3.315
-    mV via2 -3.015 3.315
-    mR metal2 -3.215 3.105 -2.815 3.465
-    mVt metal3 -3.015 3.315 $ygp
-    mV via2 -3.015 $ygp
+    mR metal1 -3.145 2.7 -2.885 3.445
+    mV via1 -3.585 3.315
+    mV via2 -3.585 3.315
+    mR metal2 -3.735 3.105 -3.335 3.465
+    mVt metal3 -3.585 3.315 $ygp
+    mV via2 -3.585 $ygp
     mVg -3.3 3.825
     mH metal2 -4.115 -2.4 3.825
     mV via2 -2.4 3.825
