@@ -197,7 +197,7 @@ R nsc -1.93 [expr {$yBP-1.17}] 1.93 [expr {$yBP-1.01}]
 R nwell -2.315 [expr {$yBP-1.48}] 2.315 [expr {$yTP+0.715}]
 
 # leg trunks on M3
-Vt metal3 -2.4 -1.6 [expr {$yTP-0.375}]
+Vt metal3 -2.4 [expr {$yB-0.095}] [expr {$yTP-0.375}]
 Vt metal3 2.4 [expr {$yB-0.605}] [expr {$yTP-0.375}]
 
 # gate runs out of the quads: gn on M2 at the NMOS top gate via, gp at the PMOS one
@@ -207,7 +207,7 @@ set ygp [expr {$yTP+0.695}]
 # ---------------------------------------------------------------- ONE HALF
 # Written for the left (rfp) half; m = -1 mirrors it onto the right with rfn, gn2, gp2.
 proc half {sfx} {
-    global ygn ygp
+    global ygn ygp ynx ypx
     # MBN1: gate on the leg, drain on gn, source on vss
     mdev N015 MBN$sfx -3.3 0.2
     mR metal1 -3.715 -1.0 -3.455 0.145
@@ -281,46 +281,45 @@ proc half {sfx} {
     mR nwell -7.815 2.905 -5.765 3.825
     # vss rail out to DN
     mR metal1 -6.5 -1.2 -2.1 -0.94
-    # COUPLING CAPS over the side devices: CN (gn) at the NMOS level, CP (gp) at the PMOS
-    # level, bottom plates joined on M5 and fed from the other leg
+    # COUPLING CAPS
+    # Each plate pair sits on the side of its own bottom-plate leg, so no leg crosses the
+    # block. The top plates reach the far switch gate instead, on a thin M4 line over the quad.
     box [expr {$::m*-4.6-1.7}]um -1.0um [expr {$::m*-4.6-1.7}]um -1.0um
     magic::gencell sg13g2::cap_cmim CN$sfx w 2.2 l 2.2
     box [expr {$::m*-4.9-2.0}]um 3.9um [expr {$::m*-4.9-2.0}]um 3.9um
     magic::gencell sg13g2::cap_cmim CP$sfx w 2.8 l 2.8
     select clear
     mR metal5 -4.0 2.35 -2.9 3.95
-    # top plates on TopMetal1 to a TopVia1 beside the quad, straight down onto the gate runs
-    mR metal6 -5.5 1.375 -0.88 3.015
-    mR metal5 -2.01 1.885 -1.39 2.505
-    mR via5 -2.01 1.885 -1.39 2.505
-    mS 2 5 -1.7 $ygn
-    mR metal4 -1.9 [expr {$ygn-0.2}] -1.5 [expr {$ygn+0.2}]
-    mR metal3 -1.9 [expr {$ygn-0.2}] -1.5 [expr {$ygn+0.2}]
-    mR metal6 -6.1 5.745 -0.88 7.385
-    mR metal5 -2.01 6.255 -1.39 6.875
-    mR via5 -2.01 6.255 -1.39 6.875
-    mS 2 5 -1.7 $ygp
-    mR metal4 -1.9 [expr {$ygp-0.2}] -1.5 [expr {$ygp+0.2}]
-    mR metal3 -1.9 [expr {$ygp-0.2}] -1.5 [expr {$ygp+0.2}]
+    mR metal5 -2.9 2.95 -2.2 3.35
+    mR metal4 -2.6 2.95 -2.2 3.35
+    mV via3 -2.4 3.15
+    mV via4 -2.4 3.15
+    plate_tap $ynx -5.5
+    plate_tap $ypx -6.1
+}
+
+# Top plate to the far gate: TopMetal1 from the plate's contact just past the bottom plate, a
+# TopVia1 there (1.17 um from the
+# plate's contact), then M4 across to that gate's M3 riser in the quad at x = 0.55 (mirrored).
+proc plate_tap {y cleft} {
+    mR metal6 $cleft [expr {$y-0.82}] -1.59 [expr {$y+0.82}]
+    mR metal5 -2.53 [expr {$y-0.31}] -1.91 [expr {$y+0.31}]
+    mR via5 -2.53 [expr {$y-0.31}] -1.91 [expr {$y+0.31}]
+    mR metal4 -2.42 [expr {$y-0.2}] -2.02 [expr {$y+0.2}]
+    mV via4 -2.22 $y
+    mH metal4 -2.22 0.55 $y 0.2
+    mR metal4 0.35 [expr {$y-0.2}] 0.75 [expr {$y+0.2}]
+    mR metal3 0.35 [expr {$y-0.2}] 0.75 [expr {$y+0.2}]
+    mV via3 0.55 $y
 }
 
 set m 1
+set ynx 1.3; set ypx 5.4
 half L
 set m -1
+set ynx 0.75; set ypx 4.72
 half R
 set m 1
-
-# legs to the caps of the other side: rfn on M4 at y 3.15 onto the strip that joins the left
-# plates, rfp on M4 under the block onto a tab below the right CN plate
-V via3 2.4 3.15
-H metal4 2.4 -3.2 3.15
-V via4 -3.2 3.15
-R metal4 -3.4 2.95 -3.0 3.35
-V via3 -2.4 -1.6
-H metal4 -2.4 3.2 -1.6
-V via4 3.2 -1.6
-R metal4 3.0 -1.8 3.4 -1.4
-R metal5 3.05 -1.75 3.35 -0.95
 
 # ---------------------------------------------------------------- LABELS
 # Ports on metal in this cell, in the schematic's order; gn1 and gn2 for the benches' probes.
