@@ -220,8 +220,12 @@ proc half {sfx} {
     # DN: hv diode in its own well on vss; source on gn
     mdev HP DN$sfx -5.3 0.3
     mR metal1 -5.015 0.125 -4.4 0.285
-    mVt metal1 -4.53 0.205 $ygn 0.26
-    mV via1 -4.53 $ygn
+    mVt metal1 -4.53 0.205 $ynx 0.26
+    mV via1 -4.53 $ynx
+    mV via2 -4.53 $ynx
+    mV via3 -4.53 $ynx
+    mR metal2 -4.73 [expr {$ynx-0.2}] -4.33 [expr {$ynx+0.2}]
+    mR metal3 -4.73 [expr {$ynx-0.2}] -4.33 [expr {$ynx+0.2}]
     mR metal1 -5.845 0.125 -5.585 0.655
     mR metal1 -5.845 0.495 -5.095 0.655
     mVt metal1 -5.715 0.205 -1.0 0.26
@@ -231,7 +235,7 @@ proc half {sfx} {
     mVt metal1 -6.315 0.205 -1.0 0.26
     mR nwell -7.115 -0.595 -4.115 1.005
     # gn run on M2 from the quad out to DN
-    mH metal2 -0.55 -4.53 $ygn
+    mH metal2 -0.55 -2.8 $ygn
     # MBP: gate on the leg, drain on gp, source on vout (vout well)
     # (drain on the outer contact, so that the gp riser keeps 0.7 um from the leg's trunk)
     mdev P015 MBP$sfx -3.3 3.5
@@ -259,14 +263,19 @@ proc half {sfx} {
     mR metal1 -5.295 2.7 -5.035 5.705
     mR hvnsd -3.915 5.445 -3.555 5.805
     mR hvnsc -3.815 5.545 -3.655 5.705
-    mR metal1 -3.865 5.495 -3.605 5.755
+    mR metal1 -3.865 5.495 -3.605 6.075
     mR metal1 -4.465 5.545 -3.605 5.705
     mR metal1 -4.955 5.915 -3.605 6.075
-    mR metal1 -3.865 5.495 -3.605 6.565
-    mV via1 -3.735 $ygp
+    mR metal1 -3.865 5.495 -3.605 6.075
+    mVt metal1 -4.2 $ypx 5.6 0.26
+    mV via1 -4.2 $ypx
+    mV via2 -4.2 $ypx
+    mV via3 -4.2 $ypx
+    mR metal2 -4.4 [expr {$ypx-0.2}] -4.0 [expr {$ypx+0.2}]
+    mR metal3 -4.4 [expr {$ypx-0.2}] -4.0 [expr {$ypx+0.2}]
     mR nwell -5.935 4.825 -2.935 6.425
     # gp run on M2 from the quad out to DP
-    mH metal2 -0.55 -3.735 $ygp
+    mH metal2 -0.55 -3.585 $ygp
     # DF3: drain, gate and well on the leg, source on vss (own well), left of DF1
     mdev P015 DFW$sfx -6.51 3.5
     mR metal1 -6.355 0.2 -6.095 3.445
@@ -295,7 +304,9 @@ proc half {sfx} {
     mV via3 -2.4 3.15
     mV via4 -2.4 3.15
     plate_tap $ynx -5.5
+    mH metal4 -2.22 -4.53 $ynx 0.2
     plate_tap $ypx -6.1
+    mH metal4 -2.22 -4.2 $ypx 0.2
 }
 
 # Top plate to the far gate: TopMetal1 from the plate's contact just past the bottom plate, a
