@@ -246,7 +246,7 @@ proc half {sfx} {
     mVt metal3 -3.585 3.315 $ygp
     mV via2 -3.585 $ygp
     mVg -3.3 3.825
-    mH metal2 -4.115 -2.4 3.825
+    mH metal2 -3.3 -2.4 3.825
     mV via2 -2.4 3.825
     # DF1: source on the leg, drain and gate on vout (vout well)
     mdev P015 DFO$sfx -4.4 3.5
@@ -254,7 +254,11 @@ proc half {sfx} {
     mR metal1 -4.815 3.655 -4.27 3.815
     mR metal1 -4.815 2.7 -4.555 3.445
     mV via1 -4.115 3.315
-    mVt metal2 -4.115 3.315 3.825
+    mV via2 -4.115 3.315
+    mV via3 -4.115 3.315
+    mV via4 -4.115 3.315
+    mR metal3 -4.265 3.065 -3.965 3.565
+    mR metal4 -4.315 3.115 -3.915 3.515
     # vout rail out to DP's source; the vout well around MBP and DF1 only
     mR metal1 -5.3 2.55 -2.1 2.81
     mR nwell -5.145 2.29 -2.0 4.2
@@ -293,19 +297,19 @@ proc half {sfx} {
     # COUPLING CAPS
     # Each plate pair sits on the side of its own bottom-plate leg, so no leg crosses the
     # block. The top plates reach the far switch gate instead, on a thin M4 line over the quad.
-    box [expr {$::m*-4.6-1.7}]um -1.0um [expr {$::m*-4.6-1.7}]um -1.0um
+    box [expr {$::m*-5.5-1.7}]um -1.0um [expr {$::m*-5.5-1.7}]um -1.0um
     magic::gencell sg13g2::cap_cmim CN$sfx w 2.2 l 2.2
-    box [expr {$::m*-4.9-2.0}]um 3.9um [expr {$::m*-4.9-2.0}]um 3.9um
+    box [expr {$::m*-5.8-2.0}]um 3.9um [expr {$::m*-5.8-2.0}]um 3.9um
     magic::gencell sg13g2::cap_cmim CP$sfx w 2.8 l 2.8
     select clear
-    mR metal5 -4.0 2.35 -2.9 3.95
-    mR metal5 -2.9 2.95 -2.2 3.35
+    mR metal5 -4.9 2.35 -3.8 3.95
+    mR metal5 -3.8 2.95 -2.2 3.35
     mR metal4 -2.6 2.95 -2.2 3.35
     mV via3 -2.4 3.15
     mV via4 -2.4 3.15
-    plate_tap $ynx -5.5
+    plate_tap $ynx -6.4
     mH metal4 -2.22 -4.53 $ynx 0.2
-    plate_tap $ypx -6.1
+    plate_tap $ypx -7.0
     mH metal4 -2.22 -4.2 $ypx 0.2
 }
 
