@@ -207,7 +207,7 @@ set ygp [expr {$yTP+0.695}]
 # ---------------------------------------------------------------- ONE HALF
 # Written for the left (rfp) half; m = -1 mirrors it onto the right with rfn, gn2, gp2.
 proc half {sfx} {
-    global ygn ygp ynx ypx
+    global ygn ygp ynx ypx ypq player pvia qvia
     # MBN1: gate on the leg, drain on gn, source on vss
     mdev N015 MBN$sfx -3.3 0.2
     mR metal1 -3.715 -1.0 -3.455 0.145
@@ -243,8 +243,9 @@ proc half {sfx} {
     mV via1 -3.585 3.315
     mV via2 -3.585 3.315
     mR metal2 -3.735 3.105 -3.335 3.465
-    mVt metal3 -3.585 3.315 $ygp
-    mV via2 -3.585 $ygp
+    mVt metal3 -3.585 3.315 $ypq
+    mV $pvia -3.585 $ypq
+    mR $player -3.785 [expr {$ypq-0.2}] -3.385 [expr {$ypq+0.2}]
     mVg -3.3 3.825
     mH metal2 -3.3 -2.4 3.825
     mV via2 -2.4 3.825
@@ -279,7 +280,13 @@ proc half {sfx} {
     mR metal3 -4.4 [expr {$ypx-0.2}] -4.0 [expr {$ypx+0.2}]
     mR nwell -5.935 4.825 -2.935 6.425
     # gp run on M2 from the quad out to DP
-    mH metal2 -0.55 -3.585 $ygp
+    mH $player -0.55 -3.585 $ypq 0.2
+    if {$qvia} {
+        mR metal4 -0.75 [expr {$ypq-0.2}] -0.35 [expr {$ypq+0.2}]
+        mR metal3 -0.75 [expr {$ypq-0.2}] -0.35 [expr {$ypq+0.2}]
+        mV via3 -0.55 $ypq
+    }
+    mR metal2 -0.7 [expr {$ygp-0.15}] -0.4 [expr {$ygp+0.35}]
     # DF3: drain, gate and well on the leg, source on vss (own well), left of DF1
     mdev P015 DFW$sfx -6.51 3.5
     mR metal1 -6.355 0.2 -6.095 3.445
@@ -329,10 +336,10 @@ proc plate_tap {y cleft} {
 }
 
 set m 1
-set ynx 1.3; set ypx 5.4
+set ynx 1.3; set ypx 6.2; set ypq 4.465; set player metal4; set pvia via3; set qvia 0
 half L
 set m -1
-set ynx 0.75; set ypx 4.72
+set ynx 0.75; set ypx 4.465; set ypq 5.15; set player metal4; set pvia via3; set qvia 1
 half R
 set m 1
 
@@ -347,8 +354,8 @@ L rfp metal3 -2.4 3.0 1
 L rfn metal3 2.4 3.0 2
 L vout metal1 0 2.68 3
 L vss metal1 0 -1.07 4
-L gp1 metal2 -1.5 $ygp 5
-L gp2 metal2 1.5 $ygp 6
+L gp1 metal2 -0.55 $ygp 5
+L gp2 metal2 0.55 $ygp 6
 L gn1 metal2 -1.5 $ygn
 L gn2 metal2 1.5 $ygn
 
