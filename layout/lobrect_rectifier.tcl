@@ -255,11 +255,11 @@ proc half {sfx} {
     mR metal1 -4.815 3.655 -4.27 3.815
     mR metal1 -4.815 2.7 -4.555 3.445
     mV via1 -4.115 3.315
-    mV via2 -4.115 3.315
-    mV via3 -4.115 3.315
-    mV via4 -4.115 3.315
-    mR metal3 -4.265 3.065 -3.965 3.565
-    mR metal4 -4.315 3.115 -3.915 3.515
+    mV via2 -4.6 3.315
+    mV via3 -4.6 3.315
+    mV via4 -4.6 3.315
+    mR metal3 -4.75 3.065 -4.45 3.565
+    mR metal4 -4.8 3.115 -4.4 3.515
     # vout rail out to DP's source; the vout well around MBP and DF1 only
     mR metal1 -5.3 2.55 -2.1 2.81
     mR nwell -5.145 2.29 -2.0 4.2
