@@ -207,20 +207,27 @@ set ygp [expr {$yTP+0.695}]
 # ---------------------------------------------------------------- ONE HALF
 # Written for the left (rfp) half; m = -1 mirrors it onto the right with rfn, gn2, gp2.
 proc half {sfx} {
-    global ygn ygp ynx ypx ypq player pvia qvia
+    global ygn ygp ynx ypx ypq player pvia qvia nstart next
     # MBN1: gate on the leg, drain on gn, source on vss
     mdev N015 MBN$sfx -3.3 0.2
     mR metal1 -3.715 -1.0 -3.455 0.145
     mR metal1 -3.145 -0.015 -2.67 0.145
-    mVt metal1 -2.8 0.065 $ygn 0.26
-    mV via1 -2.8 $ygn
+    mVt metal1 -2.8 0.065 [expr {$next+0.15}] 0.26
+    mR metal1 -3.12 [expr {$next-0.15}] -2.8 [expr {$next+0.15}]
+    mR metal4 -0.75 $nstart -0.45 [expr {$next+0.1}]
+    mH metal4 -0.55 -2.97 $next 0.2
+    mV via3 -2.97 $next
+    mV via2 -2.97 $next
+    mV via1 -2.97 $next
+    mR metal3 -3.17 [expr {$next-0.2}] -2.77 [expr {$next+0.2}]
+    mR metal2 -3.27 [expr {$next-0.15}] -2.77 [expr {$next+0.15}]
     mVg -3.3 0.505
     mH metal2 -3.3 -2.4 0.505
     mV via2 -2.4 0.505
     # DN: hv diode in its own well on vss; source on gn
     mdev HP DN$sfx -5.3 0.3
     mR metal1 -5.015 0.125 -4.4 0.285
-    mVt metal1 -4.53 0.205 $ynx 0.26
+    mR metal1 -4.68 0.125 -4.38 [expr {$ynx+0.15}]
     mV via1 -4.53 $ynx
     mV via2 -4.53 $ynx
     mV via3 -4.53 $ynx
@@ -235,7 +242,7 @@ proc half {sfx} {
     mVt metal1 -6.315 0.205 -1.0 0.26
     mR nwell -7.115 -0.595 -4.115 1.005
     # gn run on M2 from the quad out to DN
-    mH metal2 -0.55 -2.8 $ygn
+    mR metal2 -0.7 [expr {$ygn-0.15}] -0.4 [expr {$ygn+0.35}]
     # MBP: gate on the leg, drain on gp, source on vout (vout well)
     # (drain on the outer contact, so that the gp riser keeps 0.7 um from the leg's trunk)
     mdev P015 MBP$sfx -3.3 3.5
@@ -336,10 +343,12 @@ proc plate_tap {y cleft} {
 }
 
 set m 1
-set ynx 1.3; set ypx 6.2; set ypq 4.465; set player metal4; set pvia via3; set qvia 0
+set nstart 0.6; set next 1.1
+set ynx 2.0; set ypx 6.2; set ypq 4.465; set player metal4; set pvia via3; set qvia 0
 half L
 set m -1
-set ynx 0.75; set ypx 4.465; set ypq 5.15; set player metal4; set pvia via3; set qvia 1
+set nstart 2.0; set next 2.0
+set ynx 0.6; set ypx 4.465; set ypq 6.45; set player metal4; set pvia via3; set qvia 0
 half R
 set m 1
 
@@ -356,8 +365,8 @@ L vout metal1 0 2.68 3
 L vss metal1 0 -1.07 4
 L gp1 metal2 -0.55 $ygp 5
 L gp2 metal2 0.55 $ygp 6
-L gn1 metal2 -1.5 $ygn
-L gn2 metal2 1.5 $ygn
+L gn1 metal2 -0.55 $ygn
+L gn2 metal2 0.55 $ygn
 
 # ---------------------------------------------------------------- CHECK AND WRITE
 select top cell
