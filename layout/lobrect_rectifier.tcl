@@ -209,21 +209,20 @@ set ygp [expr {$yTP+0.695}]
 proc half {sfx} {
     global ygn ygp ynx ypx ypq player pvia qvia nstart next
     # MBN1: gate on the leg, drain on gn, source on vss
-    mdev N015 MBN$sfx -3.3 0.2
-    mR metal1 -3.715 -1.0 -3.455 0.145
-    mR metal1 -3.145 -0.015 -2.67 0.145
-    mVt metal1 -2.8 0.065 [expr {$next+0.15}] 0.26
-    mR metal1 -3.12 [expr {$next-0.15}] -2.8 [expr {$next+0.15}]
+    mdev N015 MBN$sfx -3.3 -0.3
+    mR metal1 -3.145 -1.0 -2.885 -0.355
+    mR metal1 -3.88 -0.515 -3.455 -0.355
+    mVt metal1 -3.75 -0.515 [expr {$next+0.15}] 0.26
     mR metal4 -0.75 $nstart -0.45 [expr {$next+0.1}]
-    mH metal4 -0.55 -2.97 $next 0.2
-    mV via3 -2.97 $next
-    mV via2 -2.97 $next
-    mV via1 -2.97 $next
-    mR metal3 -3.17 [expr {$next-0.2}] -2.77 [expr {$next+0.2}]
-    mR metal2 -3.27 [expr {$next-0.15}] -2.77 [expr {$next+0.15}]
-    mVg -3.3 0.505
-    mH metal2 -3.3 -2.4 0.505
-    mV via2 -2.4 0.505
+    mH metal4 -0.55 -3.75 $next 0.2
+    mV via3 -3.75 $next
+    mV via2 -3.75 $next
+    mV via1 -3.75 $next
+    mR metal3 -3.95 [expr {$next-0.2}] -3.55 [expr {$next+0.2}]
+    mR metal2 -4.0 [expr {$next-0.15}] -3.5 [expr {$next+0.15}]
+    mVg -3.3 0.005
+    mH metal2 -3.3 -2.4 0.005
+    mV via2 -2.4 0.005
     # DN: hv diode in its own well on vss; source on gn
     mdev HP DN$sfx -5.3 0.3
     mR metal1 -5.015 0.125 -4.4 0.285
@@ -343,7 +342,7 @@ proc plate_tap {y cleft} {
 }
 
 set m 1
-set nstart 0.6; set next 1.1
+set nstart 0.6; set next 0.6
 set ynx 2.0; set ypx 6.2; set ypq 4.465; set player metal4; set pvia via3; set qvia 0
 half L
 set m -1
