@@ -255,12 +255,12 @@ proc half {sfx} {
     mVg -3.3 3.825
     mH metal2 -3.3 -2.4 3.825
     mV via2 -2.4 3.825
-    # DF1: source on the leg, drain and gate on vout (vout well)
+    # DF1: drain and gate on vout, source on the leg (vout well)
+    # (source on the outer contact, away from MBP's drain)
     mdev P015 DFO$sfx -4.4 3.5
-    mR metal1 -4.815 3.285 -4.555 3.815
-    mR metal1 -4.815 3.655 -4.27 3.815
-    mR metal1 -4.815 2.7 -4.555 3.445
-    mV via1 -4.115 3.315
+    mR metal1 -4.245 2.7 -3.985 3.815
+    mR metal1 -4.53 3.655 -3.985 3.815
+    mV via1 -4.685 3.315
     mV via2 -4.6 3.315
     mV via3 -4.6 3.315
     mV via4 -4.6 3.315
@@ -303,7 +303,7 @@ proc half {sfx} {
     mR metal1 -6.945 3.165 -6.645 3.815
     mR metal1 -6.945 3.655 -6.38 3.815
     mV via1 -6.795 3.315
-    mH metal2 -6.795 -4.115 3.315
+    mH metal2 -6.795 -4.685 3.315
     mR nwell -7.815 2.905 -5.765 3.825
     # vss rail out to DN
     mR metal1 -6.5 -1.2 -2.1 -0.94
