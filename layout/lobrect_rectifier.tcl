@@ -1,16 +1,3 @@
-# lobrect_rectifier layout: Magic script, run by `make layout` in build/layout.
-# Writes lobrect_rectifier.mag and lobrect_rectifier.gds in the current folder.
-#
-# The cell is drawn about x = 0 as two mirror halves, rfp on the left and rfn on the right.
-# Switches: MN1/MN2 and MP1/MP2 each as a cross-quad of single fingers (w/2 each; LVS merges
-# the parallel halves) with a shorted dummy at each row end:
-#     top row     D  MN1 MN2  D        (and the same for the PMOS above)
-#     bottom row  D  MN2 MN1  D
-# Drains outside, sources inside on a central spine to the rail below each quad.
-# Layers: M1 in the devices, M2 horizontal, M3 vertical (leg trunks at x = -/+2.4),
-# M4 for the legs' runs to the coupling caps, M5/TopMetal1 for the caps.
-# All coordinates in um.
-
 set cellname lobrect_rectifier
 # start from an empty cell: drop what an earlier run left in this folder
 foreach f [glob -nocomplain *.mag] { file delete $f }
@@ -110,6 +97,11 @@ proc Vg {x y} {
 proc mVg {x y} { global m; Vg [expr {$m*$x}] $y }
 
 # ---------------------------------------------------------------- SWITCH QUADS
+# The cell is drawn about x = 0, rfp on the left and rfn on the right, in um.
+# MN1/MN2 and MP1/MP2 are each a cross-quad of single fingers (w/2 each, merged by LVS) with a
+# shorted dummy at each row end:
+#     top row     D  MN1 MN2  D
+#     bottom row  D  MN2 MN1  D
 # A quad of one kind: rows at yb and yt, columns at -/+0.55, dummies at -/+1.6.
 # g = {dy of the gate contact centre, its top}, d = {contact bottom, contact top}.
 # Nets: top row left device and bottom row right device are the rfp switch (gate g1),
@@ -200,38 +192,39 @@ R nwell -2.315 [expr {$yBP-1.48}] 2.315 [expr {$yTP+0.715}]
 Vt metal3 -2.4 [expr {$yB-0.095}] [expr {$yTP-0.375}]
 Vt metal3 2.4 [expr {$yB-0.605}] [expr {$yTP-0.375}]
 
-# gate runs out of the quads: gn on M2 at the NMOS top gate via, gp at the PMOS one
+# top gate vias of the quads, where gn and gp are labelled
 set ygn [expr {$yT+0.495}]
 set ygp [expr {$yTP+0.695}]
 
 # ---------------------------------------------------------------- ONE HALF
-# Written for the left (rfp) half; m = -1 mirrors it onto the right with rfn, gn2, gp2.
+# Written for the left half; m = -1 mirrors it onto the right. The left half holds MBN1 and
+# MBP1 beside their own leg, and DN2, DP2, CN2 and CP2 under the rfp plates, so that every
+# gate node that runs under a plate is driven by that plate's leg.
 proc half {sfx} {
-    global ygn ygp ynx ypx ypq player pvia qvia nstart next
-    # MBN1: gate on the leg, drain on gn, source on vss
+    global ygn ygp yncap ypcap ynbias ypbias
+    # MBN: drain on its outer contact, up to the gate node's M4 line from the quad
     mdev N015 MBN$sfx -3.3 -0.3
     mR metal1 -3.145 -1.0 -2.885 -0.355
     mR metal1 -3.88 -0.515 -3.455 -0.355
-    mVt metal1 -3.75 -0.515 [expr {$next+0.15}] 0.26
-    mR metal4 -0.75 $nstart -0.45 [expr {$next+0.1}]
-    mH metal4 -0.55 -3.75 $next 0.2
-    mV via3 -3.75 $next
-    mV via2 -3.75 $next
-    mV via1 -3.75 $next
-    mR metal3 -3.95 [expr {$next-0.2}] -3.55 [expr {$next+0.2}]
-    mR metal2 -4.0 [expr {$next-0.15}] -3.5 [expr {$next+0.15}]
+    mVt metal1 -3.75 -0.515 [expr {$ynbias+0.15}] 0.26
+    mH metal4 -0.55 -3.75 $ynbias 0.2
+    mV via3 -3.75 $ynbias
+    mV via2 -3.75 $ynbias
+    mV via1 -3.75 $ynbias
+    mR metal3 -3.95 [expr {$ynbias-0.2}] -3.55 [expr {$ynbias+0.2}]
+    mR metal2 -4.0 [expr {$ynbias-0.15}] -3.5 [expr {$ynbias+0.15}]
     mVg -3.3 0.005
     mH metal2 -3.3 -2.4 0.005
     mV via2 -2.4 0.005
-    # DN: hv diode in its own well on vss; source on gn
+    # DN: hv diode in its own well on vss, source on the far gate node
     mdev HP DN$sfx -5.3 0.3
     mR metal1 -5.015 0.125 -4.4 0.285
-    mR metal1 -4.68 0.125 -4.38 [expr {$ynx+0.15}]
-    mV via1 -4.53 $ynx
-    mV via2 -4.53 $ynx
-    mV via3 -4.53 $ynx
-    mR metal2 -4.73 [expr {$ynx-0.2}] -4.33 [expr {$ynx+0.2}]
-    mR metal3 -4.73 [expr {$ynx-0.2}] -4.33 [expr {$ynx+0.2}]
+    mR metal1 -4.68 0.125 -4.38 [expr {$yncap+0.15}]
+    mV via1 -4.53 $yncap
+    mV via2 -4.53 $yncap
+    mV via3 -4.53 $yncap
+    mR metal2 -4.73 [expr {$yncap-0.2}] -4.33 [expr {$yncap+0.2}]
+    mR metal3 -4.73 [expr {$yncap-0.2}] -4.33 [expr {$yncap+0.2}]
     mR metal1 -5.845 0.125 -5.585 0.655
     mR metal1 -5.845 0.495 -5.095 0.655
     mVt metal1 -5.715 0.205 -1.0 0.26
@@ -240,18 +233,17 @@ proc half {sfx} {
     mR metal1 -6.445 0.075 -6.185 0.335
     mVt metal1 -6.315 0.205 -1.0 0.26
     mR nwell -7.115 -0.595 -4.115 1.005
-    # gn run on M2 from the quad out to DN
+    # M2 area at the quad's top gate via
     mR metal2 -0.7 [expr {$ygn-0.15}] -0.4 [expr {$ygn+0.35}]
-    # MBP: gate on the leg, drain on gp, source on vout (vout well)
-    # (drain on the outer contact, so that the gp riser keeps 0.7 um from the leg's trunk)
+    # MBP: gate on the leg, drain on its outer contact, source on vout (vout well)
     mdev P015 MBP$sfx -3.3 3.5
     mR metal1 -3.145 2.7 -2.885 3.445
     mV via1 -3.585 3.315
     mV via2 -3.585 3.315
     mR metal2 -3.735 3.105 -3.335 3.465
-    mVt metal3 -3.585 3.315 $ypq
-    mV $pvia -3.585 $ypq
-    mR $player -3.785 [expr {$ypq-0.2}] -3.385 [expr {$ypq+0.2}]
+    mVt metal3 -3.585 3.315 $ypbias
+    mV via3 -3.585 $ypbias
+    mR metal4 -3.785 [expr {$ypbias-0.2}] -3.385 [expr {$ypbias+0.2}]
     mVg -3.3 3.825
     mH metal2 -3.3 -2.4 3.825
     mV via2 -2.4 3.825
@@ -269,7 +261,7 @@ proc half {sfx} {
     # vout rail out to DP's source; the vout well around MBP and DF1 only
     mR metal1 -5.3 2.55 -2.1 2.81
     mR nwell -5.145 2.29 -2.0 4.2
-    # DP: hv diode in its own well on gp, tap on the quad's side; source on vout
+    # DP: hv diode in its own well on the far gate node, tap on the quad's side, source on vout
     mdev HP DP$sfx -4.75 5.72
     mR metal1 -5.295 2.7 -5.035 5.705
     mR hvnsd -3.915 5.445 -3.555 5.805
@@ -278,20 +270,15 @@ proc half {sfx} {
     mR metal1 -4.465 5.545 -3.605 5.705
     mR metal1 -4.955 5.915 -3.605 6.075
     mR metal1 -3.865 5.495 -3.605 6.075
-    mVt metal1 -4.2 $ypx 5.6 0.26
-    mV via1 -4.2 $ypx
-    mV via2 -4.2 $ypx
-    mV via3 -4.2 $ypx
-    mR metal2 -4.4 [expr {$ypx-0.2}] -4.0 [expr {$ypx+0.2}]
-    mR metal3 -4.4 [expr {$ypx-0.2}] -4.0 [expr {$ypx+0.2}]
+    mVt metal1 -4.2 $ypcap 5.6 0.26
+    mV via1 -4.2 $ypcap
+    mV via2 -4.2 $ypcap
+    mV via3 -4.2 $ypcap
+    mR metal2 -4.4 [expr {$ypcap-0.2}] -4.0 [expr {$ypcap+0.2}]
+    mR metal3 -4.4 [expr {$ypcap-0.2}] -4.0 [expr {$ypcap+0.2}]
     mR nwell -5.935 4.825 -2.935 6.425
-    # gp run on M2 from the quad out to DP
-    mH $player -0.55 -3.585 $ypq 0.2
-    if {$qvia} {
-        mR metal4 -0.75 [expr {$ypq-0.2}] -0.35 [expr {$ypq+0.2}]
-        mR metal3 -0.75 [expr {$ypq-0.2}] -0.35 [expr {$ypq+0.2}]
-        mV via3 -0.55 $ypq
-    }
+    # MBP drain line from the quad on M4
+    mH metal4 -0.55 -3.585 $ypbias 0.2
     mR metal2 -0.7 [expr {$ygp-0.15}] -0.4 [expr {$ygp+0.35}]
     # DF3: drain, gate and well on the leg, source on vss (own well), left of DF1
     mdev P015 DFW$sfx -6.51 3.5
@@ -308,8 +295,8 @@ proc half {sfx} {
     # vss rail out to DN
     mR metal1 -6.5 -1.2 -2.1 -0.94
     # COUPLING CAPS
-    # Each plate pair sits on the side of its own bottom-plate leg, so no leg crosses the
-    # block. The top plates reach the far switch gate instead, on a thin M4 line over the quad.
+    # Each plate pair sits on the side of its own bottom-plate leg, so no leg crosses the block.
+    # The top plates reach the far switch gate instead, on a thin M4 line over the quad.
     box [expr {$::m*-5.5-1.7}]um -1.0um [expr {$::m*-5.5-1.7}]um -1.0um
     magic::gencell sg13g2::cap_cmim CN$sfx w 2.2 l 2.2
     box [expr {$::m*-5.8-2.0}]um 3.9um [expr {$::m*-5.8-2.0}]um 3.9um
@@ -320,15 +307,15 @@ proc half {sfx} {
     mR metal4 -2.6 2.95 -2.2 3.35
     mV via3 -2.4 3.15
     mV via4 -2.4 3.15
-    plate_tap $ynx -6.4
-    mH metal4 -2.22 -4.53 $ynx 0.2
-    plate_tap $ypx -7.0
-    mH metal4 -2.22 -4.2 $ypx 0.2
+    plate_tap $yncap -6.4
+    mH metal4 -2.22 -4.53 $yncap 0.2
+    plate_tap $ypcap -7.0
+    mH metal4 -2.22 -4.2 $ypcap 0.2
 }
 
-# Top plate to the far gate: TopMetal1 from the plate's contact just past the bottom plate, a
-# TopVia1 there (1.17 um from the
-# plate's contact), then M4 across to that gate's M3 riser in the quad at x = 0.55 (mirrored).
+# Top plate to the far gate: TopMetal1 from the plate's contact to a TopVia1 just past the
+# bottom plate (1.17 um from the contact, MIM.c + MIM.d + M5.b), then M4 across to that gate's
+# M3 riser in the quad.
 proc plate_tap {y cleft} {
     mR metal6 $cleft [expr {$y-0.82}] -1.59 [expr {$y+0.82}]
     mR metal5 -2.53 [expr {$y-0.31}] -1.91 [expr {$y+0.31}]
@@ -341,13 +328,13 @@ proc plate_tap {y cleft} {
     mV via3 0.55 $y
 }
 
+# The quad is not mirror symmetric, so each half takes its own heights for the M4 lines: the
+# two lines of one node type cross the quad at least 1.4 um apart.
 set m 1
-set nstart 0.6; set next 0.6
-set ynx 2.0; set ypx 6.2; set ypq 4.465; set player metal4; set pvia via3; set qvia 0
+set yncap 2.0; set ypcap 6.2; set ynbias 0.6; set ypbias 4.465
 half L
 set m -1
-set nstart 2.0; set next 2.0
-set ynx 0.6; set ypx 4.465; set ypq 6.45; set player metal4; set pvia via3; set qvia 0
+set yncap 0.6; set ypcap 4.465; set ynbias 2.0; set ypbias 6.45
 half R
 set m 1
 
