@@ -27,11 +27,11 @@ proc S {a b x y} {
 }
 
 # Horizontal and vertical wires of width w between centre points.
-proc H {layer x1 x2 y {w 0.3}} {
+proc H {layer x1 x2 y {w 0.2}} {
     set h [expr {$w/2.0}]
     R $layer [expr {min($x1,$x2)-$h}] [expr {$y-$h}] [expr {max($x1,$x2)+$h}] [expr {$y+$h}]
 }
-proc Vt {layer x y1 y2 {w 0.3}} {
+proc Vt {layer x y1 y2 {w 0.2}} {
     set h [expr {$w/2.0}]
     R $layer [expr {$x-$h}] [expr {min($y1,$y2)-$h}] [expr {$x+$h}] [expr {max($y1,$y2)+$h}]
 }
@@ -84,8 +84,8 @@ proc mR {layer x1 y1 x2 y2} {
 }
 proc mV {kind x y} { global m; V $kind [expr {$m*$x}] $y }
 proc mS {a b x y} { global m; S $a $b [expr {$m*$x}] $y }
-proc mH {layer x1 x2 y {w 0.3}} { global m; H $layer [expr {$m*$x1}] [expr {$m*$x2}] $y $w }
-proc mVt {layer x y1 y2 {w 0.3}} { global m; Vt $layer [expr {$m*$x}] $y1 $y2 $w }
+proc mH {layer x1 x2 y {w 0.2}} { global m; H $layer [expr {$m*$x1}] [expr {$m*$x2}] $y $w }
+proc mVt {layer x y1 y2 {w 0.2}} { global m; Vt $layer [expr {$m*$x}] $y1 $y2 $w }
 proc mdev {kind name x y} { global m; dev $kind $name [expr {$m*$x}] $y }
 
 # Via1 onto a gate contact, shifted up so that its M1 keeps 0.21 um from the source contacts.
@@ -324,7 +324,7 @@ proc plate_tap {y cleft} {
     mV via4 -2.22 $y
     mH metal4 -2.22 0.55 $y 0.2
     mR metal4 0.35 [expr {$y-0.2}] 0.75 [expr {$y+0.2}]
-    mR metal3 0.35 [expr {$y-0.2}] 0.75 [expr {$y+0.2}]
+    mR metal3 0.4 [expr {$y-0.25}] 0.7 [expr {$y+0.25}]
     mV via3 0.55 $y
 }
 
