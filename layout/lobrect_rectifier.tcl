@@ -206,7 +206,7 @@ proc half {sfx} {
     mdev N015 MBN$sfx -3.3 -0.3
     mR metal1 -3.145 -1.0 -2.885 -0.355
     mR metal1 -3.88 -0.515 -3.455 -0.355
-    mVt metal1 -3.75 -0.515 [expr {$ynbias+0.15}] 0.26
+    mVt metal1 -3.75 -0.515 [expr {$ynbias+0.15}] 0.2
     mH metal4 -0.55 -3.75 $ynbias 0.2
     mV via3 -3.75 $ynbias
     mV via2 -3.75 $ynbias
@@ -270,7 +270,7 @@ proc half {sfx} {
     mR metal1 -4.465 5.545 -3.605 5.705
     mR metal1 -4.955 5.915 -3.605 6.075
     mR metal1 -3.865 5.495 -3.605 6.075
-    mVt metal1 -4.2 $ypcap 5.6 0.26
+    mVt metal1 -4.2 $ypcap 5.6 0.2
     mV via1 -4.2 $ypcap
     mV via2 -4.2 $ypcap
     mV via3 -4.2 $ypcap
