@@ -296,7 +296,7 @@ proc half {sfx} {
     mR metal1 -6.5 -1.2 -2.1 -0.94
     # COUPLING CAPS
     # Each plate pair sits on the side of its own bottom-plate leg, so no leg crosses the block.
-    # The top plates reach the far switch gate instead, on a thin M4 line over the quad.
+    # The top plates reach the far switch gate instead, on a thin M5 line over the quad.
     box [expr {$::m*-5.5-1.7}]um -1.0um [expr {$::m*-5.5-1.7}]um -1.0um
     magic::gencell sg13g2::cap_cmim CN$sfx w 2.2 l 2.2
     box [expr {$::m*-5.8-2.0}]um 3.9um [expr {$::m*-5.8-2.0}]um 3.9um
@@ -314,7 +314,7 @@ proc half {sfx} {
 }
 
 # Top plate to the far gate: TopMetal1 from the plate's contact to a TopVia1 just past the
-# bottom plate (1.17 um from the contact, MIM.c + MIM.d + M5.b), then M4 across to that gate's
+# bottom plate (1.17 um from the contact, MIM.c + MIM.d + M5.b), then M5 across to that gate's
 # M3 riser in the quad.
 proc plate_tap {y cleft} {
     mR metal6 $cleft [expr {$y-0.82}] -1.59 [expr {$y+0.82}]
@@ -322,7 +322,8 @@ proc plate_tap {y cleft} {
     mR via5 -2.53 [expr {$y-0.31}] -1.91 [expr {$y+0.31}]
     mR metal4 -2.42 [expr {$y-0.2}] -2.02 [expr {$y+0.2}]
     mV via4 -2.22 $y
-    mH metal4 -2.22 0.55 $y 0.2
+    mH metal5 -2.22 0.55 $y 0.2
+    mV via4 0.55 $y
     mR metal4 0.35 [expr {$y-0.2}] 0.75 [expr {$y+0.2}]
     mR metal3 0.4 [expr {$y-0.25}] 0.7 [expr {$y+0.25}]
     mV via3 0.55 $y
