@@ -329,7 +329,7 @@ proc plate_tap {y cleft} {
     mV via3 0.55 $y
 }
 
-# The quad is not mirror symmetric, so each half takes its own heights for the M4 lines: the
+# The quad is not mirror symmetric, so each half takes its own heights for the gate lines: the
 # two lines of one node type cross the quad at least 1.4 um apart.
 set m 1
 set yncap 2.0; set ypcap 6.2; set ynbias 0.6; set ypbias 4.465
