@@ -13,22 +13,13 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=code3}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=code4}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vout}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
-T {FIXED PAIR} -200 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CFP model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=CFN model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -200 170 0 0 {name=l3 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} -200 230 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {one unit a leg: part of the nominal C
-that needs no gate drive at cold start} -170 80 0 0 0.2 0.2 {}
 T {BIT 0} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 120 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 70 0 1 {name=l7 sig_type=std_logic lab=mp0}
 C {lab_pin.sym} 120 130 0 1 {name=l8 sig_type=std_logic lab=mn0}
-T {switch, 0.8 um a unit pair} 140 140 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair} 140 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MOP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l9 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 520 100 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -40,31 +31,33 @@ C {lab_pin.sym} 720 100 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 70 0 1 {name=l15 sig_type=std_logic lab=mn0}
 C {lab_pin.sym} 720 130 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {on ties, minimum} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MTP0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MTP0 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 100 0 0 {name=l17 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 920 100 0 1 {name=l18 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 920 70 0 1 {name=l19 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 920 130 0 1 {name=l20 sig_type=std_logic lab=mp0}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 100 0 0 {name=MTN0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 100 0 0 {name=MTN0 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 100 0 0 {name=l21 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 1120 100 0 1 {name=l22 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 70 0 1 {name=l23 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 130 0 1 {name=l24 sig_type=std_logic lab=mn0}
-T {off ties, minimum hv} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=mp0}
-C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=rfp}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=mn0}
-C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=rfn}
-T {minimum units, top plate on the middle node} 1440 100 0 0 0.2 0.2 {}
+T {off ties, 0.9 um gate to meet the tie rule at fast_hot} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=mp0}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=mn0}
+T {1.27 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
+and its own strap, so a plain unit gave a step 15 to 25 % short on the extraction.
+Top plate on the leg, so the Metal5 bottom plate loads the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 700 0 0 {name=l29 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 120 700 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 670 0 1 {name=l31 sig_type=std_logic lab=mp1}
 C {lab_pin.sym} 120 730 0 1 {name=l32 sig_type=std_logic lab=mn1}
-T {switch, 0.8 um a unit pair} 140 740 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair} 140 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MOP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l33 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 520 700 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -87,20 +80,20 @@ C {lab_pin.sym} 1120 700 0 1 {name=l46 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 670 0 1 {name=l47 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 730 0 1 {name=l48 sig_type=std_logic lab=mn1}
 T {off ties, minimum hv} 940 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CP1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l49 sig_type=std_logic lab=mp1}
-C {lab_pin.sym} 1400 630 0 0 {name=l50 sig_type=std_logic lab=rfp}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CN1[1:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 770 0 0 {name=l51 sig_type=std_logic lab=mn1}
-C {lab_pin.sym} 1400 830 0 0 {name=l52 sig_type=std_logic lab=rfn}
+C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CP1[1:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 570 0 0 {name=l49 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 630 0 0 {name=l50 sig_type=std_logic lab=mp1}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CN1[1:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 770 0 0 {name=l51 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 830 0 0 {name=l52 sig_type=std_logic lab=mn1}
 T {minimum units} 1440 700 0 0 0.2 0.2 {}
 T {BIT 2} 0 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1300 0 0 {name=l53 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 120 1300 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1270 0 1 {name=l55 sig_type=std_logic lab=mp2}
 C {lab_pin.sym} 120 1330 0 1 {name=l56 sig_type=std_logic lab=mn2}
-T {switch, 0.8 um a unit pair, one 3.2 um finger} 140 1340 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair, one 2.8 um finger} 140 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1300 0 0 {name=MOP2[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1300 0 0 {name=l57 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 520 1300 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -123,20 +116,20 @@ C {lab_pin.sym} 1120 1300 0 1 {name=l70 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 1270 0 1 {name=l71 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 1330 0 1 {name=l72 sig_type=std_logic lab=mn2}
 T {off ties, minimum hv} 940 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CP2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1170 0 0 {name=l73 sig_type=std_logic lab=mp2}
-C {lab_pin.sym} 1400 1230 0 0 {name=l74 sig_type=std_logic lab=rfp}
-C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CN2[3:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1370 0 0 {name=l75 sig_type=std_logic lab=mn2}
-C {lab_pin.sym} 1400 1430 0 0 {name=l76 sig_type=std_logic lab=rfn}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CP2[3:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 0 {name=l73 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 1230 0 0 {name=l74 sig_type=std_logic lab=mp2}
+C {sg13g2_pr/cap_cmim.sym} 1400 1400 0 0 {name=CN2[3:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1370 0 0 {name=l75 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 1430 0 0 {name=l76 sig_type=std_logic lab=mn2}
 T {minimum units} 1440 1300 0 0 0.2 0.2 {}
 T {BIT 3} 0 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1900 0 0 {name=l77 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 120 1900 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1870 0 1 {name=l79 sig_type=std_logic lab=mp3}
 C {lab_pin.sym} 120 1930 0 1 {name=l80 sig_type=std_logic lab=mn3}
-T {switch, 0.8 um a unit pair, one 3.2 um finger per four units} 140 1940 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair, one 2.8 um finger per four units} 140 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MOP3[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1900 0 0 {name=l81 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 520 1900 0 1 {name=l82 sig_type=std_logic lab=vss}
@@ -159,20 +152,20 @@ C {lab_pin.sym} 1120 1900 0 1 {name=l94 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 1870 0 1 {name=l95 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 1930 0 1 {name=l96 sig_type=std_logic lab=mn3}
 T {off ties, one per four units} 940 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CP3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1770 0 0 {name=l97 sig_type=std_logic lab=mp3}
-C {lab_pin.sym} 1400 1830 0 0 {name=l98 sig_type=std_logic lab=rfp}
-C {sg13g2_pr/cap_cmim.sym} 1400 2000 0 0 {name=CN3[7:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=mn3}
-C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=rfn}
+C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CP3[7:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1770 0 0 {name=l97 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 1830 0 0 {name=l98 sig_type=std_logic lab=mp3}
+C {sg13g2_pr/cap_cmim.sym} 1400 2000 0 0 {name=CN3[7:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 120 2530 0 1 {name=l104 sig_type=std_logic lab=mn4}
-T {switch, 0.8 um a unit pair, one 3.2 um finger per four units} 140 2540 0 0 0.2 0.2 {}
+T {switch, 0.7 um a unit pair, one 2.8 um finger per four units} 140 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[7:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l105 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 520 2500 0 1 {name=l106 sig_type=std_logic lab=vss}
@@ -195,12 +188,12 @@ C {lab_pin.sym} 1120 2500 0 1 {name=l118 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 2470 0 1 {name=l119 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 2530 0 1 {name=l120 sig_type=std_logic lab=mn4}
 T {off ties, one per four units} 940 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=mp4}
-C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=rfp}
-C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[15:0] model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=mn4}
-C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=rfn}
+C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
+C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=mn4}
 T {minimum units} 1440 2500 0 0 0.2 0.2 {}
 T {TIE WELL} 0 2920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3100 0 0 {name=MD1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -220,14 +213,21 @@ C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
-T {Switch width trades Q against the code-0 load. At 0.8 um a unit pair Q at code 20 is 86 at
-slow_cold with 0.8 V of drive, and the bank adds 10.4 fF at code 0 besides the fixed pair.
+T {Switch width trades Q against the code-0 load. Per unit pair, on the extraction with 0.8 V of drive
+(code-0 C and range at typ, lowest Q over codes 0 to 14 at slow_cold):
+0.7 um: 18.3 fF, 22.3 fF, 90 (chosen)
+0.8 um: 19.1 fF, 21.5 fF, 106
 Fingers stop at 3.2 um and every device is repeated rather than widened, so each bit has the
 same off-state load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
 0.04 pA at slow_cold and the operating point falls back to a transient start. At 2/3 of vout
-each tie is about 30 MOhm at typ, 5 GOhm at slow_cold and 1 MOhm at fast_hot, where it is
-under the 40/(w x) rule but costs little Q because it shunts the unit capacitor, not vss.
-One off tie per four units (one each on bits 0 to 2) keeps the fast_hot step error under 0.4 LSB.} 0 3420 0 0 0.2 0.2 {}
+each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
+A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, where x is the
+middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which every bit
+meets at every corner. Bit 0 needs the most, 1.27 MOhm at fast_hot, because its middle node is
+as heavy as its unit, so its tie has a 0.9 um gate (4.3 MOhm) where a 0.45 um one gave 0.9 MOhm.
+One off tie per four units, and one each on bits 0 to 2.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V. Their count grows with the bit (one per
-two units) so that their off-state load scales like the units.} 0 3560 0 0 0.2 0.2 {}
+two units) so that their off-state load scales like the units. They also carry part of an on
+bit's current: one per four units saved 0.5 fF at code 0 but took the slow_cold Q at code 14
+from 91 to 88.} 0 3800 0 0 0.2 0.2 {}
