@@ -14,7 +14,7 @@ RECORD := build/sweeps
 
 .PHONY: all deps netlist layout layout-png typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
