@@ -46,7 +46,7 @@ build/layout/lobrect_limiter.gds: layout/lobrect_limiter.tcl layout/extblock.py
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # MAIN RUN
-typ: netlist
+typ: netlist layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 deps:
@@ -55,23 +55,23 @@ deps:
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # GENERATED BENCH PARTS
-coils: netlist
+coils: netlist layout
 	signoff sim $(CONFIG) rectifier_z --corner typ | tee build/rectifier_z.txt
 	$(PYTHON) tools/match.py < build/rectifier_z.txt
 
-trim-table: netlist
+trim-table: netlist layout
 	$(PYTHON) tools/trim_sweep.py --start $(or $(START),13 13 13)
 
 # PLOTS
 layout-png: layout
-	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png; done
+	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png 400; done
 
 # RECORDED SWEEPS
-limiter-sweep: netlist
+limiter-sweep: netlist layout
 	@mkdir -p $(RECORD)
 	signoff sim $(CONFIG) limiter_dc --corner typ > $(RECORD)/limiter_dc.txt
 	signoff sim $(CONFIG) limiter_dc --corner slow_cold >> $(RECORD)/limiter_dc.txt
@@ -80,13 +80,13 @@ limiter-sweep: netlist
 	signoff sim $(CONFIG) limiter_dc --corner fast_hot --at temp=-25 >> $(RECORD)/limiter_dc.txt
 	grep '^limiter_dc' $(RECORD)/limiter_dc.txt
 
-bank-sweep: netlist
+bank-sweep: netlist layout
 	@mkdir -p $(RECORD)
 	signoff sim $(CONFIG) bank --corner typ > $(RECORD)/bank.txt
 	signoff sim $(CONFIG) bank --corner slow_cold >> $(RECORD)/bank.txt
 	grep '^bank' $(RECORD)/bank.txt
 
-leakage-fast-hot: netlist
+leakage-fast-hot: netlist layout
 	signoff sim $(CONFIG) leakage --corner fast_hot
 
 clean:

@@ -23,7 +23,7 @@ def main(argv):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.load_layer_props(LYP)
     view.max_hier()

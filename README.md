@@ -10,6 +10,8 @@ self body bias (bulk on the drain, each in its own n-well) add forward current a
 five-bit switched cap_cmim bank forms the on-chip shunt capacitor of the L match with two off-chip
 series coils, a shunt limiter holds the top of the output range, and 10 pF of cap_cmim store the
 output.
+The rectifier, the bank and the limiter are drawn in Magic and every row below is simulated on their
+extractions; the storage capacitor and the top level stay schematic.
 
 ```
         off chip (testbench)                              |  lobrect
@@ -30,6 +32,9 @@ output.
 | vout | supply output | 1.0 to 1.5 V | rectified output, storage capacitor on chip |
 | vss | ground | 0 V | substrate |
 | code0 to code4 | digital input | vout or vss in the field, 0.8 V or 0 V during trim | match trim code, binary, code4 is the MSB |
+
+The leaf cells have ports of their own for the floating wells that the top level hangs beside them
+(gp1 and gp2 of the rectifier, stack2 and gate of the limiter); they are not pins of the macro.
 
 In the field the code pins must be driven statically by the fuses, each tied to vout (a 1) or vss
 (a 0) through at most 100 kOhm, following vout from 0 V without clock, reset or firmware. A code
@@ -76,13 +81,28 @@ S11 and trim miss at slow_cold and fast_hot because those corners still use the 
 diode stack cannot hold the clamp and the 1.0 V leakage over the corners at once (six recorded
 attempts in doc/design_notes.md). No layout is drawn yet, so no figure is from extraction.
 
+## Layout
+
+| Cell | Area | Extracted wiring | Matching |
+|---|---|---|---|
+| lobrect_rectifier | 143.0 um2 | 23.0 fF | MN1/MN2 and MP1/MP2 as cross-quads with end dummies, halves mirrored about the centre |
+| lobrect_capbank | 1193.8 um2 | 90.3 fF | rfp and rfn halves mirrored, one island of units per bit, dummy units at the column ends |
+| lobrect_limiter | 8229.6 um2 | 839.2 fF | the rppd as 90 straight legs of 80 um; 792 fF of the wiring sits on the legs' floating body nets |
+
+Area and wiring come from `signoff run` on each cell's own configuration (signoff/lobrect_rectifier.toml,
+signoff/lobrect_capbank.toml, signoff/lobrect_limiter.toml), each of which ends SIGNOFF PASS: zero
+DRC errors, an LVS match and its own row on the extraction (rectifier efficiency, bank Q at the
+trimmed code, limiter phase margin). Plots of the three layouts are doc/lobrect_rectifier.png,
+doc/lobrect_capbank.png and doc/lobrect_limiter.png (`make layout-png`).
+
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice, xschem and the IHP SG13G2 PDK under `PDK_ROOT`. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+ngspice, xschem, Magic and the IHP SG13G2 PDK under `PDK_ROOT`. Only a `signoff run` whose last line
+is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
-Run the macro at the typical corner (netlists the schematics, then the function testbench):
+Run the macro at the typical corner (netlists the schematics, draws the layouts, then runs the
+function testbench on the extractions):
 
     make typ
 
@@ -90,18 +110,20 @@ Pass the tests (installs the Python packages it needs, netlists, and runs the me
 
     make test
 
-Other targets: `make signoff` runs every check, `make coils` and `make trim-table` regenerate
-benches/coils.inc and benches/trim_table.inc, and `make limiter-sweep`, `make bank-sweep` and
-`make leakage-fast-hot` make the recorded sweeps of doc/design_notes.md.
+Other targets: `make layout` draws the three cells into build/layout, `make signoff` runs every check
+of the macro, `make coils` and `make trim-table` regenerate benches/coils.inc and
+benches/trim_table.inc, and `make limiter-sweep`, `make bank-sweep` and `make leakage-fast-hot` make
+the recorded sweeps of doc/design_notes.md.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem | the four leaf cells |
-| spice | the top level, wiring the cells with estimated wire loads |
+| layout | the Magic scripts of the three drawn cells, and the EXTBlock pass for the limiter's GDS |
+| spice | the top level, wiring the cells with estimated wire loads, and the floating-well junctions |
 | benches | ngspice testbenches and their shared parts |
 | tools | measurement code called after each testbench, and the generators of bench parts |
-| tests | tests of the measurement code, with their cases |
+| tests | tests of the measurement code, with their cases, and the planted faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review and design notes |

@@ -39,11 +39,52 @@ of the rectifier alone from a held 1.0 V (`rectifier_leak`) is 0.80 nA at typ fr
 mid-supply (still falling: 1.03, 0.91, 0.80 nA) and 5.9 nA at fast_hot. The rectifier_drive bench
 takes about 13 CPU seconds per simulated microsecond.
 
-The floating wells are estimated from the active area plus a butted 0.30 um tap, enlarged by the
-well enclosure rules (0.31 um lv, 0.62 um hv), with the kit's zero-bias n-well junction values:
-0.0998 fF/um2 for the bottom (the ESD diodes' n-well junction) and 0.471 fF/um for the edge (the
-isolation well's edge). DF3 and DF4 give 2.66 fF on each leg and DP1 and DP2 4.38 fF on each PMOS
-gate.
+The four floating wells (DF3 and DF4 on the legs, DP1 and DP2 on the PMOS gates) are not in the
+leaf, because no drawn device matches them in LVS and Magic's IHP extraction has no n-well
+capacitance. gp1 and gp2 are ports, and spice/lobrect_rectifier_wells.spice hangs the kit's
+n-well-to-substrate diode (ddnwpsub) on each well node from the level above, sized from the drawn
+wells: 2.05 x 0.92 um for DF3 and DF4 (2.94 fF at 0 V) and 3.00 x 1.60 um for DP1 and DP2 (4.68 fF).
+ddnwpsub adds a fixed 5.6 fF corner term per instance, fitted to large isolation boxes, so the
+instances run at mf = 1e-3 with area and perimeter a thousand times the drawn ones. The wells'
+vertical PNPs (p+ source, n-well, substrate) are left out. At -10 dBm (typ, schematic) DP1 passes
+0.86 uA on average from vout into gp1 and its source junction sees at most 0.69 V; with the kit's
+pnpMPA saturation current and gain over DP's 0.102 um2 source, each DP sends about 0.34 nA to the
+substrate, 0.7 nA for both against 38.8 uA delivered.
+
+## Drawn rectifier
+
+MN1/MN2 and MP1/MP2 are each a cross-quad of single fingers (half width each, merged by LVS) with
+a shorted dummy at each row end, and the rest is drawn once and mirrored about the centre, rfp on the
+left and rfn on the right. Each coupling cap sits on its own bottom-plate leg's side, so no leg
+crosses the block, and its top plate reaches the far switch gate on a thin Metal5 line. The cell is
+143 um2 with 23.0 fF of extracted wiring.
+
+| Figure | Schematic | Extraction |
+|---|---|---|
+| rectifier_drive efficiency, typ / slow_cold / fast_hot | 68.6 / 70.4 / 65.7 % | 70.4 / 71.0 / 68.5 % |
+| worst lv terminal voltage at -15 dBm, typ | 1.207 V | 1.250 V |
+| rectifier_z at -17 dBm, typ: Rp / Cp | 54.3 kOhm / 8.01 fF | 61.9 kOhm / 12.16 fF |
+| no-RF current from 1.0 V, typ | 0.76 nA | 0.99 nA |
+
+Extraction figures come from `signoff run signoff/lobrect_rectifier.toml` and `signoff sim
+signoff/lobrect.toml rectifier_z --corner typ`. The block benches tune their bench-side tank to the
+cell's own Cp after 600 cycles, because a tank fixed at the schematic's Cp detuned the extraction to
+43.5 %, and in the macro the trim does that tuning.
+
+The extracted Cp is 4.2 fF above the schematic's. Removing groups of extracted capacitors and
+running rectifier_z again gave its weights: per fF of coupling, rfp to rfn adds 1.0 fF of Cp, a gate
+node to its own leg 0.55 fF (and most of the rise in Rp), a leg to a rail 0.25 fF. The first layout
+read 13.41 fF and 63.2 kOhm; moving the caps to their own legs' sides and the hv diodes under them
+took rfp to rfn from 0.99 to 0.39 fF and own-leg coupling from 3.18 to 1.61 fF. Most of what is
+left sits in the quads and the plates, and we estimate about 10.5 fF as the floor for this circuit.
+
+## Coils
+
+`make coils` takes the series coils from the rectifier_z bench at typ. On the schematic (Rp 55.04
+kOhm, Cp 8.17 fF) it gave 0.5262 uH per leg and a load Q of 9.14, with 21.19 fF for the bank and
+wiring to supply. On the extraction (Rp 61.93 kOhm, Cp 12.16 fF) it gives 0.5551 uH, load Q 9.76 and
+27.88 fF in all, of which the bank and the wiring must supply 15.71 fF. benches/coils.inc holds the
+extracted values.
 
 An earlier cut biased the gates through long hv diodes between opposite gates (DB1, DB2) and kept
 the coupling ratio low (1.6 um caps). It gave 65.8 % at typ and 1.29 V of stress, but its Rp at
@@ -52,34 +93,79 @@ drew 23 nA with no RF. We replaced it with the synchronous bias above.
 
 ## Cap bank
 
-Five bits of minimum cap_cmim units (1.14 um square) in pairs through sg13_lv_nmos switches of 0.7 um
-per unit pair, plus a fixed pair of one unit from each leg to vss. On-state ties are minimum lv NMOS
-to vss. Off-state ties are minimum hv PMOS from each leg to its middle node with the gate on the code
-pin, so an off middle node follows the leg's DC level (VOUT/2) through a device in weak inversion
-(1.4 GOhm at typ, 14 MOhm at fast_hot and 1.5 V, hundreds of GOhm at slow_cold).
+Five bits of cap_cmim units, rfp to a unit to a middle node, an sg13_lv_nmos switch to the other
+middle node, a unit to rfn. Each bit is built of its own number of unit pairs with 0.7 um of switch
+per pair (repeated devices of at most 2.8 um, no shared diffusion), so the off-state load of each
+middle node scales with the bit. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1,
+2, 4 and 8 per side for bits 0 to 4, off ties (minimum hv PMOS from the middle node to its leg) 1, 1,
+1, 2 and 4. The units are 1.145 um squares (a 1.14 um square is below the MIM.f area), bit 0's unit
+is 1.27 um because it carries a whole tie set, and bit 0's off ties are 0.9 um long. The fixed pair
+is gone.
 
-Bank C and Q, code pins at 0.8 V, from `make bank-sweep` (`signoff sim signoff/lobrect.toml bank`):
+The off ties' well sits on tie_well, held at 2/3 of vout by three equal lv PMOS diodes (0.15/4 um,
+2.8 nA from 1.0 V at typ). With the well on vout the ties were about 1.3 TOhm at slow_cold, the
+operating point failed there (gmin and source stepping) and ngspice's transient fallback dropped the
+benches' .ic lines. A resistor of 1e10 Ohm from each middle node converged and 1e11 did not; the
+lower body bias brings the ties to about 5 GOhm at slow_cold, 30 MOhm at typ and 1 MOhm at fast_hot,
+and the operating point now converges at every code and corner, bank alone and whole macro.
 
-| Code | C typ (fF) | Q typ | C slow_cold (fF) | Q slow_cold |
-|---|---|---|---|---|
-| 0 | 8.36 | 1947 | 9.18 | 2062 |
-| 4 | 11.55 | 203 | 12.65 | 151 |
-| 8 | 15.13 | 136 | 16.54 | 101 |
-| 9 | 15.85 | 128 | 17.34 | 93 |
-| 12 | 18.31 | 112 | 20.01 | 83 |
-| 16 | 22.31 | 101 | 24.34 | 74 |
-| 24 | 29.07 | 89 | 31.70 | 65 |
-| 31 | 34.53 | 83 | 37.65 | 60 |
+Each tie runs from its middle node to its leg, in parallel with the unit, so its loss is smaller than
+that of a tie to ground. An off bit's branch has Q = w R Cu (Cu + x) / x, so Q of 40 needs R above
+40 x / (w Cu (Cu + x)). Measured on the extraction at fast_hot, bits 0 to 4 have 4.34, 0.92, 0.91,
+0.47 and 0.24 MOhm against 1.25, 0.60, 0.29, 0.15 and 0.08 MOhm needed (branch Q 139, 61, 126, 125,
+123). The plan's 40/(w x), written for a tie to ground, would fail bits 1 to 4 at fast_hot.
 
-The range is 26.2 fF at typ and 28.5 fF at slow_cold. The largest DC voltage across an off switch at
-code 0 with vout at 1.5 V is 0.73 V. At 0.6 V on the code pins (cold start) the capacitance is
-still all there, but Q at code 9 falls to 44 at typ and 19 at slow_cold (a run outside signoff).
+Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect_capbank.toml
+bank --corner CORNER` (extraction):
 
-The bank at code 0 is 7.3 fF differential without the fixed pair, against a budget of 5 fF. The
-switch's off-state load and its on-resistance trade against each other: per unit width at slow_cold
-the sweep gave code-0 capacitance and Q at code 8 of 5.6 fF and 52, 6.4 fF and 66, 7.2 fF and 94
-(chosen), 7.8 fF and 99. Most of the excess acts as fixed capacitance, so the fixed pair was cut to
-one unit.
+| Code | typ C / Q | slow_cold C / Q | fast_hot C / Q |
+|---|---|---|---|
+| 0 | 18.27 fF / 1407 | 18.75 fF / 2008 | 18.51 fF / 130 |
+| 4 | 21.35 fF / 267 | 22.17 fF / 203 | 21.16 fF / 117 |
+| 8 | 24.18 fF / 180 | 25.34 fF / 132 | 23.58 fF / 115 |
+| 12 | 27.08 fF / 140 | 28.57 fF / 102 | 26.07 fF / 111 |
+| 16 | 29.86 fF / 123 | 31.68 fF / 89 | 28.44 fF / 112 |
+| 31 | 40.54 fF / 86 | 43.61 fF / 62 | 37.45 fF / 107 |
+
+The range is 22.3, 24.9 and 18.9 fF and the worst step +0.22, +0.20 and +0.44 LSB (typ, slow_cold,
+fast_hot). The first cut's steps were off by up to 1.4 LSB. On the schematic code 0 is 9.72 fF at typ;
+with every extracted wiring capacitor removed the drawn bank reads 8.88 fF. The rest is wiring: the
+legs' TopMetal1 strap and Metal4 rail (3.9 fF of code 0), the middle nodes' straps and buses (2.9 fF)
+and each switch's own Metal1 from drain to source (1.9 fF). The first drawn bank, with TopMetal1
+sheets and a dummy ring on the legs' Metal5, read 23.5 fF at code 0.
+
+Switch width against code 0 and Q (schematic, with the fixed pair then still in): 0.7 um per pair
+gave 10.8 fF and a lowest Q of 73 over codes 8 to 20 at slow_cold, 0.8 um 11.5 fF and 85, 0.9 um
+12.2 fF and 97. The trimmed code now sits low, where Q is higher, so 0.7 um was kept.
+
+Each bit is one island of units beside its band of switches and ties, so the bits' centroids lie
+in one column but not at one point, and the dummy units stand at the column ends only, not in a
+full ring. Both are on the pending list.
+
+## Fixed capacitance of the match
+
+The match's whole shunt capacitance is set by the rectifier's Rp and the balun (about
+1/(w sqrt(Rp Rs)), 27.9 fF on the extraction). The plan gave its fixed part 16 fF (rectifier 9 fF,
+bank at code 0 5 fF, wiring 2 fF) so that the nominal code would sit between 8 and 23. Drawn and
+extracted, the fixed part is 31.9 fF at typ: the rectifier's Cp 12.16 fF, the bank at code 0
+18.27 fF and 1.5 fF of top-level wiring. The bank and the wiring must supply 15.71 fF, so the
+tester's best code lies below code 0 at every corner and the trim keeps code 0. On the extraction
+at code 0, S11 at -17 dBm is -6.8 dB at typ, -6.0 dB at slow_cold and -7.7 dB at fast_hot (`signoff
+sim signoff/lobrect.toml match --corner CORNER --at code=0`), against -10 dB.
+
+| Attempt | Rectifier Cp | Bank at code 0 | Fixed part |
+|---|---|---|---|
+| schematic, first cut | 8.17 fF | 8.36 fF | 18.0 fF |
+| schematic, binary bank without the fixed pair | 8.01 fF | 9.72 fF | 19.2 fF |
+| first layouts (sheets and a dummy ring on the legs) | 13.41 fF | 23.51 fF | 38.4 fF |
+| second layouts (kept) | 12.16 fF | 18.27 fF | 31.9 fF |
+
+The bank's off-state load is the larger part. Each off unit pair adds about 0.3 fF through its
+switch's junctions and ties, so 31 pairs give about 9 fF even with no wiring (8.88 fF measured with
+every extracted wiring capacitor removed), and the wiring of the bands of switches and ties adds
+9.4 fF. For the trim to reach its optimum with a few codes of margin at slow_cold, the bank at code 0
+must come to about 12 fF at typ, so about 6 fF of its wiring must go. The s11 and trim rows stay
+on the pending list with these figures.
 
 ## Limiter
 
