@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lobrect_rectifier lobrect_capbank lobrect_limiter lobrect_storage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -11,9 +12,9 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -35,8 +36,17 @@ build/layout/%.gds: layout/%.tcl
 	  $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "no layout for $*, see $(@D)/$*.log"; exit 1; }
 
+# Magic writes rppd without EXTBlock, so the limiter's GDS gets it from a KLayout pass
+build/layout/lobrect_limiter.gds: layout/lobrect_limiter.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) > lobrect_limiter.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout for lobrect_limiter, see $(@D)/lobrect_limiter.log"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
 # MAIN RUN
-typ: netlist
+typ: netlist layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 deps:
@@ -45,19 +55,23 @@ deps:
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # GENERATED BENCH PARTS
-coils: netlist
+coils: netlist layout
 	signoff sim $(CONFIG) rectifier_z --corner typ | tee build/rectifier_z.txt
 	$(PYTHON) tools/match.py < build/rectifier_z.txt
 
-trim-table: netlist
-	$(PYTHON) tools/trim_sweep.py --low $(or $(LOW),5) --high $(or $(HIGH),16)
+trim-table: netlist layout
+	$(PYTHON) tools/trim_sweep.py --start $(or $(START),13 13 13)
+
+# PLOTS
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png 400; done
 
 # RECORDED SWEEPS
-limiter-sweep: netlist
+limiter-sweep: netlist layout
 	@mkdir -p $(RECORD)
 	signoff sim $(CONFIG) limiter_dc --corner typ > $(RECORD)/limiter_dc.txt
 	signoff sim $(CONFIG) limiter_dc --corner slow_cold >> $(RECORD)/limiter_dc.txt
@@ -66,13 +80,13 @@ limiter-sweep: netlist
 	signoff sim $(CONFIG) limiter_dc --corner fast_hot --at temp=-25 >> $(RECORD)/limiter_dc.txt
 	grep '^limiter_dc' $(RECORD)/limiter_dc.txt
 
-bank-sweep: netlist
+bank-sweep: netlist layout
 	@mkdir -p $(RECORD)
 	signoff sim $(CONFIG) bank --corner typ > $(RECORD)/bank.txt
 	signoff sim $(CONFIG) bank --corner slow_cold >> $(RECORD)/bank.txt
 	grep '^bank' $(RECORD)/bank.txt
 
-leakage-fast-hot: netlist
+leakage-fast-hot: netlist layout
 	signoff sim $(CONFIG) leakage --corner fast_hot
 
 clean:

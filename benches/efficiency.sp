@@ -5,6 +5,7 @@ lobrect efficiency: -20 to -8 dBm into a held 1.0 V
 .param window_cycles = 90
 .param vhold = 1.0
 .include benches/parts.inc
+xpins vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
 vhold vout 0 {vhold}
 .param vstart = {vhold}
 .include benches/start.inc
@@ -14,6 +15,12 @@ vhold vout 0 {vhold}
 .csparam window_cycles = {window_cycles}
 
 .control
+* PRECHARGE CHECK
+save v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+tran 10p 10p
+write start.raw v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
+echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
+
 echo "f0 $&f0" > params.txt
 echo "rs $&rs" >> params.txt
 echo "vhold $&vhold" >> params.txt
@@ -22,10 +29,10 @@ let index = 0
 foreach power -20 -18 -16 -14 -12 -10 -8
   alterparam pin_dbm = $power
   reset
-  save i(vhold) v(port) i(vport) @n.xdut.xrect.xdp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xdn1.nsg13_hv_pmos[ids]
+  save i(vhold) v(port) i(vport)
   tran 10p 0.6u 0.29u 20p
   set index_text = "$&index"
-  write run_{$index_text}.raw i(vhold) v(port) i(vport) @n.xdut.xrect.xdp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xdn1.nsg13_hv_pmos[ids]
+  write run_{$index_text}.raw i(vhold) v(port) i(vport)
   echo "pin_$&index $power" >> params.txt
   let index = index + 1
 end

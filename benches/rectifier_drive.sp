@@ -8,6 +8,7 @@ rectifier drive: current into a held 1.0 V from a matched 900 MHz source
 .param vsrc={sqrt(8*rs_kohm*1e3*pav_uw*1e-6)}
 .param ltank={1/((2*3.14159265358979*fin)**2*ctot_ff*1e-15)}
 .csparam pav_c={pav_uw}
+.csparam ctot_c={ctot_ff}
 .csparam fin_c={fin}
 
 * SOURCE
@@ -15,6 +16,9 @@ rectifier drive: current into a held 1.0 V from a matched 900 MHz source
 * L-match: cmatch brings the shunt capacitance to the match's total and ltank resonates it,
 * so the source is matched at 900 MHz and the harmonics see a capacitive short, as behind
 * the real coils and bank. Without cmatch the legs clip hard and Rp reads about 15% high.
+* cp_ff is only the first guess: the control section measures the cell's own Cp and sets
+* cmatch from it, as the bank's trim does in the macro, so that the source stays matched
+* whatever the cell's Cp (the schematic's and an extraction's differ by several fF).
 vsp sp mid sin(0 {vsrc/2} {fin})
 vsn mid sn sin(0 {vsrc/2} {fin})
 rsp sp ap {rs_kohm*500}
@@ -29,14 +33,45 @@ xwirep rfp 0 cparasitic c=1f
 xwiren rfn 0 cparasitic c=1f
 
 * RECTIFIER
-xdut rfp rfn vout 0 lobrect_rectifier
+* gp1 and gp2 are ports so that the floating wells of DP1 and DP2 hang on them beside the
+* rectifier, with those of DF3 and DF4 on the legs.
+.include spice/lobrect_rectifier_wells.spice
+xdut rfp rfn vout 0 gp1 gp2 lobrect_rectifier
+xwells rfp rfn gp1 gp2 0 lobrect_rectifier_wells
 vhold vout 0 1.0
 
-.ic v(rfp)=0.5 v(rfn)=0.5 v(xdut.gp1)=0.72 v(xdut.gp2)=0.72 v(xdut.gn1)=0.27 v(xdut.gn2)=0.27
-.save v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.gn1) v(xdut.gn2) i(vhold) i(vip) i(vin)
+.ic v(rfp)=0.5 v(rfn)=0.5 v(gp1)=0.72 v(gp2)=0.72 v(xdut.gn1)=0.27 v(xdut.gn2)=0.27
+.save v(rfp) v(rfn) v(gp1) v(gp2) v(xdut.gn1) v(xdut.gn2) i(vhold) i(vip) i(vin)
 
 .control
-* 900 cycles, three windows of 150 cycles at the end
+* MATCH TO THE CELL
+* 600 cycles with the guessed tank, Cp over the last 150 at the cell's side of vip and vin,
+* then cmatch set so that the shunt capacitance is the match's total again.
+let tune_end = 600/fin_c
+tran 20p $&tune_end
+linearize v(rfp) v(rfn) i(vip) i(vin)
+let omega = 2*pi*fin_c
+let nwin = floor(150/fin_c/20p)
+let last = length(time)-1
+let first = last-nwin+1
+let tt = time[first,last]
+let vd = v(rfp)[first,last]-v(rfn)[first,last]
+let id = (i(vip)[first,last]-i(vin)[first,last])/2
+let vre = mean(vd*cos(omega*tt))
+let vim = mean(vd*sin(omega*tt))
+let ire = mean(id*cos(omega*tt))
+let iim = mean(id*sin(omega*tt))
+let cp_tune_ff = (ire*vim-iim*vre)/(vre*vre+vim*vim)/omega*1e15
+let cmatch_ff = ctot_c-cp_tune_ff
+let cnew = cmatch_ff*1e-15
+set cnewv = "$&cnew"
+alter cmatch = $cnewv
+echo "cp_tune_ff = $&cp_tune_ff"
+echo "cmatch_ff = $&cmatch_ff"
+
+* 900 cycles, three windows of 150 cycles at the end (vectors kept in const, which every
+* plot sees)
+setplot const
 let period = 1/fin_c
 let tw = 150*period
 let tend = 900*period
@@ -72,8 +107,8 @@ let low1 = (v(rfp)-abs(v(rfp)))/2
 let low2 = (v(rfn)-abs(v(rfn)))/2
 let high1 = (v(rfp)+1.0+abs(v(rfp)-1.0))/2
 let high2 = (v(rfn)+1.0+abs(v(rfn)-1.0))/2
-let drvp1 = high1-v(xdut.gp1)
-let drvp2 = high2-v(xdut.gp2)
+let drvp1 = high1-v(gp1)
+let drvp2 = high2-v(gp2)
 let drvn1 = v(xdut.gn1)-low1
 let drvn2 = v(xdut.gn2)-low2
 meas tran drive_p1 max drvp1 from=$&t3 to=$&tend
@@ -91,9 +126,9 @@ let drive_n_v = (drive_n1+drive_n2-abs(drive_n1-drive_n2))/2
 let vgs = abs(v(xdut.gn1))
 let x = abs(v(xdut.gn2))
 let vgs = (vgs+x+abs(vgs-x))/2
-let x = abs(v(xdut.gp1)-1.0)
+let x = abs(v(gp1)-1.0)
 let vgs = (vgs+x+abs(vgs-x))/2
-let x = abs(v(xdut.gp2)-1.0)
+let x = abs(v(gp2)-1.0)
 let vgs = (vgs+x+abs(vgs-x))/2
 let x = abs(v(rfp)-1.0)
 let vgs = (vgs+x+abs(vgs-x))/2
@@ -107,9 +142,9 @@ let vgs = (vgs+x+abs(vgs-x))/2
 let vgd = abs(v(xdut.gn1)-v(rfp))
 let x = abs(v(xdut.gn2)-v(rfn))
 let vgd = (vgd+x+abs(vgd-x))/2
-let x = abs(v(xdut.gp1)-v(rfp))
+let x = abs(v(gp1)-v(rfp))
 let vgd = (vgd+x+abs(vgd-x))/2
-let x = abs(v(xdut.gp2)-v(rfn))
+let x = abs(v(gp2)-v(rfn))
 let vgd = (vgd+x+abs(vgd-x))/2
 * Vds: switches and diodes from a leg to a rail, bias devices from a gate node to its rail
 let vds = abs(v(rfp))
@@ -123,9 +158,9 @@ let x = abs(v(xdut.gn1))
 let vds = (vds+x+abs(vds-x))/2
 let x = abs(v(xdut.gn2))
 let vds = (vds+x+abs(vds-x))/2
-let x = abs(v(xdut.gp1)-1.0)
+let x = abs(v(gp1)-1.0)
 let vds = (vds+x+abs(vds-x))/2
-let x = abs(v(xdut.gp2)-1.0)
+let x = abs(v(gp2)-1.0)
 let vds = (vds+x+abs(vds-x))/2
 meas tran vgs_max_v max vgs from=$&t3 to=$&tend
 meas tran vgd_max_v max vgd from=$&t3 to=$&tend

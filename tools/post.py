@@ -78,30 +78,76 @@ def stress_figures(wave, folder, start):
     return figures
 
 
+SWITCH_GATES = {"xdut.xrect.gn1": "n", "xdut.xrect.gn2": "n", "xdut.gp1": "p", "xdut.gp2": "p"}
+
+
 def gate_drive(wave, devices, start):
-    """Peak |Vgs| of the four switches, taking the lower (NMOS) or higher (PMOS) channel end as source."""
+    """Peak |Vgs| of the four switches, taking the lower (NMOS) or higher (PMOS) channel end as source.
+
+    The switches are found by their nets (gate on a switch gate node, channel on a leg), because an
+    extracted netlist names its devices afresh and splits them into fingers."""
     time = rfmeas.time_axis(wave)
     keep = time >= start
     drives = []
+    gates = set()
     for path, nets in devices:
-        leaf = path.rsplit(".", 1)[-1]
-        if not path.startswith("xdut.xrect.") or leaf not in ("xmn1", "xmn2", "xmp1", "xmp2"):
+        kind = SWITCH_GATES.get(nets["g"])
+        if kind is None or not {nets["d"], nets["s"]} & {"rfp", "rfn"}:
             continue
         gate = rfmeas.node_voltage(wave, nets["g"])
         drain = rfmeas.node_voltage(wave, nets["d"])
         source = rfmeas.node_voltage(wave, nets["s"])
-        if leaf.startswith("xmn"):
+        if kind == "n":
             drive = gate - np.minimum(drain, source)
         else:
             drive = np.maximum(drain, source) - gate
         drives.append((path, float(max(drive[keep]))))
-    if len(drives) != 4:
-        raise WaveformError(f"found {len(drives)} of the four rectifier switches")
+        gates.add(nets["g"])
+    if gates != set(SWITCH_GATES):
+        missing = ", ".join(sorted(set(SWITCH_GATES) - gates))
+        raise WaveformError(f"no rectifier switch found on {missing}")
     return rfmeas.largest(drives)
 
 
 def load(folder, name):
     return rfmeas.read_raw(os.path.join(folder, name))
+
+
+START_NODES = {
+    "v(vout)": 0,
+    "v(rfp)": 1,
+    "v(rfn)": 1,
+    "v(xdut.gp1)": 2,
+    "v(xdut.gp2)": 2,
+    "v(xdut.xrect.gn1)": 3,
+    "v(xdut.xrect.gn2)": 3,
+}
+START_TOLERANCE = 1e-3
+
+
+def check_precharge(folder):
+    """The run's first point must be the precharge that start.inc sets.
+
+    start.txt holds the output, leg, PMOS gate and NMOS gate levels; start.raw the first point."""
+    path = os.path.join(folder, "start.txt")
+    try:
+        fields = open(path).read().split()
+    except OSError:
+        raise WaveformError(f"{path}: the deck wrote no precharge levels") from None
+    try:
+        levels = [float(field) for field in fields]
+    except ValueError:
+        raise WaveformError(f"{path}: unreadable precharge levels {fields}") from None
+    if len(levels) != 4:
+        raise WaveformError(f"{path}: {len(levels)} precharge levels instead of 4")
+    wave = load(folder, "start.raw")
+    wrong = []
+    for node, index in START_NODES.items():
+        first = float(rfmeas.signal(wave, node)[0])
+        if abs(first - levels[index]) > START_TOLERANCE:
+            wrong.append(f"{node} {first:.4f} V instead of {levels[index]:.4f} V")
+    if wrong:
+        raise WaveformError("the run did not start from its precharge: " + ", ".join(wrong))
 
 
 def open_run(folder):
@@ -115,6 +161,7 @@ def open_run(folder):
 
 def output_level(folder):
     """Output on a resistive load: function and clamp."""
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
     edges = windows(time, params)
@@ -127,8 +174,6 @@ def output_level(folder):
     device, drive = gate_drive(wave, devices, edges[0][0])
     figures["gate_drive_v"] = drive
     figures["gate_drive_at"] = device
-    shunt = rfmeas.signal(wave, "i(@n.xdut.xlimit.xm4.nsg13_lv_nmos[ids])")
-    figures["shunt_ua"] = rfmeas.mean(time, shunt, *edges[-1]) * 1e6
     return figures
 
 
@@ -137,6 +182,7 @@ def held_current(folder):
 
     ngspice counts a source's current from its + node through it, so current delivered into
     vhold is positive and current drawn from it (leakage) is negative."""
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     current = rfmeas.signal(wave, "i(vhold)")
     edges = windows(time, params)
@@ -155,6 +201,7 @@ def port_at(wave, params, edge):
 
 
 def match(folder):
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     edges = windows(time, params)
     results = [port_at(wave, params, edge) for edge in edges]
@@ -168,6 +215,7 @@ def match(folder):
 
 
 def efficiency(folder):
+    check_precharge(folder)
     params = read_params(folder)
     powers = sorted(value for key, value in params.items() if key.startswith("pin_"))
     if not powers:
@@ -188,9 +236,6 @@ def efficiency(folder):
         figures[f"eff_pct_{tag}"] = percent
         figures[f"s11_db_{tag}"] = port_at(wave, params, edges[-1])["s11_db"]
         figures[f"iout_err_ua_{tag}"] = rfmeas.remaining_error(values) * 1e6
-        for diode in ("dp1", "dn1"):
-            current = rfmeas.signal(wave, f"i(@n.xdut.xrect.x{diode}.nsg13_hv_pmos[ids])")
-            figures[f"i{diode}_na_{tag}"] = abs(rfmeas.mean(time, current, *edges[-1])) * 1e9
         table.append((pin_dbm, percent))
     best = rfmeas.largest([(f"{power:.0f} dBm", percent) for power, percent in table])
     figures["peak_pct"] = best[1]
@@ -199,6 +244,7 @@ def efficiency(folder):
 
 
 def ripple(folder):
+    check_precharge(folder)
     params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
     period, = need(params, "pulse_period")
@@ -255,6 +301,7 @@ def startup(folder):
 
 
 def trim(folder):
+    check_precharge(folder)
     params = read_params(folder)
     chosen, = need(params, "code")
     outputs = {}
