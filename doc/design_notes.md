@@ -97,8 +97,8 @@ Five bits of cap_cmim units, rfp to a unit to a middle node, an sg13_lv_nmos swi
 middle node, a unit to rfn. Each bit is built of its own number of unit pairs with 0.7 um of switch
 per pair (repeated devices of at most 2.8 um, no shared diffusion), so the off-state load of each
 middle node scales with the bit. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1,
-2, 4 and 8 per side for bits 0 to 4, off ties (minimum hv PMOS from the middle node to its leg) 1, 1,
-1, 2 and 4. The units are 1.145 um squares (a 1.14 um square is below the MIM.f area), bit 0's unit
+2, 4 and 8 per side for bits 0 to 4, off ties (minimum hv PMOS from the middle node to its leg) one
+a side on every bit. The units are 1.145 um squares (a 1.14 um square is below the MIM.f area), bit 0's unit
 is 1.27 um because it carries a whole tie set, and bit 0's off ties are 0.9 um long. The fixed pair
 is gone.
 
@@ -111,28 +111,38 @@ and the operating point now converges at every code and corner, bank alone and w
 
 Each tie runs from its middle node to its leg, in parallel with the unit, so its loss is smaller than
 that of a tie to ground. An off bit's branch has Q = w R Cu (Cu + x) / x, so Q of 40 needs R above
-40 x / (w Cu (Cu + x)). Measured on the extraction at fast_hot, bits 0 to 4 have 4.34, 0.92, 0.91,
-0.47 and 0.24 MOhm against 1.25, 0.60, 0.29, 0.15 and 0.08 MOhm needed (branch Q 139, 61, 126, 125,
-123). The plan's 40/(w x), written for a tie to ground, would fail bits 1 to 4 at fast_hot.
+40 x / (w Cu (Cu + x)). Measured on the second drawn bank at fast_hot, with 1, 1, 1, 2 and 4 off
+ties a side, bits 0 to 4 had 4.34, 0.92, 0.91, 0.47 and 0.24 MOhm against 1.25, 0.60, 0.29, 0.15 and
+0.08 MOhm needed (branch Q 139, 61, 126, 125, 123). The plan's 40/(w x), written for a tie to
+ground, would fail bits 1 to 4 at fast_hot. The kept bank has one off tie a side on bits 3 and 4
+too, so their ties are two and four times more resistive and their branch Q only rises; the tie
+resistances were not measured again on it.
 
-Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect_capbank.toml
-bank --corner CORNER` (extraction):
+Each off tie reaches its leg through a TopVia1 stack and a TopMetal1 finger, about 0.65 fF on the
+leg, so the two and four ties a side of bits 3 and 4 cost 1.4 fF at code 0. One tie a side, switch
+contacts over half of each wide finger (so the two sides face each other over half its width) and
+the dummy units 1 um further from the leg strap took code 0 from 18.27 to 15.51 fF at typ. Halving
+every switch in the extracted netlist saved another 1.8 fF but took the typ Q at code 10 to 71.
+
+Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect.toml bank
+--corner CORNER` on the kept (third) drawn bank, extraction:
 
 | Code | typ C / Q | slow_cold C / Q | fast_hot C / Q |
 |---|---|---|---|
-| 0 | 18.27 fF / 1407 | 18.75 fF / 2008 | 18.51 fF / 130 |
-| 4 | 21.35 fF / 267 | 22.17 fF / 203 | 21.16 fF / 117 |
-| 8 | 24.18 fF / 180 | 25.34 fF / 132 | 23.58 fF / 115 |
-| 12 | 27.08 fF / 140 | 28.57 fF / 102 | 26.07 fF / 111 |
-| 16 | 29.86 fF / 123 | 31.68 fF / 89 | 28.44 fF / 112 |
-| 31 | 40.54 fF / 86 | 43.61 fF / 62 | 37.45 fF / 107 |
+| 0 | 15.51 fF / 2195 | 15.93 fF / 2880 | 15.50 fF / 233 |
+| 4 | 18.78 fF / 247 | 19.55 fF / 181 | 18.33 fF / 170 |
+| 8 | 21.78 fF / 167 | 22.89 fF / 121 | 21.00 fF / 143 |
+| 12 | 24.85 fF / 130 | 26.30 fF / 94 | 23.64 fF / 131 |
+| 16 | 27.71 fF / 117 | 29.50 fF / 84 | 26.26 fF / 118 |
+| 31 | 39.22 fF / 82 | 42.28 fF / 59 | 36.14 fF / 102 |
 
-The range is 22.3, 24.9 and 18.9 fF and the worst step +0.22, +0.20 and +0.44 LSB (typ, slow_cold,
-fast_hot). The first cut's steps were off by up to 1.4 LSB. On the schematic code 0 is 9.72 fF at typ;
-with every extracted wiring capacitor removed the drawn bank reads 8.88 fF. The rest is wiring: the
-legs' TopMetal1 strap and Metal4 rail (3.9 fF of code 0), the middle nodes' straps and buses (2.9 fF)
-and each switch's own Metal1 from drain to source (1.9 fF). The first drawn bank, with TopMetal1
-sheets and a dummy ring on the legs' Metal5, read 23.5 fF at code 0.
+The range is 23.7, 26.3 and 20.6 fF and the worst step 0.33, 0.31 and 0.16 LSB from the ideal
+(typ, slow_cold, fast_hot). The first cut's steps were off by up to 1.4 LSB. On the second drawn
+bank (18.27 fF at code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted
+wiring capacitor removed 8.88 fF. The rest was wiring: the legs' TopMetal1 strap and Metal4 rail
+(3.9 fF of code 0), the middle nodes' straps and buses (2.9 fF) and each switch's own Metal1 from
+drain to source (1.9 fF). The first drawn bank, with TopMetal1 sheets and a dummy ring on the legs'
+Metal5, read 23.5 fF at code 0.
 
 Switch width against code 0 and Q (schematic, with the fixed pair then still in): 0.7 um per pair
 gave 10.8 fF and a lowest Q of 73 over codes 8 to 20 at slow_cold, 0.8 um 11.5 fF and 85, 0.9 um
@@ -336,3 +346,4 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | limiter | phase margin 10 degrees apart between schematic and extraction | one long rppd lumps its poly capacitance on the gate node | the schematic shows the 90 legs |
 | benches | trim bench failing with '&picked: no such variable' once it checked its precharge | a vector made after the first analysis lives in that analysis's plot | the chosen code is copied before any analysis |
 | benches | trim bench reporting the lower neighbour's output for the chosen code | reset evaluates .csparam again, so the chosen code vector took the last code run | the chosen code is copied into a vector of the bench's own before the first reset |
+| rectifier layout fault | the planted quad-via fault no longer failed LVS (`signoff run signoff/lobrect_rectifier.toml`: no item of lvs went from pass to fail) | the left-out via2 at the rfp trunk had become redundant after later layout changes, and the leg stayed joined; the other path was not traced | the fault now leaves out the via1 on the lower-right finger's drain, and LVS finds one more device and two more nets |
