@@ -295,6 +295,23 @@ signoff/lobrect.toml startup --corner typ --at code=0`) stalls: the output reach
 only after its own reset, so the code pins must follow vout statically from 0 V (see the port table
 in the README), and the start-up testbench drives them from vout through 100 kOhm.
 
+## Cold start at -17 dBm
+
+The field starts from a discharged store, with the code pins fed by the fuses from vout through
+100 kOhm. The start-up bench was run at -17 dBm with the kept code at each corner (`signoff sim
+signoff/lobrect.toml startup --corner CORNER --at pin_dbm=-17 --at code=0`, extraction of the
+rectifier, bank and limiter). At code 0 every pin is at vss, so the bank has its off state from the
+first cycle and the fuse drive plays no part.
+
+| Corner | Code | Time to 0.9 V | Output after 5 us |
+|---|---|---|---|
+| typ | 0 | 1.348 us | 0.969 V |
+| slow_cold | 0 | 1.712 us | 0.953 V |
+| fast_hot | 0 | 1.207 us | 0.941 V |
+
+So -17 dBm is enough to start at every corner on 100 kOhm. This is not yet the lowest start-up
+power; no run below -17 dBm was made.
+
 ## Run time
 
 The function bench (2 us of RF at typ) took 75.8 CPU seconds (`/usr/bin/time` around `signoff sim
