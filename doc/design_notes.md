@@ -287,6 +287,22 @@ sim signoff/lobrect.toml match --corner CORNER`, schematic). Both s11 and trim h
 corners on the schematic. At fast_hot the curve is flat over codes 10 to 13 (4 mV), because the
 coils' loss and the rectifier's Rp there make the match broad.
 
+## Trim codes at the corners, extraction
+
+On the extracted rectifier, bank and limiter, `make trim-table START="0 0 1"` ran the same
+procedure (benches/trim_table.inc holds its output):
+
+| Corner | Code kept | Outputs of the codes run |
+|---|---|---|
+| typ | 0 | 0: 0.9680, 1: 0.9379 V |
+| slow_cold | 0 | 0: 0.9566, 1: 0.9079 V |
+| fast_hot | 0 | 0: 0.9403, 1: 0.9256, 2: 0.8968 V |
+
+Every corner keeps code 0, the end of the range: the output falls with each code up, so the
+tester's best lies below the bank (see the fixed capacitance of the match, above). The trim row
+compares code 0 with its one neighbour, code 1, and so passes; by the trim procedure's rule a code
+at either end of the range is a miss, and the s11 row fails.
+
 ## Start-up with the code pins held low
 
 A run of the start-up testbench at typ with every code pin held at vss (`signoff sim
