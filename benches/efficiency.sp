@@ -15,6 +15,10 @@ vhold vout 0 {vhold}
 .csparam window_cycles = {window_cycles}
 
 .control
+* a vector made after the first analysis lives in that analysis's plot and is lost at the next
+* reset, so the run index is made first
+let index = 0
+
 * PRECHARGE CHECK
 save v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) v(xdut.xrect.gn2)
 tran 10p 10p
@@ -25,7 +29,6 @@ echo "f0 $&f0" > params.txt
 echo "rs $&rs" >> params.txt
 echo "vhold $&vhold" >> params.txt
 echo "window_cycles $&window_cycles" >> params.txt
-let index = 0
 foreach power -20 -18 -16 -14 -12 -10 -8
   alterparam pin_dbm = $power
   reset

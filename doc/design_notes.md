@@ -380,3 +380,4 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | benches | trim bench failing with '&picked: no such variable' once it checked its precharge | a vector made after the first analysis lives in that analysis's plot | the chosen code is copied before any analysis |
 | benches | trim bench reporting the lower neighbour's output for the chosen code | reset evaluates .csparam again, so the chosen code vector took the last code run | the chosen code is copied into a vector of the bench's own before the first reset |
 | rectifier layout fault | the planted quad-via fault no longer failed LVS (`signoff run signoff/lobrect_rectifier.toml`: no item of lvs went from pass to fail) | the left-out via2 at the rfp trunk had become redundant after later layout changes, and the leg stayed joined; the other path was not traced | the fault now leaves out the via1 on the lower-right finger's drain, and LVS finds one more device and two more nets |
+| benches | efficiency bench giving no value ('&index: no such variable') once it checked its precharge | the run index was made after the precharge analysis, so it lived in that analysis's plot and was gone at the first reset | the index is made before any analysis; a three-run ngspice deck showed both orders |
