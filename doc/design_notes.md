@@ -259,7 +259,8 @@ attempts on copies of the rectifier at typ confirm it:
 | MBP1 and MBP2 at 0.6 um, the PMOS gates' peak held closer to vout | 1.686 V | 1.916 V | MN1 drain to source (the leg's peak) |
 | MN1 and MN2 at 2.4 um, a shallower leg trough | 1.682 V | 1.986 V | MP1 gate to drain |
 
-The row stress_clamp therefore carries out_of_reach in signoff/lobrect.toml, and follows the clamp.
+The row stress_clamp therefore carries out_of_reach in signoff/lobrect.toml, with the three
+attempts recorded one a file in doc/attempts/, and follows the clamp.
 
 ## Code pins during trim
 
