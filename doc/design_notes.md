@@ -157,25 +157,32 @@ full ring. Both are on the pending list.
 The match's whole shunt capacitance is set by the rectifier's Rp and the balun (about
 1/(w sqrt(Rp Rs)), 27.9 fF on the extraction). The plan gave its fixed part 16 fF (rectifier 9 fF,
 bank at code 0 5 fF, wiring 2 fF) so that the nominal code would sit between 8 and 23. Drawn and
-extracted, the fixed part is 31.9 fF at typ: the rectifier's Cp 12.16 fF, the bank at code 0
-18.27 fF and 1.5 fF of top-level wiring. The bank and the wiring must supply 15.71 fF, so the
-tester's best code lies below code 0 at every corner and the trim keeps code 0. On the extraction
-at code 0, S11 at -17 dBm is -6.8 dB at typ, -6.0 dB at slow_cold and -7.7 dB at fast_hot (`signoff
-sim signoff/lobrect.toml match --corner CORNER --at code=0`), against -10 dB.
+extracted, the fixed part is 29.2 fF at typ: the rectifier's Cp 12.16 fF, the bank at code 0
+15.51 fF and 1.5 fF of top-level wiring. The bank and the wiring must supply 15.71 fF, so the
+tester's best code lies below code 0 at every corner and the trim keeps code 0 (trim codes on the
+extraction, below).
 
-| Attempt | Rectifier Cp | Bank at code 0 | Fixed part |
-|---|---|---|---|
-| schematic, first cut | 8.17 fF | 8.36 fF | 18.0 fF |
-| schematic, binary bank without the fixed pair | 8.01 fF | 9.72 fF | 19.2 fF |
-| first layouts (sheets and a dummy ring on the legs) | 13.41 fF | 23.51 fF | 38.4 fF |
-| second layouts (kept) | 12.16 fF | 18.27 fF | 31.9 fF |
+| Layouts | Rectifier Cp | Bank at code 0 | Fixed part | S11 at code 0, typ / slow_cold / fast_hot |
+|---|---|---|---|---|
+| schematic, first cut | 8.17 fF | 8.36 fF | 18.0 fF | |
+| schematic, binary bank without the fixed pair | 8.01 fF | 9.72 fF | 19.2 fF | |
+| first (sheets and a dummy ring on the legs) | 13.41 fF | 23.51 fF | 38.4 fF | |
+| second | 12.16 fF | 18.27 fF | 31.9 fF | -6.8 / -6.0 / -7.7 dB |
+| third (kept) | 12.16 fF | 15.51 fF | 29.2 fF | -14.9 / -12.6 / -17.8 dB |
+
+S11 at -17 dBm comes from `signoff sim signoff/lobrect.toml match --corner CORNER --at code=0` on
+the second layouts and from the sign-off run on the third (README, Results). With the third bank
+S11 holds at every corner at code 0, and the output at typ falls by 30 mV from code 0 to code 1.
+The trim, though, has no range left below its kept code:
+the coils at +10 % or the cmim at +10 % move the optimum further below code 0, where no code
+reaches it. This stays on the pending list (trim_range).
 
 The bank's off-state load is the larger part. Each off unit pair adds about 0.3 fF through its
-switch's junctions and ties, so 31 pairs give about 9 fF even with no wiring (8.88 fF measured with
-every extracted wiring capacitor removed), and the wiring of the bands of switches and ties adds
-9.4 fF. For the trim to reach its optimum with a few codes of margin at slow_cold, the bank at code 0
-must come to about 12 fF at typ, so about 6 fF of its wiring must go. The s11 and trim rows stay
-on the pending list with these figures.
+switch's junctions and ties, so 31 pairs give about 9 fF even with no wiring (8.88 fF measured on
+the second bank with every extracted wiring capacitor removed), and the wiring of the bands of
+switches and ties adds the rest. For the nominal code to sit some codes clear of 0 at slow_cold,
+the bank at code 0 must come to about 12 fF at typ, so about 3.5 fF more of its wiring must go, or
+the top level must carry less than the 3 fF a leg that spice/lobrect.spice allows for its wires.
 
 ## Limiter
 
