@@ -47,39 +47,52 @@ gate drive while the output is still low. The match and trim testbenches drive t
 
 ## Results
 
-All figures are from the schematic: transistors with well junctions and estimated wire loads. A
-row marked "no" is on the pending list, signoff/pending, with its reason.
-
-The figures below come from one `signoff run signoff/lobrect.toml`, made by `.ci/run` in a clean
-clone of commit 1be9fbe. "Typical" is the typ corner; "worst" is the worst of typ, slow_cold and
-fast_hot (the mismatch row: worst of eight fixed seeds at typ).
+Every figure below is from the extraction: the rectifier, the bank and the limiter as drawn and
+extracted, their floating wells beside them, the storage capacitor and the top level's wire loads
+from the schematic. They come from one `signoff run signoff/lobrect.toml` on commit 45b78f3, except
+two rows marked "own run": efficiency_peak came from `signoff sim signoff/lobrect.toml efficiency
+--corner CORNER` on commit 58351a2, after the bench's run index was fixed (it gave no value in that
+run), and limiter_stability from `signoff sim signoff/lobrect.toml limiter_loop --corner CORNER`
+after its sweep was moved to start at 1.0 V (that run gave 106.6 deg at slow_cold, from ngspice's
+transient operating point). The sign-off table labels these rows "on the schematic" because the
+storage capacitor has no layout; each run's cells.spice holds the three extracted cells. "Typical" is
+the typ corner; "worst" is the worst of typ, slow_cold and fast_hot (the mismatch row: worst of
+eight fixed seeds at typ). Each corner runs its own trim code from benches/trim_table.inc, which is
+code 0 at all three. A row marked "no" is on the pending list, signoff/pending, with its reason.
 
 | Row | Limit | Typical | Worst (corner) | Met | Source |
 |---|---|---|---|---|---|
-| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.226 V | | yes | schematic |
-| function: the same at every corner | at least 1.0 V | 1.226 V | 1.115 V (fast_hot) | yes | schematic |
-| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 16.17 uA | 14.25 uA (fast_hot) | yes | schematic |
-| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 16.12 uA (seed 3) | yes | schematic |
-| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 50.8 % (at -14 dBm) | 46.3 % (fast_hot) | yes | schematic |
-| s11: at -17 dBm on 100 kOhm | at most -10 dB | -21.7 dB | -2.2 dB (slow_cold) | no | schematic |
-| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.676 V | 1.838 V (slow_cold) | no | schematic |
-| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.3 mV | 20.4 mV (fast_hot) | yes | schematic |
-| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 18.5 nA | | yes | schematic |
-| trim: chosen code over its better neighbour | at least 0 mV | +2.26 mV | -12.96 mV (fast_hot) | no | schematic |
+| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.202 V | | yes | extraction |
+| function: the same at every corner | at least 1.0 V | 1.202 V | 1.120 V (fast_hot) | yes | extraction |
+| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 15.39 uA | 14.34 uA (fast_hot) | yes | extraction |
+| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 15.30 uA (seed 8) | yes | extraction |
+| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 48.2 % (at -16 dBm) | 45.5 % (fast_hot, at -14 dBm) | yes | extraction, own run |
+| s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -14.95 dB | -12.60 dB (slow_cold) | yes | extraction |
+| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.658 V | 1.829 V (slow_cold) | no | extraction |
+| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.26 mV | 20.33 mV (fast_hot) | yes | extraction |
+| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.22 nA | | yes | extraction |
+| trim: chosen code over its better neighbour | at least 0 mV | +30.0 mV | +14.7 mV (fast_hot) | yes | extraction |
 | model_agreement | at most 3 pts | not built | | no | |
-| limiter_stability: phase margin | at least 45 deg | 104.9 deg | 94.0 deg (slow_cold) | yes | schematic |
-| startup: 0 V to 0.9 V at -15 dBm | at most 5 us | 0.854 us | 1.221 us (slow_cold) | yes | schematic |
+| limiter_stability: phase margin | at least 45 deg | 115.3 deg | 106.8 deg (slow_cold) | yes | extraction, own run |
+| startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.704 us | 0.807 us (slow_cold) | yes | extraction |
 | dynamic_range (stretch, model) | at least 8 dB | not built | | no | |
-| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 9.56 uA | | no | schematic |
+| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 9.25 uA | | no | extraction |
 
 Two rows of our own hold the thin-oxide devices to 1.5 V between any two terminals. At -15 dBm the
-worst is 1.445 V at typ (met at every corner). At -10 dBm it is 2.00 V at typ and 2.19 V at
-slow_cold (not met), because the output sits at the clamp level while the legs swing below vss.
+worst is 1.449 V at typ (met at every corner). At -10 dBm it is 2.001 V at typ and 2.172 V at
+slow_cold (not met, out of reach with the clamp: doc/attempts/), because the output sits at the
+clamp level while the legs swing below vss.
 
-S11 and trim miss at slow_cold and fast_hot because those corners still use the typ trim code
-(13) until the trim procedure on the model chooses theirs. The clamp misses because the limiter's
-diode stack cannot hold the clamp and the 1.0 V leakage over the corners at once (six recorded
-attempts in doc/design_notes.md). No layout is drawn yet, so no figure is from extraction.
+The trim keeps code 0 at every corner: the tester's best code lies below the bank, because the
+drawn bank at code 0 (15.5 fF) and the rectifier's extracted Cp (12.2 fF) leave less than the
+match needs for the bank. S11 still holds at code 0, but the trim has no range left for coils or
+cmim at +10 % (pending: trim_range; doc/design_notes.md, fixed capacitance of the match). The trim
+row compares code 0 with its only neighbour, code 1. The clamp misses because the limiter's diode
+stack cannot hold the clamp and the 1.0 V leakage over the corners at once (six recorded attempts
+in doc/design_notes.md); its locked row carries out_of_reach.
+
+doc/design_notes.md (schematic and extraction) gives each row's figure from the schematic beside
+the one above.
 
 ## Layout
 
@@ -126,4 +139,4 @@ the recorded sweeps of doc/design_notes.md.
 | tools | measurement code called after each testbench, and the generators of bench parts |
 | tests | tests of the measurement code, with their cases, and the planted faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| doc | design review, design notes, the records of out-of-reach attempts (doc/attempts) and the layout plots |

@@ -202,9 +202,13 @@ signoff/lobrect.toml BENCH --schematic` (schematic):
 
 | Corner | Phase margin, schematic / extraction | Current at 1.0 V | Voltage at 15 uA | Voltage at 35 uA |
 |---|---|---|---|---|
-| typ | 114.2 / 114.9 deg | 18.30 / 18.30 nA | 1.714 / 1.714 V | above 1.8 V |
-| slow_cold | 105.6 / 106.3 deg | 1.348 / 1.348 nA | above 1.8 V | above 1.8 V |
-| fast_hot | 125.2 / 125.8 deg | 883.7 / 883.5 nA | 1.440 / 1.440 V | 1.643 / 1.643 V |
+| typ | 114.2 / 115.3 deg | 18.30 / 18.30 nA | 1.714 / 1.714 V | above 1.8 V |
+| slow_cold | 105.6 / 106.8 deg | 1.348 / 1.348 nA | above 1.8 V | above 1.8 V |
+| fast_hot | 125.2 / 126.1 deg | 883.7 / 883.5 nA | 1.440 / 1.440 V | 1.643 / 1.643 V |
+
+The extraction's phase margins come from the loop bench as it now sweeps, from 1.0 V up; the
+schematic's came from the earlier sweep up from 0 V, which at slow_cold needed ngspice's transient
+operating point (0.5 degrees lower there on the extraction).
 
 The cell is 8,230 um2. Its extracted wiring is 839 fF, of which 792 fF sits on the 90 resistor
 body nets, which float and load nothing; the real nets carry 47.5 fF.
@@ -336,6 +340,39 @@ first cycle and the fuse drive plays no part.
 So -17 dBm is enough to start at every corner on 100 kOhm. This is not yet the lowest start-up
 power; no run below -17 dBm was made.
 
+## Schematic and extraction
+
+Each row's worst corner on the schematic and on the extraction. The schematic column comes from
+`signoff run signoff/lobrect.toml` on a working copy of commit ff2f779 whose configuration had its
+three [[cell]] layout entries removed, so every cell ran from its schematic, with the schematic's
+trim codes (typ 10, slow_cold 9, fast_hot 11, from the earlier schematic sweep); its efficiency
+came from `signoff sim ... efficiency` on that copy with the bench's fix. The extraction column is
+the README's (commit 45b78f3, trim code 0 at every corner).
+
+| Row | Schematic, worst (corner) | Extraction, worst (corner) |
+|---|---|---|
+| function | 1.114 V (fast_hot) | 1.120 V (fast_hot) |
+| function_typ | 1.213 V | 1.202 V |
+| sensitivity | 14.23 uA (fast_hot) | 14.34 uA (fast_hot) |
+| sensitivity_mismatch | 15.78 uA (seed 3) | 15.30 uA (seed 8) |
+| efficiency_peak | 45.7 % (fast_hot) | 45.5 % (fast_hot) |
+| s11 | -14.14 dB (fast_hot) | -12.60 dB (slow_cold) |
+| clamp | 1.844 V (slow_cold) | 1.829 V (slow_cold) |
+| ripple | 20.41 mV (fast_hot) | 20.33 mV (fast_hot) |
+| leakage | 21.29 nA (typ) | 21.22 nA (typ) |
+| trim | -6.70 mV (fast_hot) | +14.7 mV (fast_hot), code 0 at the end of the range |
+| limiter_stability | 105.9 deg (slow_cold) | 106.8 deg (slow_cold) |
+| startup | 0.968 us (slow_cold) | 0.807 us (slow_cold) |
+| sensitivity_17 (stretch) | 9.43 uA | 9.25 uA |
+| stress_function | 1.444 V (slow_cold) | 1.449 V (typ) |
+| stress_clamp | 2.185 V (slow_cold) | 2.172 V (slow_cold) |
+
+On the schematic the trim row now misses at all three corners (-3.1, -0.1 and -6.7 mV), because
+its codes came from a sweep of an earlier bank schematic; the schematic's table was not swept
+again, since the committed table is the extraction's. The start-up is faster on the extraction
+because code 0 leaves every bank switch off from the first cycle, while the schematic's codes 9 to
+11 wait for vout to turn their bits on.
+
 ## Run time
 
 The function bench (2 us of RF at typ) took 75.8 CPU seconds (`/usr/bin/time` around `signoff sim
@@ -389,3 +426,4 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | benches | trim bench reporting the lower neighbour's output for the chosen code | reset evaluates .csparam again, so the chosen code vector took the last code run | the chosen code is copied into a vector of the bench's own before the first reset |
 | rectifier layout fault | the planted quad-via fault no longer failed LVS (`signoff run signoff/lobrect_rectifier.toml`: no item of lvs went from pass to fail) | the left-out via2 at the rfp trunk had become redundant after later layout changes, and the leg stayed joined; the other path was not traced | the fault now leaves out the via1 on the lower-right finger's drain, and LVS finds one more device and two more nets |
 | benches | efficiency bench giving no value ('&index: no such variable') once it checked its precharge | the run index was made after the precharge analysis, so it lived in that analysis's plot and was gone at the first reset | the index is made before any analysis; a three-run ngspice deck showed both orders |
+| benches | limiter_loop at slow_cold needing ngspice's transient operating point (sign-off note) | its DC sweep began at 0 V, and a first operating point at 0 V or at 2.5 V defeats gmin and source stepping there | the sweep runs from 1.0 V, below every corner's clamp point, and converges at the three corners |
