@@ -49,12 +49,9 @@ gate drive while the output is still low. The match and trim testbenches drive t
 
 Every figure below is from the extraction: the rectifier, the bank and the limiter as drawn and
 extracted, their floating wells beside them, the storage capacitor and the top level's wire loads
-from the schematic. They come from one `signoff run signoff/lobrect.toml` on commit 45b78f3, except
-two rows marked "own run": efficiency_peak came from `signoff sim signoff/lobrect.toml efficiency
---corner CORNER` on commit 58351a2, after the bench's run index was fixed (it gave no value in that
-run), and limiter_stability from `signoff sim signoff/lobrect.toml limiter_loop --corner CORNER`
-after its sweep was moved to start at 1.0 V (that run gave 106.6 deg at slow_cold, from ngspice's
-transient operating point). The sign-off table labels these rows "on the schematic" because the
+from the schematic. They come from the `signoff run signoff/lobrect.toml` that `.ci/run` made in a
+clean clone of commit ab69f85, with an empty HOME; it ends SIGNOFF OPEN, every failure on the
+pending list. The sign-off table labels these rows "on the schematic" because the
 storage capacitor has no layout; each run's cells.spice holds the three extracted cells. "Typical" is
 the typ corner; "worst" is the worst of typ, slow_cold and fast_hot (the mismatch row: worst of
 eight fixed seeds at typ). Each corner runs its own trim code from benches/trim_table.inc, which is
@@ -66,14 +63,14 @@ code 0 at all three. A row marked "no" is on the pending list, signoff/pending, 
 | function: the same at every corner | at least 1.0 V | 1.202 V | 1.120 V (fast_hot) | yes | extraction |
 | sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 15.39 uA | 14.34 uA (fast_hot) | yes | extraction |
 | sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 15.30 uA (seed 8) | yes | extraction |
-| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 48.2 % (at -16 dBm) | 45.5 % (fast_hot, at -14 dBm) | yes | extraction, own run |
+| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 48.2 % (at -16 dBm) | 45.5 % (fast_hot, at -14 dBm) | yes | extraction |
 | s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -14.95 dB | -12.60 dB (slow_cold) | yes | extraction |
 | clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.658 V | 1.829 V (slow_cold) | no | extraction |
 | ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.26 mV | 20.33 mV (fast_hot) | yes | extraction |
 | leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.22 nA | | yes | extraction |
 | trim: chosen code over its better neighbour | at least 0 mV | +30.0 mV | +14.7 mV (fast_hot) | yes | extraction |
 | model_agreement | at most 3 pts | not built | | no | |
-| limiter_stability: phase margin | at least 45 deg | 115.3 deg | 106.8 deg (slow_cold) | yes | extraction, own run |
+| limiter_stability: phase margin | at least 45 deg | 115.3 deg | 106.8 deg (slow_cold) | yes | extraction |
 | startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.704 us | 0.807 us (slow_cold) | yes | extraction |
 | dynamic_range (stretch, model) | at least 8 dB | not built | | no | |
 | sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 9.25 uA | | no | extraction |

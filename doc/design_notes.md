@@ -347,7 +347,7 @@ Each row's worst corner on the schematic and on the extraction. The schematic co
 three [[cell]] layout entries removed, so every cell ran from its schematic, with the schematic's
 trim codes (typ 10, slow_cold 9, fast_hot 11, from the earlier schematic sweep); its efficiency
 came from `signoff sim ... efficiency` on that copy with the bench's fix. The extraction column is
-the README's (commit 45b78f3, trim code 0 at every corner).
+the README's (`.ci/run` in a clean clone of ab69f85, trim code 0 at every corner).
 
 | Row | Schematic, worst (corner) | Extraction, worst (corner) |
 |---|---|---|
@@ -375,12 +375,19 @@ because code 0 leaves every bank switch off from the first cycle, while the sche
 
 ## Run time
 
-The function bench (2 us of RF at typ) took 75.8 CPU seconds (`/usr/bin/time` around `signoff sim
-signoff/lobrect.toml function --corner typ`, while other runs shared the machine), so about 38 CPU
-seconds per simulated microsecond. The rectifier alone runs at about 13 s per microsecond. The whole
-`.ci/run` in a clean clone took 551 s of wall time and 3,340 CPU seconds on 8 cores, of which
-`signoff run` took 548 s. The sensitivity bench at `--at pin_dbm=-17` gives 9.56 uA against 16.17 uA
-at the default -15 dBm, which shows that the parameter reaches the deck.
+On the extractions the macro runs at about 250 CPU seconds per simulated microsecond (the
+schematic at about 93, the first schematic cut at 38). The whole `.ci/run` in a clean clone of
+ab69f85, with an empty HOME and a read-only copy of the shared folder beside it, took 3,167 s of
+wall time (52 min 47 s) and 19,784 CPU seconds on 8 cores (`/usr/bin/time -v`), against an aim of
+30 minutes; it ended with exit 0. The four configurations run side by side: the rectifier's (with
+its two planted faults), the bank's and the limiter's end within a few minutes, and the macro's
+`signoff run` takes 3,159 s of spec. Its longest runs are the three trim runs (two or three codes
+of 3 us each, about 30 minutes apiece), which start only after the other benches have taken the
+cores, so the trim bench sets the wall time. Earlier, on the schematic, the whole `.ci/run` took
+551 s of wall time and 3,340 CPU seconds.
+
+The sensitivity bench at `--at pin_dbm=-17` gives 9.25 uA against 15.39 uA at the default -15 dBm
+on the extraction, which shows that the parameter reaches the deck.
 
 ## Settling
 
