@@ -337,8 +337,19 @@ first cycle and the fuse drive plays no part.
 | slow_cold | 0 | 1.712 us | 0.953 V |
 | fast_hot | 0 | 1.207 us | 0.941 V |
 
-So -17 dBm is enough to start at every corner on 100 kOhm. This is not yet the lowest start-up
-power; no run below -17 dBm was made.
+So -17 dBm is enough to start at every corner on 100 kOhm. The same bench at -19 and -21 dBm
+(`--at pin_dbm=-19`, `--at pin_dbm=-21`, trim code 0 from the table) does not reach 0.9 V in 5 us:
+
+| Corner | Output after 5 us at -19 dBm | at -21 dBm |
+|---|---|---|
+| typ | 0.756 V (its highest) | 0.564 V (its highest) |
+| slow_cold | 0.720 V (its highest) | 0.509 V (its highest) |
+| fast_hot | no figure: ngspice stopped at 108.9 ns, 'timestep too small' at xdut.xrect.gn2 | no figure: stopped at 198.3 ns, 'timestep too small' at vout |
+
+At -17 dBm the trimmed output on 100 kOhm is 0.94 to 0.97 V, so on that load the start-up power
+lies between -19 and -17 dBm. The fast_hot runs below -17 dBm fail in ngspice; the cause was not
+traced, no sign-off bench meets it, and it is on the pending list (startup_low_power), since the
+datasheet's start-up sweep will need those points.
 
 ## Schematic and extraction
 
@@ -434,3 +445,4 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | rectifier layout fault | the planted quad-via fault no longer failed LVS (`signoff run signoff/lobrect_rectifier.toml`: no item of lvs went from pass to fail) | the left-out via2 at the rfp trunk had become redundant after later layout changes, and the leg stayed joined; the other path was not traced | the fault now leaves out the via1 on the lower-right finger's drain, and LVS finds one more device and two more nets |
 | benches | efficiency bench giving no value ('&index: no such variable') once it checked its precharge | the run index was made after the precharge analysis, so it lived in that analysis's plot and was gone at the first reset | the index is made before any analysis; a three-run ngspice deck showed both orders |
 | benches | limiter_loop at slow_cold needing ngspice's transient operating point (sign-off note) | its DC sweep began at 0 V, and a first operating point at 0 V or at 2.5 V defeats gmin and source stepping there | the sweep runs from 1.0 V, below every corner's clamp point, and converges at the three corners |
+| benches | the start-up bench at fast_hot and -19 or -21 dBm stops with 'timestep too small' (extraction) | not traced | open, on the pending list |
