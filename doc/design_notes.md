@@ -347,8 +347,11 @@ So -17 dBm is enough to start at every corner on 100 kOhm. The same bench at -19
 | fast_hot | no figure: ngspice stopped at 108.9 ns, 'timestep too small' at xdut.xrect.gn2 | no figure: stopped at 198.3 ns, 'timestep too small' at vout |
 
 At -17 dBm the trimmed output on 100 kOhm is 0.94 to 0.97 V, so on that load the start-up power
-lies between -19 and -17 dBm. The fast_hot runs below -17 dBm fail in ngspice; the cause was not
-traced, no sign-off bench meets it, and it is on the pending list (startup_low_power), since the
+lies between -19 and -17 dBm. The fast_hot runs below -17 dBm fail in ngspice. With maxord=2 or
+with rshunt=1e12 added to the options (configurations in a working copy, not kept) the -19 dBm run
+stopped at the same 108.866 ns at the same node, so neither the integration order nor a floating
+node is the cause. gn2 is the NMOS gate node, on its coupling cap from rfp, its hv PMOS diode to
+vss and its bias NMOS; the cause was not traced further, no sign-off bench meets it, and it is on the pending list (startup_low_power), since the
 datasheet's start-up sweep will need those points.
 
 ## Schematic and extraction
