@@ -10,8 +10,9 @@ iprobe 0 gate dc 0 ac 0
 save i(vout) v(gate)
 
 * CLAMP POINT
-* swept from 1.0 V, below every corner's clamp point: from 0 V or 2.5 V the first operating point
-* at slow_cold defeats gmin and source stepping, and ngspice falls back on a transient one
+* swept from 1.0 V, below every corner's clamp point: swept up from 0 V or down from 2.5 V, an
+* operating point at slow_cold defeats gmin and source stepping and ngspice falls back on a
+* transient one
 dc vout 1.0 2.5 0.002
 let ilim = -i(vout)
 meas dc v_clamp_v when ilim=15e-6
