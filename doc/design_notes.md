@@ -94,13 +94,13 @@ drew 23 nA with no RF. We replaced it with the synchronous bias above.
 ## Cap bank
 
 Five bits of cap_cmim units, rfp to a unit to a middle node, an sg13_lv_nmos switch to the other
-middle node, a unit to rfn. Each bit is built of its own number of unit pairs with 0.5 um of switch
-per pair (repeated devices of at most 2.0 um, no shared diffusion), so the switch load of each
+middle node, a unit to rfn. Each bit is built of its own number of unit pairs with 0.7 um of switch
+per pair (repeated devices of at most 2.8 um, no shared diffusion), so the off-state load of each
 middle node scales with the bit. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1,
-1, 2 and 4 per side for bits 0 to 4, one per four units and at least one a bit. Off ties (minimum hv
-PMOS from the middle node to its leg) are one a side on every bit. The units are 1.145 um squares (a
-1.14 um square is below the MIM.f area), bit 0's unit is 1.27 um because it carries a whole tie set,
-and bit 0's off ties are 0.9 um long. The fixed pair is gone.
+2, 4 and 8 per side for bits 0 to 4, off ties (minimum hv PMOS from the middle node to its leg) one
+a side on every bit. The units are 1.145 um squares (a 1.14 um square is below the MIM.f area), bit 0's unit
+is 1.27 um because it carries a whole tie set, and bit 0's off ties are 0.9 um long. The fixed pair
+is gone.
 
 The off ties' well sits on tie_well, held at 2/3 of vout by three equal lv PMOS diodes (0.15/4 um,
 2.8 nA from 1.0 V at typ). With the well on vout the ties were about 1.3 TOhm at slow_cold, the
@@ -115,55 +115,38 @@ that of a tie to ground. An off bit's branch has Q = w R Cu (Cu + x) / x, so Q o
 ties a side, bits 0 to 4 had 4.34, 0.92, 0.91, 0.47 and 0.24 MOhm against 1.25, 0.60, 0.29, 0.15 and
 0.08 MOhm needed (branch Q 139, 61, 126, 125, 123). The plan's 40/(w x), written for a tie to
 ground, would fail bits 1 to 4 at fast_hot. The kept bank has one off tie a side on bits 3 and 4
-too, so their ties are two and four times more resistive, and its narrower switches make x smaller,
-so the branch Q only rises; the tie resistances were not measured again on it.
+too, so their ties are two and four times more resistive and their branch Q only rises; the tie
+resistances were not measured again on it.
 
-Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect_capbank.toml
-bank --corner CORNER` on the kept (fourth) drawn bank, extraction:
+Each off tie reaches its leg through a TopVia1 stack and a TopMetal1 finger, about 0.65 fF on the
+leg, so the two and four ties a side of bits 3 and 4 cost 1.4 fF at code 0. One tie a side, switch
+contacts over half of each wide finger (so the two sides face each other over half its width) and
+the dummy units 1 um further from the leg strap took code 0 from 18.27 to 15.51 fF at typ. Halving
+every switch in the extracted netlist saved another 1.8 fF but took the typ Q at code 10 to 71.
+
+Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect.toml bank
+--corner CORNER` on the kept (third) drawn bank, extraction:
 
 | Code | typ C / Q | slow_cold C / Q | fast_hot C / Q |
 |---|---|---|---|
-| 0 | 13.45 fF / 1991 | 13.75 fF / 2383 | 13.60 fF / 264 |
-| 1 | 14.41 fF / 261 | 14.80 fF / 178 | 14.35 fF / 173 |
-| 2 | 15.30 fF / 203 | 15.78 fF / 143 | 15.17 fF / 169 |
-| 4 | 17.06 fF / 151 | 17.72 fF / 108 | 16.75 fF / 134 |
-| 8 | 20.39 fF / 105 | 21.40 fF / 75 | 19.72 fF / 108 |
-| 16 | 26.88 fF / 76 | 28.60 fF / 54 | 25.51 fF / 86 |
-| 31 | 39.42 fF / 55 | 42.48 fF / 39 | 36.36 fF / 70 |
+| 0 | 15.51 fF / 2195 | 15.93 fF / 2880 | 15.50 fF / 233 |
+| 4 | 18.78 fF / 247 | 19.55 fF / 181 | 18.33 fF / 170 |
+| 8 | 21.78 fF / 167 | 22.89 fF / 121 | 21.00 fF / 143 |
+| 12 | 24.85 fF / 130 | 26.30 fF / 94 | 23.64 fF / 131 |
+| 16 | 27.71 fF / 117 | 29.50 fF / 84 | 26.26 fF / 118 |
+| 31 | 39.22 fF / 82 | 42.28 fF / 59 | 36.14 fF / 102 |
 
-The range is 26.0, 28.7 and 22.8 fF and the worst step 0.20, 0.20 and 0.34 LSB from the ideal
-(typ, slow_cold, fast_hot). The first cut's steps were off by up to 1.4 LSB. The bank's Q is
-needed at the trimmed code, which sits at the bottom of the range (trim codes, below). There the
-on bits carry little of the match's current: the loss share Qnet (Con / Ctotal) / Qbank, with Con
-taken as C(code) - C(0), is 0.5 % at code 2 and 3.6 % at code 8, slow_cold, against the plan's 5 %.
+The range is 23.7, 26.3 and 20.6 fF and the worst step 0.33, 0.31 and 0.16 LSB from the ideal
+(typ, slow_cold, fast_hot). The first cut's steps were off by up to 1.4 LSB. On the second drawn
+bank (18.27 fF at code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted
+wiring capacitor removed 8.88 fF. The rest was wiring: the legs' TopMetal1 strap and Metal4 rail
+(3.9 fF of code 0), the middle nodes' straps and buses (2.9 fF) and each switch's own Metal1 from
+drain to source (1.9 fF). The first drawn bank, with TopMetal1 sheets and a dummy ring on the legs'
+Metal5, read 23.5 fF at code 0.
 
-Code 0 and range at typ, worst step over the three corners and Q at code 8 at slow_cold, each
-from the extraction of one drawn bank:
-
-| Bank | Code 0 | Range | Worst step | Q at code 8 |
-|---|---|---|---|---|
-| first: TopMetal1 sheets and a dummy ring on the legs' Metal5 | 23.5 fF | | | |
-| second: four and two off ties a side on bits 4 and 3 | 18.27 fF | | | |
-| third: one off tie a side, contacts over half of each wide switch, dummies 1 um further out | 15.51 fF | 23.7 fF | 0.33 LSB (typ) | 121 |
-| one on tie a bit (0.7 um switches) | 14.61 fF | 24.6 fF | 0.35 LSB (fast_hot) | 112 |
-| fourth (kept): one on tie per four units, 0.5 um switches | 13.45 fF | 26.0 fF | 0.34 LSB (fast_hot) | 75 |
-| fourth, one on tie a bit | 13.03 fF | 26.4 fF | 0.47 LSB (fast_hot) | 72 |
-
-On the second drawn bank the schematic read 9.72 fF at code 0 and the drawn devices with every
-extracted wiring capacitor removed 8.88 fF. The rest was wiring: the legs' TopMetal1 strap and
-Metal4 rail (3.9 fF of code 0), the middle nodes' straps and buses (2.9 fF) and each switch's own
-Metal1 from drain to source (1.9 fF). On the kept bank each leg still has 5.4 fF of wiring to ground
-(3.3 fF to vss and 1.6 fF to tie_well), most of it the TopMetal1 strap's edges and the fingers to
-the off ties over their well. With one on tie a bit, leaving the fingers out of the layout took
-1.3 fF off code 0. On the third bank, extending the bottom plates 0.6 um beyond the strap's outer
-edge changed code 0 by +0.05 fF.
-
-The on ties once grew with the bit (1, 1, 2, 4 and 8 a side) so that their off-state load would
-scale like the units. One on tie a bit saved 0.9 fF at code 0 and kept the steps within 0.35 LSB
-at 0.7 um of switch, but with 0.5 um switches it put the 7 to 8 step at +0.47 LSB at fast_hot, so
-bits 3 and 4 have two and four. Switch width against code 0 and Q on the schematic, with the fixed
-pair then still in, was 10.8 fF and a lowest Q of 73 over codes 8 to 20 at slow_cold at 0.7 um a
-pair, 11.5 fF and 85 at 0.8 um, 12.2 fF and 97 at 0.9 um.
+Switch width against code 0 and Q (schematic, with the fixed pair then still in): 0.7 um per pair
+gave 10.8 fF and a lowest Q of 73 over codes 8 to 20 at slow_cold, 0.8 um 11.5 fF and 85, 0.9 um
+12.2 fF and 97. The trimmed code now sits low, where Q is higher, so 0.7 um was kept.
 
 ### Dummy units and centroids
 
@@ -174,13 +157,14 @@ only. Neither a full dummy ring nor a common centroid fits the match:
 
 - A dummy next to a unit needs its own TopVia1 (MIM.h) and a TopMetal1 pad 1.64 um from the leg's
   strap, so a dummy column sits 2.14 um or more from the units and loads the strap and the bottom
-  plates. On the third bank an outer dummy column on vss at 2.14 um, both halves, added 1.04 fF at
-  code 0 (typ) and took S11 at slow_cold, code 0, from -12.6 to -9.37 dB (`signoff sim
-  signoff/lobrect.toml match --corner slow_cold --at code=0`). At 3.5 um it added 0.33 fF. A dummy
-  whose top plate floats breaks MIM.h and leaves a node with no DC path, which ngspice rejects.
-- Splitting a bit about the array's centre needs a second off tie and band for each half (the
-  fingers, stacks and ties cost 1.3 fF of code 0 for five ties a side) or a link of about 30 um
-  between the halves on each middle node.
+  plates. An outer dummy column on vss at 2.14 um, both halves, added 1.04 fF at code 0 (typ) and
+  took S11 at slow_cold, code 0, from -12.6 to -9.37 dB (`signoff sim signoff/lobrect.toml match
+  --corner slow_cold --at code=0`). At 3.5 um it added 0.33 fF. A dummy whose top plate floats
+  breaks MIM.h and leaves a node with no DC path, which ngspice rejects.
+- Splitting a bit about the array's centre needs a second off tie and band for each half or a link
+  of about 30 um between the halves on each middle node. On a bank with one on tie a bit, leaving
+  the off ties' TopMetal1 fingers out of the layout took 1.3 fF off code 0, so each further tie
+  costs about 0.25 fF.
 - What they would buy is small. The kit's cmim mismatch is 1 % / sqrt(area in um2) per device,
   0.87 % for a unit, so the 15 to 16 step spreads by about 0.03 LSB (one sigma). A linear gradient
   across the 25 um between the centroids of bits 0 and 4 would have to reach 25 % per mm to move
@@ -214,12 +198,49 @@ The trim, though, has no range left below its kept code:
 the coils at +10 % or the cmim at +10 % move the optimum further below code 0, where no code
 reaches it. This stays on the pending list (trim_range).
 
+With the coils of benches/coils.inc, the capacitance that resonates them against the rectifier's
+Rp is 27.88, 27.90 and 27.84 fF at typ, slow_cold and fast_hot (Rp 61.93, 64.68 and 58.33 kOhm, Cp
+12.16, 12.23 and 12.10 fF, from `signoff sim signoff/lobrect.toml rectifier_z --corner CORNER`), so
+the bank and the wiring must supply about 15.7 fF at every corner.
+
 The bank's off-state load is the larger part. Each off unit pair adds about 0.3 fF through its
 switch's junctions and ties, so 31 pairs give about 9 fF even with no wiring (8.88 fF measured on
 the second bank with every extracted wiring capacitor removed), and the wiring of the bands of
-switches and ties adds the rest. For the nominal code to sit some codes clear of 0 at slow_cold,
-the bank at code 0 must come to about 12 fF at typ, so about 3.5 fF more of its wiring must go, or
-the top level must carry less than the 3 fF a leg that spice/lobrect.spice allows for its wires.
+switches and ties adds the rest. The lighter bank below shows that 2.1 fF off code 0 brings the
+best output only to about code 0 at typ and code -1 at slow_cold, so about 3 fF more must leave the
+fixed part for the best code to sit two or three codes clear of code 0 at slow_cold. The
+rectifier's drawn Cp is 4.2 fF above its schematic, with an estimated floor near 10.5 fF (drawn
+rectifier, above).
+
+### A lighter bank, not kept
+
+A fourth bank took 0.5 um of switch a unit pair instead of 0.7 um and one on tie per four units
+(1, 1, 1, 2 and 4 a side) instead of one per two. It drew clean (1081.3 um2, 74.2 fF of wiring, LVS
+match, bank_q met) and its bank bench on the extraction gave:
+
+| Corner | Code 0 | Range | Worst step | Q at codes 2 / 8 |
+|---|---|---|---|---|
+| typ | 13.45 fF | 26.0 fF | 0.20 LSB | 203 / 105 |
+| slow_cold | 13.75 fF | 28.7 fF | 0.20 LSB | 143 / 75 |
+| fast_hot | 13.60 fF | 22.8 fF | 0.34 LSB | 169 / 108 |
+
+One on tie a bit saved another 0.4 fF but put the 7 to 8 step at +0.47 LSB at fast_hot. Even 2.1
+fF lighter, the tester still kept code 0 at every corner (`make trim-table START="1 1 1"`, extraction):
+
+| Corner | Outputs of codes 0, 1 and 2 | Best output from a parabola |
+|---|---|---|
+| typ | 1.0016, 0.9930, 0.9691 V | code -0.06 |
+| slow_cold | 1.0104, 0.9879, 0.9504 V | code -1.0 |
+| fast_hot | 0.9545, 0.9535, 0.9425 V | code +0.4 |
+
+The better match raised most rows. `.ci/run` in a clean clone of 54b30b2 gave S11 of -24.1, -36.6
+and -19.0 dB, sensitivity 16.37, 16.56 and 14.99 uA, peak efficiency 51.7, 52.5 and 47.4 % (typ,
+slow_cold, fast_hot) and 10.05 uA at -17 dBm, which meets the stretch row. It also put the lv stress
+at -15 dBm at 1.502 V at typ and 1.517 V at slow_cold, on MP1 from gate to drain, against 1.5 V:
+the legs swing further when more power arrives, and the PMOS gate swing grows with them. That run
+ended SIGNOFF FAIL on stress_function, so the bank went back to the third layout. The lighter bank
+can return only with the rectifier's gate coupling sized again for the larger swing, which moves
+Rp, Cp and the coils with it.
 
 ## Limiter
 
@@ -392,6 +413,16 @@ node is the cause. gn2 is the NMOS gate node, on its coupling cap from rfp, its 
 vss and its bias NMOS; the cause was not traced further, no sign-off bench meets it, and it is on the pending list (startup_low_power), since the
 datasheet's start-up sweep will need those points.
 
+On the lighter bank (fixed capacitance of the match, above) the fast_hot run stopped at -17 dBm as
+well, at 162.7 ns with 'timestep too small' at sec_p, while the sign-off's -15 dBm run reached 0.9 V
+in 0.61 us. Run by hand in copies of that run folder: with the two leg wells' ddnwpsub diodes
+replaced by fixed 2.93 fF capacitors the -17 dBm run went past 0.17 us, but a diode with only the
+kit's capacitance terms (its conducting diodes left out) stopped at the same time, and so did
+trtol=1, chgtol=1e-16, maxord=3 and a 5 ps step limit. abstol=1e-13 with vntol=1e-7 ran -19 dBm to
+5 us (0.764 V at the end) but stopped at -21 dBm, and a raised-cosine source ramp did the reverse.
+None of these was kept. The stop moves with the legs' well model and with the step control, and its
+cause is still not traced.
+
 ## Schematic and extraction
 
 Each row's worst corner on the schematic and on the extraction. The schematic column comes from
@@ -487,3 +518,4 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | benches | efficiency bench giving no value ('&index: no such variable') once it checked its precharge | the run index was made after the precharge analysis, so it lived in that analysis's plot and was gone at the first reset | the index is made before any analysis; a three-run ngspice deck showed both orders |
 | benches | limiter_loop at slow_cold needing ngspice's transient operating point (sign-off note) | its DC sweep began at 0 V, and a first operating point at 0 V or at 2.5 V defeats gmin and source stepping there | the sweep runs from 1.0 V, below every corner's clamp point, and converges at the three corners |
 | benches | the start-up bench at fast_hot and -19 or -21 dBm stops with 'timestep too small' (extraction) | not traced | open, on the pending list |
+| bank | a bank 2.1 fF lighter at code 0 took the lv stress at -15 dBm to 1.517 V at slow_cold | the better match swings the legs further, and MP1's gate-to-drain voltage grows with the swing | the third bank is kept; the rectifier's gate coupling must be sized again before a lighter bank returns |
