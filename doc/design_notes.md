@@ -417,9 +417,10 @@ On the lighter bank (fixed capacitance of the match, above) the fast_hot run sto
 well, at 162.7 ns with 'timestep too small' at sec_p, while the sign-off's -15 dBm run reached 0.9 V
 in 0.61 us. Run by hand in copies of that run folder: with the two leg wells' ddnwpsub diodes
 replaced by fixed 2.93 fF capacitors the -17 dBm run went past 0.17 us, but a diode with only the
-kit's capacitance terms (its conducting diodes left out) stopped at the same time, and so did
-trtol=1, chgtol=1e-16, maxord=3 and a 5 ps step limit. abstol=1e-13 with vntol=1e-7 ran -19 dBm to
-5 us (0.764 V at the end) but stopped at -21 dBm, and a raised-cosine source ramp did the reverse.
+kit's capacitance terms (its conducting diodes left out) stopped at the same time, and trtol=1,
+chgtol=1e-16, maxord=3 and a 5 ps step limit each stopped or stalled before 0.17 us. abstol=1e-13
+with vntol=1e-7 ran -17 and -19 dBm to 5 us (0.764 V at the end at -19 dBm) but stopped at -21
+dBm, and a raised-cosine source ramp ran -21 dBm to 5 us but stalled at -19 dBm.
 None of these was kept. The stop moves with the legs' well model and with the step control, and its
 cause is still not traced.
 
