@@ -39,9 +39,9 @@ proc Vsw {x y} {
 # Generator, parameters, and the offset of the device origin (gate centre) from the box
 # corner the generator is given.
 array set KIND {
-    N07  {sg13_lv_nmos {w 0.7 l 0.13 nf 1 guard 0} 0.405 0.625}
-    N14  {sg13_lv_nmos {w 1.4 l 0.13 nf 1 guard 0 diffcov 50} 0.405 0.975}
-    N28  {sg13_lv_nmos {w 2.8 l 0.13 nf 1 guard 0 diffcov 50} 0.405 1.675}
+    N05  {sg13_lv_nmos {w 0.5 l 0.13 nf 1 guard 0} 0.405 0.525}
+    N10  {sg13_lv_nmos {w 1.0 l 0.13 nf 1 guard 0 diffcov 50} 0.405 0.775}
+    N20  {sg13_lv_nmos {w 2.0 l 0.13 nf 1 guard 0 diffcov 50} 0.405 1.275}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1 guard 0} 1.185 0.865}
     HPL  {sg13_hv_pmos {w 0.3 l 0.9 nf 1 guard 0} 1.41 0.865}
@@ -63,9 +63,9 @@ proc dev {kind name x y} {
 # node, so they only keep clear of the gate pads they pass over.
 set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 0.95
 set nsw {4 4 3 2 2 1 1 1 0 1}
-set wsw {4 N28 3 N28 2 N28 1 N14 0 N07}
-set hsw {N28 1.675 N14 0.975 N07 0.625}
-set non {4 8 3 4 2 2 1 1 0 1}
+set wsw {4 N20 3 N20 2 N20 1 N10 0 N05}
+set hsw {N20 1.275 N10 0.775 N05 0.525}
+set non {4 4 3 2 2 1 1 1 0 1}
 set noff {4 1 3 1 2 1 1 1 0 1}
 
 proc clear {y used} {
@@ -113,10 +113,10 @@ foreach b {4 3 2 1 0} {
     set ys $start
     for {set k 0} {$k < [dict get $nsw $b]} {incr k} {
         set yo [expr {$ys+$hb}]
-        if {$kind eq "N07"} {
+        if {$kind eq "N05"} {
             lappend band($b,sw) [list $yo [expr {$yo-$hb+0.35}] [expr {$yo-$hb+0.35}]]
         } else {
-            set dy [expr {$kind eq "N28" ? 0.45 : 0.15}]
+            set dy [expr {$kind eq "N20" ? 0.35 : 0.15}]
             lappend band($b,sw) [list $yo [expr {$yo-$dy}] [expr {$yo+$dy}]]
         }
         set ys [expr {$yo+$hb+0.7}]

@@ -14,12 +14,12 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=code4}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vout}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {BIT 0} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 120 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 70 0 1 {name=l7 sig_type=std_logic lab=mp0}
 C {lab_pin.sym} 120 130 0 1 {name=l8 sig_type=std_logic lab=mn0}
-T {switch, 0.7 um a unit pair} 140 140 0 0 0.2 0.2 {}
+T {switch, 0.5 um a unit pair} 140 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MOP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l9 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 520 100 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -52,12 +52,12 @@ T {1.27 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
 and its own strap, so a plain unit gave a step 15 to 25 % short on the extraction.
 Top plate on the leg, so the Metal5 bottom plate loads the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 700 0 0 {name=l29 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 120 700 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 670 0 1 {name=l31 sig_type=std_logic lab=mp1}
 C {lab_pin.sym} 120 730 0 1 {name=l32 sig_type=std_logic lab=mn1}
-T {switch, 0.7 um a unit pair} 140 740 0 0 0.2 0.2 {}
+T {switch, 0.5 um a unit pair} 140 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MOP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l33 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 520 700 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -88,23 +88,23 @@ C {lab_pin.sym} 1400 770 0 0 {name=l51 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 830 0 0 {name=l52 sig_type=std_logic lab=mn1}
 T {minimum units} 1440 700 0 0 0.2 0.2 {}
 T {BIT 2} 0 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1300 0 0 {name=l53 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 120 1300 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1270 0 1 {name=l55 sig_type=std_logic lab=mp2}
 C {lab_pin.sym} 120 1330 0 1 {name=l56 sig_type=std_logic lab=mn2}
-T {switch, 0.7 um a unit pair, one 2.8 um finger} 140 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1300 0 0 {name=MOP2[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 0.5 um a unit pair, one 2.0 um finger} 140 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1300 0 0 {name=MOP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1300 0 0 {name=l57 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 520 1300 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1270 0 1 {name=l59 sig_type=std_logic lab=mp2}
 C {lab_pin.sym} 520 1330 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MON2[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MON2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1300 0 0 {name=l61 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 720 1300 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1270 0 1 {name=l63 sig_type=std_logic lab=mn2}
 C {lab_pin.sym} 720 1330 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {on ties, one per two units} 540 1340 0 0 0.2 0.2 {}
+T {on ties, one per four units} 540 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=MTP2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1300 0 0 {name=l65 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 920 1300 0 1 {name=l66 sig_type=std_logic lab=tie_well}
@@ -124,23 +124,23 @@ C {lab_pin.sym} 1400 1370 0 0 {name=l75 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 1430 0 0 {name=l76 sig_type=std_logic lab=mn2}
 T {minimum units} 1440 1300 0 0 0.2 0.2 {}
 T {BIT 3} 0 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1900 0 0 {name=l77 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 120 1900 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1870 0 1 {name=l79 sig_type=std_logic lab=mp3}
 C {lab_pin.sym} 120 1930 0 1 {name=l80 sig_type=std_logic lab=mn3}
-T {switch, 0.7 um a unit pair, one 2.8 um finger per four units} 140 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MOP3[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 0.5 um a unit pair, one 2.0 um finger per four units} 140 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MOP3[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1900 0 0 {name=l81 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 520 1900 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1870 0 1 {name=l83 sig_type=std_logic lab=mp3}
 C {lab_pin.sym} 520 1930 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1900 0 0 {name=MON3[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1900 0 0 {name=MON3[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1900 0 0 {name=l85 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 720 1900 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1870 0 1 {name=l87 sig_type=std_logic lab=mn3}
 C {lab_pin.sym} 720 1930 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {on ties, one per two units} 540 1940 0 0 0.2 0.2 {}
+T {on ties, one per four units} 540 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=MTP3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1900 0 0 {name=l89 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 920 1900 0 1 {name=l90 sig_type=std_logic lab=tie_well}
@@ -160,23 +160,23 @@ C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 120 2530 0 1 {name=l104 sig_type=std_logic lab=mn4}
-T {switch, 0.7 um a unit pair, one 2.8 um finger per four units} 140 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[7:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 0.5 um a unit pair, one 2.0 um finger per four units} 140 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l105 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 520 2500 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 2470 0 1 {name=l107 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 520 2530 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2500 0 0 {name=MON4[7:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2500 0 0 {name=MON4[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 2500 0 0 {name=l109 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 720 2500 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 2470 0 1 {name=l111 sig_type=std_logic lab=mn4}
 C {lab_pin.sym} 720 2530 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {on ties, one per two units} 540 2540 0 0 0.2 0.2 {}
+T {on ties, one per four units} 540 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2500 0 0 {name=MTP4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 2500 0 0 {name=l113 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 920 2500 0 1 {name=l114 sig_type=std_logic lab=tie_well}
@@ -213,13 +213,14 @@ C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
-T {Switch width trades Q against the code-0 load. At 0.7 um a unit pair the extraction gives 15.5 fF
-at code 0 and a 23.7 fF range at typ, and Q of at least 96 over codes 0 to 10 at slow_cold.
-On the earlier layout 0.8 um cost 0.8 fF more at code 0. Contacts cover half of each wide finger,
-so the two sides face each other over half its width. Halving every switch in the extracted
-netlist saved 1.8 fF but took the typ Q at code 10 to 71.
-Fingers stop at 3.2 um and every device is repeated rather than widened, so each bit has the
-same off-state load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
+T {Switch width trades Q against the code-0 load. At 0.5 um a unit pair the extraction gives 13.45 fF
+at code 0 and a 26.0 fF range at typ. At slow_cold Q is 99 or more up to code 4 and 75 at code 8.
+The trim lands on the lowest codes, where the bank carries little of the match's current. Its loss
+share Qnet (Con / Ctotal) / Qbank, with Con taken as C(code) - C(0), is 0.5 % at code 2 and 3.6 %
+at code 8, slow_cold. 0.7 um a pair gave 15.5 fF at code 0.
+Contacts cover half of each wide finger, so the two sides face each other over half its width.
+Fingers stop at 2.0 um and every device is repeated rather than widened, so each bit has the
+same switch load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
 0.04 pA at slow_cold and the operating point falls back to a transient start. At 2/3 of vout
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
@@ -228,9 +229,7 @@ middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), whic
 meets at every corner. Bit 0 needs the most, 1.27 MOhm at fast_hot, because its middle node is
 as heavy as its unit, so its tie has a 0.9 um gate (4.3 MOhm) where a 0.45 um one gave 0.9 MOhm.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
-finger, about 0.65 fF on the leg, so four ties a side on bit 4 and two on bit 3 cost 1.4 fF at code 0.} 0 3500 0 0 0.2 0.2 {}
-T {The on ties hold an on bit's middle nodes at 0 V. Their count grows with the bit (one per
-two units) so that their off-state load scales like the units. They also carry part of an on
-bit's current: one per four units saved 0.5 fF at code 0 but took the slow_cold Q at code 14
-from 91 to 88. Four instead of eight on bit 4 saved 0.3 fF but put the 15 to 16 step at
-0.48 LSB at fast_hot.} 0 3800 0 0 0.2 0.2 {}
+finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
+T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.
+One per two units cost 0.9 fF more at code 0. One on every bit saved another 0.4 fF but put
+the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB here.} 0 3800 0 0 0.2 0.2 {}
