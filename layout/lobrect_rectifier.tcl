@@ -45,6 +45,7 @@ array set KIND {
     N06  {sg13_lv_nmos {w 0.6 l 0.13 nf 1} -0.405 -0.575}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1} -0.435 -0.39}
     P10  {sg13_lv_pmos {w 1.0 l 0.13 nf 1} -0.715 -0.905}
+    P06  {sg13_lv_pmos {w 0.6 l 0.13 nf 1} -0.715 -0.705}
     P015 {sg13_lv_pmos {w 0.15 l 0.13 nf 1} -0.745 -0.595}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1} -1.185 -0.865}
 }
@@ -52,6 +53,7 @@ array set TERM {
     N06  {L {-0.385 -0.325 -0.125 0.135} R {0.125 -0.325 0.385 0.135} G {-0.13 0.345 0.13 0.505}}
     N015 {L {-0.415 -0.215 -0.155 -0.055} R {0.155 -0.215 0.415 -0.055} G {-0.13 0.155 0.13 0.315}}
     P10  {L {-0.385 -0.525 -0.125 0.335} R {0.125 -0.525 0.385 0.335} G {-0.13 0.545 0.13 0.705}}
+    P06  {L {-0.385 -0.325 -0.125 0.135} R {0.125 -0.325 0.385 0.135} G {-0.13 0.345 0.13 0.505}}
     P015 {L {-0.415 -0.215 -0.155 -0.055} R {0.155 -0.215 0.415 -0.055} G {-0.13 0.155 0.13 0.315}}
     HP   {L {-0.545 -0.175 -0.285 -0.015} R {0.285 -0.175 0.545 -0.015} G {-0.205 0.195 0.205 0.355}}
 }
@@ -201,7 +203,7 @@ set ygp [expr {$yTP+0.695}]
 # MBP1 beside their own leg, and DN2, DP2, CN2 and CP2 under the rfp plates, so that every
 # gate node that runs under a plate is driven by that plate's leg.
 proc half {sfx} {
-    global ygn ygp yncap ypcap ynbias ypbias
+    global ygn ygp yncap ypcap ynbias ypbias gpm ybr
     # MBN: drain on its outer contact, up to the gate node's M4 line from the quad
     mdev N015 MBN$sfx -3.3 -0.3
     mR metal1 -3.145 -1.0 -2.885 -0.355
@@ -235,18 +237,26 @@ proc half {sfx} {
     mR nwell -7.115 -0.595 -4.115 1.005
     # M2 area at the quad's top gate via
     mR metal2 -0.7 [expr {$ygn-0.15}] -0.4 [expr {$ygn+0.35}]
-    # MBP: gate on the leg, drain on its outer contact, source on vout (vout well)
-    mdev P015 MBP$sfx -3.3 3.5
-    mR metal1 -3.145 2.7 -2.885 3.445
-    mV via1 -3.585 3.315
-    mV via2 -3.585 3.315
-    mR metal2 -3.735 3.105 -3.335 3.465
-    mVt metal3 -3.585 3.315 $ypbias
-    mV via3 -3.585 $ypbias
-    mR metal4 -3.785 [expr {$ypbias-0.2}] -3.385 [expr {$ypbias+0.2}]
-    mVg -3.3 3.825
-    mH metal2 -3.3 -2.4 3.825
-    mV via2 -2.4 3.825
+    # MBP: gate on the leg, drain on its outer contact, source on vout (vout well). The drain
+    # rises on M3 beside the device, clear of the M5 that joins the plates to the trunk, to the
+    # gate node's line (ypbias, on M4 or M2 as gpm says); the gate leaves on M2 from a via right
+    # of its contact, away from that riser.
+    mdev P06 MBP$sfx -3.2 3.6
+    mR metal1 -3.075 2.7 -2.815 3.735
+    mV via1 -3.455 3.505
+    mV via2 -3.455 3.505
+    mR metal2 -3.605 3.0 -3.305 3.655
+    mVt metal3 -3.455 3.505 $ypbias
+    if {$gpm eq "m4"} {
+        mV via3 -3.455 $ypbias
+        mH metal4 -0.55 -3.455 $ypbias 0.2
+    } else {
+        mV via2 -3.455 $ypbias
+        mH metal2 -0.55 -3.455 $ypbias 0.2
+    }
+    mVg -3.1 4.115
+    mH metal2 -3.1 -2.4 4.2
+    mV via2 -2.4 4.2
     # DF1: drain and gate on vout, source on the leg (vout well)
     # (source on the outer contact, away from MBP's drain)
     mdev P015 DFO$sfx -4.4 3.5
@@ -277,8 +287,6 @@ proc half {sfx} {
     mR metal2 -4.4 [expr {$ypcap-0.2}] -4.0 [expr {$ypcap+0.2}]
     mR metal3 -4.4 [expr {$ypcap-0.2}] -4.0 [expr {$ypcap+0.2}]
     mR nwell -5.935 4.825 -2.935 6.425
-    # MBP drain line from the quad on M4
-    mH metal4 -0.55 -3.585 $ypbias 0.2
     mR metal2 -0.7 [expr {$ygp-0.15}] -0.4 [expr {$ygp+0.35}]
     # DF3: drain, gate and well on the leg, source on vss (own well), left of DF1
     mdev P015 DFW$sfx -6.51 3.5
@@ -303,10 +311,10 @@ proc half {sfx} {
     magic::gencell sg13g2::cap_cmim CP$sfx w 2.8 l 2.8
     select clear
     mR metal5 -4.9 2.35 -3.8 3.95
-    mR metal5 -3.8 2.95 -2.2 3.35
-    mR metal4 -2.6 2.95 -2.2 3.35
-    mV via3 -2.4 3.15
-    mV via4 -2.4 3.15
+    mR metal5 -3.8 [expr {$ybr-0.2}] -2.2 [expr {$ybr+0.2}]
+    mR metal4 -2.6 [expr {$ybr-0.2}] -2.2 [expr {$ybr+0.2}]
+    mV via3 -2.4 $ybr
+    mV via4 -2.4 $ybr
     plate_tap $yncap -6.4
     mH metal4 -2.22 -4.53 $yncap 0.2
     plate_tap $ypcap -7.0
@@ -332,10 +340,10 @@ proc plate_tap {y cleft} {
 # The quad is not mirror symmetric, so each half takes its own heights for the gate lines: the
 # two lines of one node type cross the quad at least 1.4 um apart.
 set m 1
-set yncap 2.0; set ypcap 6.2; set ynbias 0.6; set ypbias 4.465
+set yncap 2.0; set ypcap 6.2; set ynbias 0.6; set ypbias 4.465; set gpm m4; set ybr 2.8
 half L
 set m -1
-set yncap 0.6; set ypcap 4.465; set ynbias 2.0; set ypbias 6.45
+set yncap 0.6; set ypcap 4.465; set ynbias 2.0; set ypbias 6.45; set gpm m4; set ybr 2.7
 half R
 set m 1
 
