@@ -78,7 +78,7 @@ rises above it. Idle, rfp at vout/2
 holds gn1 at vss through a few
 hundred kOhm. Its gate is on the
 leg, so it is kept minimum.} 310 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MBP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MBP1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l29 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 820 570 0 1 {name=l30 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 820 630 0 1 {name=l31 sig_type=std_logic lab=gp1}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1420 570 0 1 {name=l34 sig_type=std_logic lab=gn2}
 C {lab_pin.sym} 1420 630 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 600 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Matches MBN1.} 1510 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MBP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MBP2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 600 0 0 {name=l37 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 2020 570 0 1 {name=l38 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 2020 630 0 1 {name=l39 sig_type=std_logic lab=gp2}

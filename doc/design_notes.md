@@ -9,8 +9,9 @@ wire loads, and each names the command that made it.
 The switches (MN1, MN2 at 1.2/0.13 um and MP1, MP2 at 2/0.13 um, two fingers each) have their
 gates coupled to the opposite leg by cap_cmim squares of 2.2 um (NMOS, 7.6 fF) and 2.8 um (PMOS,
 12.2 fF, larger because the PMOS gate also carries DP's floating well). The hv diodes DP and DN
-clamp each gate from vout or vss. The high-impedance bias is a minimum lv device from each gate to
-its rail whose own gate sits on the switch's own leg (MBN1 and MBP1 on rfp, MBN2 and MBP2 on rfn).
+clamp each gate from vout or vss. The high-impedance bias is a small lv device from each gate to
+its rail whose own gate sits on the switch's own leg (MBN1 and MBP1 on rfp, MBN2 and MBP2 on rfn);
+MBN is the minimum device and MBP 0.8 um (drawn rectifier, below).
 It ties the gate to its rail only in the half cycle when that gate is at its off extreme, so the
 gate's mean moves away from the rail and the hv diode's clamp against that pull sets the drive.
 With no RF it holds every gate firmly at its rail.
@@ -39,11 +40,14 @@ of the rectifier alone from a held 1.0 V (`rectifier_leak`) is 0.80 nA at typ fr
 mid-supply (still falling: 1.03, 0.91, 0.80 nA) and 5.9 nA at fast_hot. The rectifier_drive bench
 takes about 13 CPU seconds per simulated microsecond.
 
-The four floating wells (DF3 and DF4 on the legs, DP1 and DP2 on the PMOS gates) are not in the
-leaf, because no drawn device matches them in LVS and Magic's IHP extraction has no n-well
-capacitance. gp1 and gp2 are ports, and spice/lobrect_rectifier_wells.spice hangs the kit's
-n-well-to-substrate diode (ddnwpsub) on each well node from the level above, sized from the drawn
-wells: 2.05 x 0.92 um for DF3 and DF4 (2.94 fF at 0 V) and 3.00 x 1.60 um for DP1 and DP2 (4.68 fF).
+The two floating wells (DP1 and DP2 on the PMOS gates) are not in the leaf, because no drawn
+device matches them in LVS and Magic's IHP extraction has no n-well capacitance. gp1 and gp2 are
+ports, and spice/lobrect_rectifier_wells.spice hangs the kit's n-well-to-substrate diode (ddnwpsub)
+on each well node from the level above, sized from the drawn wells: 3.00 x 1.60 um (4.68 fF at
+0 V). DF3 and DF4 had wells of their own floating on the legs (2.05 x 0.92 um, 2.94 fF at 0 V each)
+until they moved into the vout well (drawn rectifier, below); the rfp and rfn ports of the wells
+file stay so that the level above hangs it as before. The block figures above are from the cut
+with those wells and with MBP at the minimum width.
 ddnwpsub adds a fixed 5.6 fF corner term per instance, fitted to large isolation boxes, so the
 instances run at mf = 1e-3 with area and perimeter a thousand times the drawn ones. The wells'
 vertical PNPs (p+ source, n-well, substrate) are left out. At -10 dBm (typ, schematic) DP1 passes
