@@ -152,7 +152,7 @@ C {lab_pin.sym} 820 1200 0 1 {name=l64 sig_type=std_logic lab=vout}
 T {Minimum device, as DF1. Its well is
 DF1's, on vout: a well of its own
 floating on rfp hung 2.9 fF of
-junction on the leg and took 1.3 fF
+junction on the leg and took 1.2 fF
 off what the match leaves the bank.} 910 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=DF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1200 0 0 {name=l65 sig_type=std_logic lab=vout}

@@ -95,7 +95,7 @@ the one above.
 
 | Cell | Area | Extracted wiring | Matching |
 |---|---|---|---|
-| lobrect_rectifier | 143.0 um2 | 23.0 fF | MN1/MN2 and MP1/MP2 as cross-quads with end dummies, halves mirrored about the centre |
+| lobrect_rectifier | 142.7 um2 | 23.3 fF | MN1/MN2 and MP1/MP2 as cross-quads with end dummies, halves mirrored about the centre |
 | lobrect_capbank | 1227.6 um2 | 81.2 fF | rfp and rfn halves mirrored, one island of units per bit, dummy units at the column ends |
 | lobrect_limiter | 8229.6 um2 | 839.2 fF | the rppd as 90 straight legs of 80 um; 792 fF of the wiring sits on the legs' floating body nets |
 

@@ -60,17 +60,18 @@ substrate, 0.7 nA for both against 38.8 uA delivered.
 MN1/MN2 and MP1/MP2 are each a cross-quad of single fingers (half width each, merged by LVS) with
 a shorted dummy at each row end, and the rest is drawn once and mirrored about the centre, rfp on the
 left and rfn on the right. Each coupling cap sits on its own bottom-plate leg's side, so no leg
-crosses the block, and its top plate reaches the far switch gate on a thin Metal5 line. The cell is
-143 um2 with 23.0 fF of extracted wiring.
+crosses the block, and its top plate reaches the far switch gate on a thin Metal5 line. DF3 and DF4
+sit in the vout well of DF1, DF2 and MBP, so the only wells that float are DP's, on the PMOS gates.
+The cell is 142.7 um2 with 23.3 fF of extracted wiring.
 
 | Figure | Schematic | Extraction |
 |---|---|---|
-| rectifier_drive efficiency, typ / slow_cold / fast_hot | 68.6 / 70.4 / 65.7 % | 70.4 / 71.0 / 68.5 % |
-| worst lv terminal voltage at -15 dBm, typ | 1.207 V | 1.250 V |
-| rectifier_z at -17 dBm, typ: Rp / Cp | 54.3 kOhm / 8.01 fF | 61.9 kOhm / 12.16 fF |
-| no-RF current from 1.0 V, typ | 0.76 nA | 0.99 nA |
+| rectifier_drive efficiency, typ / slow_cold / fast_hot | 68.6 / 70.4 / 65.7 % | 69.0 / 69.1 / 68.5 % |
+| worst lv terminal voltage at -15 dBm, typ | 1.207 V | 1.218 V |
+| rectifier_z at -17 dBm, typ: Rp / Cp | 54.3 kOhm / 8.01 fF | 63.45 kOhm / 11.59 fF |
+| no-RF current from 1.0 V, typ | 0.76 nA | not run on this cut (0.99 nA on the last) |
 
-Extraction figures come from `signoff run signoff/lobrect_rectifier.toml` and `signoff sim
+The schematic column is from the cut with the leg wells and minimum MBP. Extraction figures come from `signoff run signoff/lobrect_rectifier.toml` and `signoff sim
 signoff/lobrect.toml rectifier_z --corner typ`. The block benches tune their bench-side tank to the
 cell's own Cp after 600 cycles, because a tank fixed at the schematic's Cp detuned the extraction to
 43.5 %, and in the macro the trim does that tuning.
@@ -81,6 +82,62 @@ node to its own leg 0.55 fF (and most of the rise in Rp), a leg to a rail 0.25 f
 read 13.41 fF and 63.2 kOhm; moving the caps to their own legs' sides and the hv diodes under them
 took rfp to rfn from 0.99 to 0.39 fF and own-leg coupling from 3.18 to 1.61 fF. Most of what is
 left sits in the quads and the plates, and we estimate about 10.5 fF as the floor for this circuit.
+
+### Stress at -15 dBm and the match's budget
+
+With the lighter bank the better match put the worst lv voltage at -15 dBm on 100 kOhm at 1.502 V
+at typ and 1.517 V at slow_cold, MP1 from gate to drain: gp1 peaked about 0.12 V above vout while
+rfp dipped about 0.15 V below vss. MBP holds gp1 at vout in that half cycle, so a wider MBP lowers
+the peak, but its gate sits on the leg and each um costs the match's budget B (what the bank and
+wiring must supply, C_total(Rp) - Cp from tools/match.py's l_match at typ). Function bench, row
+stress_function, code 0 and the coils of benches/coils.inc:
+
+| Cut | Stress typ / slow_cold | Output typ / slow_cold |
+|---|---|---|
+| earlier cell, MBP 0.15 um | 1.502 / 1.517 V | |
+| earlier cell, MBP 0.3 um (a copy of its extraction) | 1.488 V / not run | 1.249 V |
+| earlier cell, MBP 0.3 um, CP 2.5 um (a copy) | 1.489 V / not run | 1.262 V |
+| earlier cell, MBP 0.6 um (a copy) | 1.452 / 1.464 V | 1.244 / 1.250 V |
+| earlier cell, MBP 0.7 um (a copy) | 1.442 / 1.452 V | 1.241 / 1.244 V |
+| kept cell, MBP 0.6 um | 1.459 / 1.481 V | 1.248 / 1.264 V |
+| kept cell, MBP 0.8 um | 1.447 / 1.463 V | 1.249 / 1.260 V |
+
+A smaller CP did nothing for the peak. In the kept cell 0.6 um was not enough at slow_cold: its Cp
+fell by 0.8 fF, about one code, which brought code 0 to the slow_cold optimum (code -1.0 before)
+and the output up by 14 mV. MBP is 0.8 um.
+
+B at typ, from `signoff sim signoff/lobrect.toml rectifier_z --corner typ` on each cut:
+
+| Cut | Rp | Cp | B |
+|---|---|---|---|
+| earlier cell | 61.93 kOhm | 12.16 fF | 15.71 fF |
+| MBP 0.6 um, its drain riser off the M5 joining the plates to the trunk | 62.73 kOhm | 12.62 fF | 15.10 fF |
+| and DF3, DF4 in the vout well | 62.77 kOhm | 11.37 fF | 16.34 fF |
+| and MBP 0.8 um (kept) | 63.45 kOhm | 11.59 fF | 15.99 fF |
+
+The floating wells were the largest single loads. Left out of a copy of the rectifier_z deck, DF3's
+and DF4's junctions (2.9 fF at 0 V on each leg, mostly sidewall) were worth 1.27 fF of B and DP1's
+and DP2's 1.0 fF. DF3 and DF4 conduct only when a leg falls a threshold below vss, and in steady
+state the legs dip about 0.15 V, so their wells moved to vout at the cost of body effect in that
+diode. The start-up benches were not run on this cut. DP's well sets the clamp (its source junction
+conducts beside the channel) and stays on its gate.
+
+The wiring was cut into pieces by leaving out single vias, to see which piece couples to which
+(extraction only). The largest gate-to-own-leg couplings are the bias devices' drains and lines,
+about 1 fF in all (MBP2's drain riser alone 0.25 fF); between opposite gates, each quad's g1 and g2
+risers (0.15 fF) and the plate and bias lines of the two halves (about 0.1 fF a pair). The
+bottom-row rfp line holds 0.6 fF to the rail under it and 0.07 fF to the other leg's drain, and
+each leg's two plates hold 1.14 fF to vss. Tried and dropped, as extracted wiring against the
+earlier cell's 1.61 fF gate to own leg and 1.64 fF between opposite gates:
+
+- Both gates' risers near the quad's centre over the source spine, each line landing on its nearest
+  gate: opposite gates 2.08 fF, own leg 1.75 fF. The same landings with the old risers: 1.64 and
+  1.63 fF.
+- The bias lines on Metal5 across the trunk: opposite gates 0.22 fF more.
+- The bottom-row rfp line on Metal4 or Metal5: own leg 0.33 and 0.39 fF more.
+- gp2's bias line on the lower gate track of the PMOS quad: on Metal2 gp2 to rfn went from 0.40 to
+  0.68 fF, on Metal4 gp1 to gp2 from 0.79 to 1.04 fF; with CP1's line landing on the bottom-right
+  gate as well, B read 15.07 fF against 15.10 fF.
 
 ## Coils
 
