@@ -203,7 +203,7 @@ set ygp [expr {$yTP+0.695}]
 # MBP1 beside their own leg, and DN2, DP2, CN2 and CP2 under the rfp plates, so that every
 # gate node that runs under a plate is driven by that plate's leg.
 proc half {sfx} {
-    global ygn ygp yncap ypcap ynbias ypbias gpm ybr
+    global ygn ygp yncap ypcap ynbias ypbias ybr
     # MBN: drain on its outer contact, up to the gate node's M4 line from the quad
     mdev N015 MBN$sfx -3.3 -0.3
     mR metal1 -3.145 -1.0 -2.885 -0.355
@@ -239,21 +239,16 @@ proc half {sfx} {
     mR metal2 -0.7 [expr {$ygn-0.15}] -0.4 [expr {$ygn+0.35}]
     # MBP: gate on the leg, drain on its outer contact, source on vout (vout well). The drain
     # rises on M3 beside the device, clear of the M5 that joins the plates to the trunk, to the
-    # gate node's line (ypbias, on M4 or M2 as gpm says); the gate leaves on M2 from a via right
-    # of its contact, away from that riser.
+    # gate node's M4 line at ypbias; the gate leaves on M2 from a via right of its contact, away
+    # from that riser.
     mdev P08 MBP$sfx -3.2 3.5
     mR metal1 -3.075 2.7 -2.815 3.735
     mV via1 -3.455 3.505
     mV via2 -3.455 3.505
     mR metal2 -3.605 3.0 -3.305 3.655
     mVt metal3 -3.455 3.505 $ypbias
-    if {$gpm eq "m4"} {
-        mV via3 -3.455 $ypbias
-        mH metal4 -0.55 -3.455 $ypbias 0.2
-    } else {
-        mV via2 -3.455 $ypbias
-        mH metal2 -0.55 -3.455 $ypbias 0.2
-    }
+    mV via3 -3.455 $ypbias
+    mH metal4 -0.55 -3.455 $ypbias 0.2
     mVg -3.1 4.115
     mH metal2 -3.1 -2.4 4.2
     mV via2 -2.4 4.2
@@ -307,6 +302,7 @@ proc half {sfx} {
     box [expr {$::m*-5.8-2.0}]um 3.9um [expr {$::m*-5.8-2.0}]um 3.9um
     magic::gencell sg13g2::cap_cmim CP$sfx w 2.8 l 2.8
     select clear
+    # the plates join on M5 and reach the trunk at ybr, below MBP's drain
     mR metal5 -4.9 2.35 -3.8 3.95
     mR metal5 -3.8 [expr {$ybr-0.2}] -2.2 [expr {$ybr+0.2}]
     mR metal4 -2.6 [expr {$ybr-0.2}] -2.2 [expr {$ybr+0.2}]
@@ -335,12 +331,13 @@ proc plate_tap {y cleft} {
 }
 
 # The quad is not mirror symmetric, so each half takes its own heights for the gate lines: the
-# two lines of one node type cross the quad at least 1.4 um apart.
+# two lines of one node type cross the quad at least 1.4 um apart. ybr clears the left half's
+# plate via (gn2) and the right leg's lower Metal3 line in the PMOS quad.
 set m 1
-set yncap 2.0; set ypcap 6.2; set ynbias 0.6; set ypbias 4.465; set gpm m4; set ybr 2.8
+set yncap 2.0; set ypcap 6.2; set ynbias 0.6; set ypbias 4.465; set ybr 2.8
 half L
 set m -1
-set yncap 0.6; set ypcap 4.465; set ynbias 2.0; set ypbias 6.45; set gpm m4; set ybr 2.7
+set yncap 0.6; set ypcap 4.465; set ynbias 2.0; set ypbias 6.45; set ybr 2.7
 half R
 set m 1
 
