@@ -119,7 +119,9 @@ The floating wells were the largest single loads. Left out of a copy of the rect
 and DF4's junctions (2.9 fF at 0 V on each leg, mostly sidewall) were worth 1.27 fF of B and DP1's
 and DP2's 1.0 fF. DF3 and DF4 conduct only when a leg falls a threshold below vss, and in steady
 state the legs dip about 0.15 V, so their wells moved to vout at the cost of body effect in that
-diode. The start-up benches were not run on this cut. DP's well sets the clamp (its source junction
+diode. From a discharged output at -15 dBm this cut reaches 0.9 V in 0.68 us at typ and 0.62 us at
+fast_hot (`signoff sim signoff/lobrect.toml startup --corner typ,fast_hot --samples 0`); slow_cold
+and the start-up below -17 dBm were not run on it. DP's well sets the clamp (its source junction
 conducts beside the channel) and stays on its gate.
 
 The wiring was cut into pieces by leaving out single vias, to see which piece couples to which
