@@ -283,15 +283,18 @@ proc half {sfx} {
     mR metal3 -4.4 [expr {$ypcap-0.2}] -4.0 [expr {$ypcap+0.2}]
     mR nwell -5.935 4.825 -2.935 6.425
     mR metal2 -0.7 [expr {$ygp-0.15}] -0.4 [expr {$ygp+0.35}]
-    # DF3: drain and gate on the leg, source on vss, left of DF1, in the vout well with DF1 and
-    # MBP (a well of its own on the leg hung 2.9 fF of junction on it)
+    # DF3: drain, gate and well on the leg, source on vss (own well), left of DF1
     mdev P015 DFW$sfx -6.51 3.5
     mR metal1 -6.355 0.2 -6.095 3.445
+    mR nsd -7.555 3.185 -7.195 3.545
+    mR nsc -7.455 3.285 -7.295 3.445
+    mR metal1 -7.505 3.235 -7.245 3.495
+    mR metal1 -7.505 3.285 -6.665 3.445
     mR metal1 -6.945 3.165 -6.645 3.815
     mR metal1 -6.945 3.655 -6.38 3.815
     mV via1 -6.795 3.315
     mH metal2 -6.795 -4.685 3.315
-    mR nwell -7.255 2.905 -5.145 3.825
+    mR nwell -7.815 2.905 -5.765 3.825
     # vss rail out to DN
     mR metal1 -6.5 -1.2 -2.1 -0.94
     # COUPLING CAPS

@@ -148,12 +148,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=DF3 l=0.13u w=0.15u ng=1 m=1 m
 C {lab_pin.sym} 780 1200 0 0 {name=l61 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 820 1170 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1230 0 1 {name=l63 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 820 1200 0 1 {name=l64 sig_type=std_logic lab=vout}
-T {Minimum device, as DF1. Its well is
-DF1's, on vout: a well of its own
-floating on rfp hung 2.9 fF of
-junction on the leg and took 1.2 fF
-off what the match leaves the bank.} 910 1150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 1200 0 1 {name=l64 sig_type=std_logic lab=rfp}
+T {Minimum device, as DF1. Its bulk
+is on rfp, in a well of its own.} 910 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=DF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 1200 0 0 {name=l65 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1420 1170 0 1 {name=l66 sig_type=std_logic lab=rfn}
@@ -164,10 +161,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=DF4 l=0.13u w=0.15u ng=1 m=1 
 C {lab_pin.sym} 1980 1200 0 0 {name=l69 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 2020 1170 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1230 0 1 {name=l71 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 2020 1200 0 1 {name=l72 sig_type=std_logic lab=vout}
-T {Matches DF3. Well on vout.} 2110 1150 0 0 0.2 0.2 {}
-T {The two floating n-wells (DP1's on gp1, DP2's on gp2) are not in this cell: PSP has no
-well-to-substrate junction and no drawn device here could match a capacitor in LVS. gp1 and gp2
-are ports so that the level above hangs them on those nodes as the kit's ddnwpsub diodes sized
-from the drawn wells: spice/lobrect_rectifier_wells.spice.
-Wells on vout (DF1 to DF4, MP, MBP) and on vss (DN1, DN2) are not floating and need no element.} 120 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1200 0 1 {name=l72 sig_type=std_logic lab=rfn}
+T {Matches DF3. Well on rfn.} 2110 1150 0 0 0.2 0.2 {}
+T {The four floating n-wells (DF3's on rfp, DF4's on rfn, DP1's on gp1, DP2's on gp2) are
+not in this cell: PSP has no well-to-substrate junction and no drawn device here could match a
+capacitor in LVS. gp1 and gp2 are ports so that the level above hangs DP1's and DP2's wells on
+them, with DF3's and DF4's on rfp and rfn, as the kit's ddnwpsub diodes sized from the drawn
+wells: spice/lobrect_rectifier_wells.spice.
+Wells on vout (DF1, DF2, MP, MBP) and on vss (DN1, DN2) are not floating and need no element.} 120 1450 0 0 0.2 0.2 {}
