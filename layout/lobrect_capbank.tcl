@@ -42,6 +42,7 @@ array set KIND {
     N05  {sg13_lv_nmos {w 0.5 l 0.13 nf 1 guard 0} 0.405 0.525}
     N10  {sg13_lv_nmos {w 1.0 l 0.13 nf 1 guard 0 diffcov 50} 0.405 0.775}
     N20  {sg13_lv_nmos {w 2.0 l 0.13 nf 1 guard 0 diffcov 50} 0.405 1.275}
+    N15  {sg13_lv_nmos {w 1.5 l 0.13 nf 1 guard 0 diffcov 50} 0.405 1.025}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1 guard 0} 1.185 0.865}
     HPL  {sg13_hv_pmos {w 0.3 l 0.9 nf 1 guard 0} 1.41 0.865}
@@ -62,9 +63,9 @@ proc dev {kind name x y} {
 # island's Metal5 strap comes in over the ties. The drain stubs of a band are all its middle
 # node, so they only keep clear of the gate pads they pass over.
 set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 0.95
-set nsw {4 4 3 2 2 1 1 1 0 1}
-set wsw {4 N20 3 N20 2 N20 1 N10 0 N05}
-set hsw {N20 1.275 N10 0.775 N05 0.525}
+set nsw {4 3 3 2 2 1 1 1 0 1}
+set wsw {4 N15 3 N20 2 N20 1 N10 0 N05}
+set hsw {N20 1.275 N15 1.025 N10 0.775 N05 0.525}
 set non {4 4 3 2 2 1 1 1 0 1}
 set noff {4 1 3 1 2 1 1 1 0 1}
 
@@ -116,7 +117,7 @@ foreach b {4 3 2 1 0} {
         if {$kind eq "N05"} {
             lappend band($b,sw) [list $yo [expr {$yo-$hb+0.35}] [expr {$yo-$hb+0.35}]]
         } else {
-            set dy [expr {$kind eq "N20" ? 0.35 : 0.15}]
+            set dy [dict get {N20 0.35 N15 0.25 N10 0.15} $kind]
             lappend band($b,sw) [list $yo [expr {$yo-$dy}] [expr {$yo+$dy}]]
         }
         set ys [expr {$yo+$hb+0.7}]
@@ -136,6 +137,7 @@ set unit0 1.27      ;# LSB unit, larger to make up for its share of the middle-n
 set uC1 8.6; set uC2 10.345
 set same 1.745
 set nrow {4 8 3 4 2 2 1 1 0 1}
+set nunit {4 15 3 8 2 4 1 2 0 1}   ;# unit pairs a bit
 
 # islands packed down from bit 0, which sits level with its band
 set top [expr {($band(0,start)+$band(0,end)+$unit0)/2.0}]
@@ -169,7 +171,8 @@ foreach b {4 3 2 1 0} {
 set tieVias [lsort -real $tieVias]
 proc tie_via {yd} { return [dict get $::tieVia [g $yd]] }
 set strapBot [expr {min([lindex $tieVias 0]-0.82,$blk(4,bot)-0.25)}]
-set dummyBot [expr {$strapBot-2.89-$unit}]
+# the lower dummies' tap stack must also clear the divider_low line at -6.6 um
+set dummyBot [expr {min($strapBot-2.89-$unit,-7.75)}]
 set dummyTop [expr {$blk(0,top)+3.14}]
 
 proc unitcap {u ybot {size 0}} {
@@ -184,7 +187,8 @@ proc dummies {yb} {
     unitcap $uC1 $yb
     unitcap $uC2 $yb
     sR metal5 [expr {$uC1-0.6}] [expr {$yb-0.6}] [expr {$uC2+$unit+0.6}] [expr {$yb+$unit+0.6}]
-    set y [expr {$yb+$unit/2.0}]
+    # on the 5 nm grid, or the tap contact rounds below its width
+    set y [g [expr {$yb+$unit/2.0}]]
     sR metal5 6.76 [expr {$y-0.31}] [expr {$uC1-0.6}] [expr {$y+0.31}]
     sR via5 6.76 [expr {$y-0.31}] 7.38 [expr {$y+0.31}]
     sR metal6 6.44 [expr {$yb-0.25}] [expr {$uC2+$unit+0.25}] [expr {$yb+$unit+0.25}]
@@ -195,7 +199,7 @@ proc dummies {yb} {
 }
 
 proc array_half {} {
-    global unit unit0 uC1 uC2 same blk uBus nrow strapBot dummyBot dummyTop
+    global unit unit0 uC1 uC2 same blk uBus nrow nunit strapBot dummyBot dummyTop
 
     # bit islands and their straps to the bus
     foreach b {4 3 2 1 0} {
@@ -204,7 +208,8 @@ proc array_half {} {
             set yb [expr {$blk($b,bot)+$k*$same}]
             if {$b > 0} {
                 unitcap $uC1 $yb
-                unitcap $uC2 $yb
+                # an odd bit leaves the outer unit of its bottom row out
+                if {$k > 0 || 2*$r == [dict get $nunit $b]} { unitcap $uC2 $yb }
             } else {
                 unitcap $uC1 $yb $unit0
             }

@@ -160,12 +160,12 @@ C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 120 2530 0 1 {name=l104 sig_type=std_logic lab=mn4}
-T {switch, 0.5 um a unit pair, one 2.0 um finger per four units} 140 2540 0 0 0.2 0.2 {}
+T {switch, 0.3 um a unit pair, three 1.5 um fingers} 140 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l105 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 520 2500 0 1 {name=l106 sig_type=std_logic lab=vss}
@@ -188,13 +188,13 @@ C {lab_pin.sym} 1120 2500 0 1 {name=l118 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 2470 0 1 {name=l119 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 2530 0 1 {name=l120 sig_type=std_logic lab=mn4}
 T {off ties, minimum hv, one a side: every tie adds a TopVia1 stack on the leg} 940 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[14:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
-C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[14:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=mn4}
-T {minimum units} 1440 2500 0 0 0.2 0.2 {}
+T {minimum units, 15 pairs} 1440 2500 0 0 0.2 0.2 {}
 T {TIE WELL} 0 2920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3100 0 0 {name=MD1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3100 0 0 {name=l125 sig_type=std_logic lab=tie_well}
@@ -213,14 +213,15 @@ C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
-T {Switch width trades Q against the code-0 load. At 0.5 um a unit pair the extraction gives 13.45 fF
-at code 0 and a 26.0 fF range at typ. At slow_cold Q is 99 or more up to code 4 and 75 at code 8.
-The trim lands on the lowest codes, where the bank carries little of the match's current. Its loss
-share Qnet (Con / Ctotal) / Qbank, with Con taken as C(code) - C(0), is 0.5 % at code 2 and 3.6 %
-at code 8, slow_cold. 0.7 um a pair gave 15.5 fF at code 0.
+T {Switch width trades Q against the code-0 load. Bits 0 to 3 have 0.5 um a unit pair. Bit 4 has
+0.3 um a pair, which leaves each of its pairs 6 to 9 % heavier in step than a pair of the lower bits,
+so it has 15 pairs and its step still lands within 0.4 LSB of 16 LSB at every corner. The extraction gives
+12.17 fF at code 0 and a 26.1 fF range at typ. Q at slow_cold is 131 at code 2, 91 at code 3,
+70 at code 8, 51 at code 11 and about 30 from code 16 up. With 16 pairs at 0.5 um on bit 4 code 0 read 13.45 fF,
+and 0.7 um a pair on every bit gave 15.5 fF.
 Contacts cover half of each wide finger, so the two sides face each other over half its width.
-Fingers stop at 2.0 um and every device is repeated rather than widened, so each bit has the
-same switch load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
+Fingers stop at 2.0 um and every device is repeated rather than widened, so bits 0 to 3 have the
+same switch load per unit and their steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
 0.04 pA at slow_cold and the operating point falls back to a transient start. At 2/3 of vout
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
