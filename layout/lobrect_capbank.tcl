@@ -259,9 +259,9 @@ proc bands_half {} {
                 S 1 3 [X $uA] $yg
                 lappend gA $yg
             } else {
-                # The bit-0 tie has a 0.9 um gate for the tie rule and sits 0.225 um further
-                # out, so its inner contact and the well edge stay where the others have them.
-                if {$b == 0} {
+                # The ties of bits 0 and 1 have a 0.9 um gate for the tie rule and sit 0.225 um
+                # further out, so their inner contact and the well edge stay where the others have them.
+                if {$b <= 1} {
                     set ug [expr {$uB+0.225}]; set uo [expr {$ug+0.51}]
                     dev HPL MT$nm$b\_$n [X $ug] $yo
                 } else {

@@ -69,17 +69,17 @@ C {lab_pin.sym} 720 700 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 670 0 1 {name=l39 sig_type=std_logic lab=mn1}
 C {lab_pin.sym} 720 730 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {on ties, minimum} 540 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=MTP1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=MTP1 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 700 0 0 {name=l41 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 920 700 0 1 {name=l42 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 920 670 0 1 {name=l43 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 920 730 0 1 {name=l44 sig_type=std_logic lab=mp1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 700 0 0 {name=MTN1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 700 0 0 {name=MTN1 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 700 0 0 {name=l45 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 1120 700 0 1 {name=l46 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 670 0 1 {name=l47 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 730 0 1 {name=l48 sig_type=std_logic lab=mn1}
-T {off ties, minimum hv} 940 740 0 0 0.2 0.2 {}
+T {off ties, 0.9 um gate to meet the tie rule at fast_hot} 940 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CP1[1:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l49 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 630 0 0 {name=l50 sig_type=std_logic lab=mp1}
@@ -227,8 +227,10 @@ T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
 A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, where x is the
 middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which every bit
-meets at every corner. Bit 0 needs the most, 1.27 MOhm at fast_hot, because its middle node is
-as heavy as its unit, so its tie has a 0.9 um gate (4.3 MOhm) where a 0.45 um one gave 0.9 MOhm.
+meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy as their units, so
+their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives 0.9 MOhm.
+Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 73, 110, 83, 187
+and 395 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.
