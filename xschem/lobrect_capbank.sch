@@ -227,8 +227,9 @@ T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
 A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, where x is the
 middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which every bit
-meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy as their units, so
-their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives 0.9 MOhm.
+meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy
+as their units, so their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives
+0.9 MOhm.
 Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 73, 110, 83, 187
 and 395 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1

@@ -94,13 +94,13 @@ drew 23 nA with no RF. We replaced it with the synchronous bias above.
 ## Cap bank
 
 Five bits of cap_cmim units, rfp to a unit to a middle node, an sg13_lv_nmos switch to the other
-middle node, a unit to rfn. Each bit is built of its own number of unit pairs with 0.7 um of switch
-per pair (repeated devices of at most 2.8 um, no shared diffusion), so the off-state load of each
-middle node scales with the bit. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1,
-2, 4 and 8 per side for bits 0 to 4, off ties (minimum hv PMOS from the middle node to its leg) one
-a side on every bit. The units are 1.145 um squares (a 1.14 um square is below the MIM.f area), bit 0's unit
-is 1.27 um because it carries a whole tie set, and bit 0's off ties are 0.9 um long. The fixed pair
-is gone.
+middle node, a unit to rfn. Bits 0 to 3 have 1, 2, 4 and 8 unit pairs with 0.5 um of switch per
+pair, and bit 4 has 15 pairs with 0.3 um per pair (below). Switches are repeated devices of at most
+2.0 um with no shared diffusion, so the off-state load of each of bits 0 to 3 scales with the bit.
+On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1, 1, 2 and 4 per side for bits 0
+to 4, and off ties (minimum hv PMOS from the middle node to its leg) one a side on every bit. The
+units are 1.145 um squares (a 1.14 um square is below the MIM.f area). Bit 0's unit is 1.27 um
+because it carries a whole tie set, and the off ties of bits 0 and 1 are 0.9 um long.
 
 The off ties' well sits on tie_well, held at 2/3 of vout by three equal lv PMOS diodes (0.15/4 um,
 2.8 nA from 1.0 V at typ). With the well on vout the ties were about 1.3 TOhm at slow_cold, the
@@ -111,42 +111,82 @@ and the operating point now converges at every code and corner, bank alone and w
 
 Each tie runs from its middle node to its leg, in parallel with the unit, so its loss is smaller than
 that of a tie to ground. An off bit's branch has Q = w R Cu (Cu + x) / x, so Q of 40 needs R above
-40 x / (w Cu (Cu + x)). Measured on the second drawn bank at fast_hot, with 1, 1, 1, 2 and 4 off
-ties a side, bits 0 to 4 had 4.34, 0.92, 0.91, 0.47 and 0.24 MOhm against 1.25, 0.60, 0.29, 0.15 and
-0.08 MOhm needed (branch Q 139, 61, 126, 125, 123). The plan's 40/(w x), written for a tie to
-ground, would fail bits 1 to 4 at fast_hot. The kept bank has one off tie a side on bits 3 and 4
-too, so their ties are two and four times more resistive and their branch Q only rises; the tie
-resistances were not measured again on it.
+40 x / (w Cu (Cu + x)). The plan's 40/(w x), written for a tie to ground, would fail bits 1 to 4 at
+fast_hot. We check the rule on the extraction at code 0: each bit's branch Q is its share of the
+bank's capacitance (the drop when its units are taken out) over the conductance its off ties add
+(the drop when they are taken out and their middle nodes are held at the same DC through 1 H).
+
+| Bit | Branch C, fast_hot | Branch Q, fast_hot | Branch Q, typ / slow_cold |
+|---|---|---|---|
+| 0 | 0.45 fF | 73 | 311 / 330 |
+| 1 | 0.53 fF | 110 | 343 / 346 |
+| 2 | 0.91 fF | 83 | 691 / 865 |
+| 3 | 1.80 fF | 187 | 1421 / 1719 |
+| 4 | 2.73 fF | 395 | 2217 / 2448 |
+
+With a 0.45 um gate, bit 1 read 35 at fast_hot, on this bank and on the one before it, so its ties
+now have the 0.9 um gate of bit 0. That cost 0.01 fF at code 0.
 
 Each off tie reaches its leg through a TopVia1 stack and a TopMetal1 finger, about 0.65 fF on the
 leg, so the two and four ties a side of bits 3 and 4 cost 1.4 fF at code 0. One tie a side, switch
 contacts over half of each wide finger (so the two sides face each other over half its width) and
-the dummy units 1 um further from the leg strap took code 0 from 18.27 to 15.51 fF at typ. Halving
-every switch in the extracted netlist saved another 1.8 fF but took the typ Q at code 10 to 71.
+the dummy units 1 um further from the leg strap took code 0 from 18.27 to 15.51 fF at typ.
 
 Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect.toml bank
---corner CORNER` on the kept (third) drawn bank, extraction:
+--corner CORNER` on the drawn bank, extraction:
 
-| Code | typ C / Q | slow_cold C / Q | fast_hot C / Q |
-|---|---|---|---|
-| 0 | 15.51 fF / 2195 | 15.93 fF / 2880 | 15.50 fF / 233 |
-| 4 | 18.78 fF / 247 | 19.55 fF / 181 | 18.33 fF / 170 |
-| 8 | 21.78 fF / 167 | 22.89 fF / 121 | 21.00 fF / 143 |
-| 12 | 24.85 fF / 130 | 26.30 fF / 94 | 23.64 fF / 131 |
-| 16 | 27.71 fF / 117 | 29.50 fF / 84 | 26.26 fF / 118 |
-| 31 | 39.22 fF / 82 | 42.28 fF / 59 | 36.14 fF / 102 |
+| Corner | Code 0 | Range | Worst step | Q at codes 0 / 2 / 4 / 8 / 11 / 16 / 31 |
+|---|---|---|---|---|
+| typ | 12.16 fF | 26.1 fF | 0.21 LSB | 1778 / 186 / 139 / 98 / 73 / 47 / 42 |
+| slow_cold | 12.41 fF | 28.8 fF | 0.21 LSB | 1946 / 130 / 99 / 70 / 51 / 33 / 30 |
+| fast_hot | 12.39 fF | 22.9 fF | 0.42 LSB | 322 / 160 / 143 / 109 / 87 / 57 / 54 |
 
-The range is 23.7, 26.3 and 20.6 fF and the worst step 0.33, 0.31 and 0.16 LSB from the ideal
-(typ, slow_cold, fast_hot). The first cut's steps were off by up to 1.4 LSB. On the second drawn
-bank (18.27 fF at code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted
-wiring capacitor removed 8.88 fF. The rest was wiring: the legs' TopMetal1 strap and Metal4 rail
-(3.9 fF of code 0), the middle nodes' straps and buses (2.9 fF) and each switch's own Metal1 from
-drain to source (1.9 fF). The first drawn bank, with TopMetal1 sheets and a dummy ring on the legs'
-Metal5, read 23.5 fF at code 0.
+The worst step at fast_hot is the one from 15 to 16, with the one from 7 to 8 at 0.41 LSB. The cell
+is 1015.9 um2 with 71.6 fF of extracted wiring. The third bank (0.7 um per pair on every bit) read
+15.51, 15.93 and 15.50 fF at code 0 and the fourth (0.5 um per pair on every bit) 13.45, 13.75 and
+13.60 fF. The first cut's steps were off by up to 1.4 LSB. On the second drawn bank (18.27 fF at
+code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted wiring capacitor
+removed 8.88 fF. The rest was wiring: the legs' TopMetal1 strap and Metal4 rail (3.9 fF of code 0),
+the middle nodes' straps and buses (2.9 fF) and each switch's own Metal1 from drain to source
+(1.9 fF). The first drawn bank, with TopMetal1 sheets and a dummy ring on the legs' Metal5, read
+23.5 fF at code 0.
 
 Switch width against code 0 and Q (schematic, with the fixed pair then still in): 0.7 um per pair
 gave 10.8 fF and a lowest Q of 73 over codes 8 to 20 at slow_cold, 0.8 um 11.5 fF and 85, 0.9 um
-12.2 fF and 97. The trimmed code now sits low, where Q is higher, so 0.7 um was kept.
+12.2 fF and 97.
+
+### Bit 4 on 15 pairs
+
+Bit 4 carries half of the bank's off-state load, so its switch is where width buys the most code-0
+capacitance. An off pair adds Cu x / (Cu + x) and an on pair about Cu, so a pair's step is
+Cu^2 / (Cu + x) and falls as the middle node's load x grows. A narrower bit-4 switch therefore
+makes each of its pairs heavier in step, and with 16 pairs the 15 to 16 step grows. We dropped one
+pair and sized the switch so that 15 pairs make the step: with 0.3 um per pair a bit-4 pair steps
+6, 6 and 9 % more than a pair of bits 0 to 3 at typ, slow_cold and fast_hot. The spread over the
+corners sets the width, since fast_hot wants a wider switch than slow_cold. Each row is the bank
+deck on that layout's extraction:
+
+| Bit-4 switch | Code 0, typ / fast_hot | Step 15 to 16, typ / slow_cold / fast_hot |
+|---|---|---|
+| 3.0 um (0.2 um per pair) | 11.56 / 11.80 fF | +0.49 / +0.37 / +0.97 LSB |
+| 4.5 um (0.3 um per pair, kept) | 12.16 / 12.39 fF | -0.06 / -0.13 / +0.42 LSB |
+| 5.4 um (0.36 um per pair) | 12.45 / 12.64 fF | -0.36 / not run / +0.05 LSB |
+
+With 15 pairs the bank is 1.29, 1.34 and 1.21 fF lighter at code 0 than the fourth bank (typ,
+slow_cold, fast_hot), and 6 % smaller. Q from code 16 up falls to 42, 30 and 53 at worst, against
+59 or more on the third bank.
+
+Q of 85 over codes 0 to 11 at every corner is not met, and it was not met on the fourth bank
+either (77, 54 and 91 at code 11). Slow_cold sets it: bits 0 to 3 need about 0.8 um of switch per
+pair, and bit 4 then needs about 0.48 um per pair to keep the 15 to 16 step, which puts code 0 at
+13.82, 14.16 and 13.91 fF (extracted netlist with the switches scaled, Q 124, 89 and 132 at worst
+over codes 0 to 11). A lighter code 0 and that Q cannot both be had from switch width, so the
+kept bank takes the lighter code 0. Its Q is 91 or more over codes 0 to 4 at every corner and
+falls to 62 at code 7 at slow_cold.
+
+Moving the off ties' stacks outside the tie_well well, on a Metal2 rail, shortened the TopMetal1
+fingers but raised the legs' wiring to vss from 3.18 to 3.83 fF a side, so it was dropped. The
+dummy units cost only 0.18 fF a side on the legs.
 
 ### Dummy units and centroids
 
@@ -211,6 +251,11 @@ best output only to about code 0 at typ and code -1 at slow_cold, so about 3 fF 
 fixed part for the best code to sit two or three codes clear of code 0 at slow_cold. The
 rectifier's drawn Cp is 4.2 fF above its schematic, with an estimated floor near 10.5 fF (drawn
 rectifier, above).
+
+The fifth bank (bit 4 on 15 pairs, cap bank above) is 1.29, 1.34 and 1.21 fF lighter at code 0 than
+the fourth below, or 1.5, 1.4 and 1.6 of its codes (typ, slow_cold, fast_hot). Shifting the fourth
+bank's best codes by that much puts the best code near 1.5, 0.4 and 2.0. This is an estimate: the
+trim table, S11 and the stress rows have not been run on the fifth bank.
 
 ### A lighter bank, not kept
 
