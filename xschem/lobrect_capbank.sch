@@ -235,5 +235,6 @@ and 395 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.
-One per two units cost 0.9 fF more at code 0. One on every bit saved another 0.4 fF but put
-the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB here.} 0 3800 0 0 0.2 0.2 {}
+One per two units cost 0.9 fF more at code 0. On the bank with 16 pairs on bit 4, one on every bit
+saved another 0.4 fF but put the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB with
+these ties. Here that step is +0.41 LSB.} 0 3800 0 0 0.2 0.2 {}
