@@ -27,8 +27,8 @@ proc V {n x y} {
 }
 proc S {a b x y} { for {set n $a} {$n < $b} {incr n} { V $n $x $y } }
 # Via1 on a switch contact: a narrow Metal2 pad no taller than the via needs, because the
-# two contacts of one finger are only 0.25 um apart. On the wider switches the rfp-side and
-# rfn-side pads sit at different heights, so they do not face each other across the gate.
+# two contacts of one finger are only 0.25 um apart. The rfp-side pad sits below the contact
+# and the rfn-side pad above it, so they do not face each other across the gate.
 proc Vsw {x y} {
     R metal1 [expr {$x-0.13}] [expr {$y-0.15}] [expr {$x+0.13}] [expr {$y+0.15}]
     R metal2 [expr {$x-0.13}] [expr {$y-0.15}] [expr {$x+0.13}] [expr {$y+0.15}]
@@ -37,12 +37,13 @@ proc Vsw {x y} {
 
 # DEVICES
 # Generator, parameters, and the offset of the device origin (gate centre) from the box
-# corner the generator is given.
+# corner the generator is given. The switches have one contact a side (diffcov 10), because
+# the full contact strips of the two sides faced each other and loaded the middle nodes.
 array set KIND {
-    N05  {sg13_lv_nmos {w 0.5 l 0.13 nf 1 guard 0} 0.405 0.525}
-    N10  {sg13_lv_nmos {w 1.0 l 0.13 nf 1 guard 0 diffcov 50} 0.405 0.775}
-    N20  {sg13_lv_nmos {w 2.0 l 0.13 nf 1 guard 0 diffcov 50} 0.405 1.275}
-    N15  {sg13_lv_nmos {w 1.5 l 0.13 nf 1 guard 0 diffcov 50} 0.405 1.025}
+    N05  {sg13_lv_nmos {w 0.5 l 0.13 nf 1 guard 0 diffcov 10} 0.405 0.525}
+    N10  {sg13_lv_nmos {w 1.0 l 0.13 nf 1 guard 0 diffcov 10} 0.405 0.775}
+    N20  {sg13_lv_nmos {w 2.0 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.275}
+    N15  {sg13_lv_nmos {w 1.5 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.025}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1 guard 0} 1.185 0.865}
     HPL  {sg13_hv_pmos {w 0.3 l 0.9 nf 1 guard 0} 1.41 0.865}
@@ -114,12 +115,10 @@ foreach b {4 3 2 1 0} {
     set ys $start
     for {set k 0} {$k < [dict get $nsw $b]} {incr k} {
         set yo [expr {$ys+$hb}]
-        if {$kind eq "N05"} {
-            lappend band($b,sw) [list $yo [expr {$yo-$hb+0.35}] [expr {$yo-$hb+0.35}]]
-        } else {
-            set dy [dict get {N20 0.35 N15 0.25 N10 0.15} $kind]
-            lappend band($b,sw) [list $yo [expr {$yo-$dy}] [expr {$yo+$dy}]]
-        }
+        # the contacts sit 0.095 um below the gate centre; the rfn pad of the shortest
+        # finger stays lower to keep clear of its gate pad
+        set up [expr {$kind eq "N05" ? -0.045 : 0.105}]
+        lappend band($b,sw) [list $yo [expr {$yo-0.295}] [expr {$yo+$up}]]
         set ys [expr {$yo+$hb+0.7}]
     }
     set band($b,start) $start
@@ -330,6 +329,8 @@ proc switches {} {
                 set ut $uBus
                 set yt [expr {$s < 0 ? $ytP : $ytN}]
                 Vsw [expr {$s*0.255}] $yt
+                # Metal1 area
+                if {$kind eq "N05"} { R metal1 [expr {$s*0.125}] [expr {$yt-0.15}] [expr {$s*0.5}] [expr {$yt+0.15}] }
                 H metal2 [expr {$s*0.255}] [expr {$s*$ut}] $yt
                 lappend ::busY($s,$b) $yt
             }

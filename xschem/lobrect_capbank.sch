@@ -214,12 +214,15 @@ C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
 T {Switch width trades Q against the code-0 load. Bits 0 to 3 have 0.5 um a unit pair. Bit 4 has
-0.3 um a pair, which leaves each of its pairs 6 to 9 % heavier in step than a pair of the lower bits,
+0.3 um a pair, which leaves each of its pairs 5 to 9 % heavier in step than a pair of the lower bits,
 so it has 15 pairs and its step still lands within 0.4 LSB of 16 LSB at every corner. The extraction gives
-12.17 fF at code 0 and a 26.1 fF range at typ. Q at slow_cold is 131 at code 2, 91 at code 3,
-70 at code 8, 51 at code 11 and about 30 from code 16 up. With 16 pairs at 0.5 um on bit 4 code 0 read 13.45 fF,
+11.87 fF at code 0 and a 26.4 fF range at typ. Q at slow_cold is 127 at code 2, 89 at code 3,
+69 at code 8, 51 at code 11 and about 30 from code 16 up. With 16 pairs at 0.5 um on bit 4 code 0 read 13.45 fF,
 and 0.7 um a pair on every bit gave 15.5 fF.
-Contacts cover half of each wide finger, so the two sides face each other over half its width.
+Each finger has one contact a side, with the rfp-side via below it and the rfn-side via above,
+so the two sides face each other over little more than the contact. Contacts over half of each
+wide finger cost 0.3 fF at code 0. One contact adds about 25 Ohm to a 2.0 um finger (1.0 kOhm at
+slow_cold), which the models do not see.
 Fingers stop at 2.0 um and every device is repeated rather than widened, so bits 0 to 3 have the
 same switch load per unit and their steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
@@ -230,8 +233,8 @@ middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), whic
 meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy
 as their units, so their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives
 0.9 MOhm.
-Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 73, 110, 83, 187
-and 395 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
+Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 73, 109, 84, 189
+and 397 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.

@@ -96,7 +96,8 @@ drew 23 nA with no RF. We replaced it with the synchronous bias above.
 Five bits of cap_cmim units, rfp to a unit to a middle node, an sg13_lv_nmos switch to the other
 middle node, a unit to rfn. Bits 0 to 3 have 1, 2, 4 and 8 unit pairs with 0.5 um of switch per
 pair, and bit 4 has 15 pairs with 0.3 um per pair (below). Switches are repeated devices of at most
-2.0 um with no shared diffusion, so the off-state load of each of bits 0 to 3 scales with the bit.
+2.0 um with no shared diffusion and one contact a side, so the off-state load of each of bits 0 to 3
+scales with the bit.
 On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1, 1, 2 and 4 per side for bits 0
 to 4, and off ties (minimum hv PMOS from the middle node to its leg) one a side on every bit. The
 units are 1.145 um squares (a 1.14 um square is below the MIM.f area). Bit 0's unit is 1.27 um
@@ -118,31 +119,40 @@ bank's capacitance (the drop when its units are taken out) over the conductance 
 
 | Bit | Branch C, fast_hot | Branch Q, fast_hot | Branch Q, typ / slow_cold |
 |---|---|---|---|
-| 0 | 0.45 fF | 73 | 311 / 330 |
-| 1 | 0.53 fF | 110 | 343 / 346 |
-| 2 | 0.91 fF | 83 | 691 / 865 |
-| 3 | 1.80 fF | 187 | 1421 / 1719 |
-| 4 | 2.73 fF | 395 | 2217 / 2448 |
+| 0 | 0.44 fF | 73 | 298 / 315 |
+| 1 | 0.52 fF | 109 | 332 / 334 |
+| 2 | 0.87 fF | 84 | 664 / 816 |
+| 3 | 1.72 fF | 189 | 1362 / 1619 |
+| 4 | 2.62 fF | 397 | 2134 / 2335 |
 
-With a 0.45 um gate, bit 1 read 35 at fast_hot, on this bank and on the one before it, so its ties
+With a 0.45 um gate, bit 1 read 35 at fast_hot, on the fourth bank and on the fifth, so its ties
 now have the 0.9 um gate of bit 0. That cost 0.01 fF at code 0.
 
 Each off tie reaches its leg through a TopVia1 stack and a TopMetal1 finger, about 0.65 fF on the
 leg, so the two and four ties a side of bits 3 and 4 cost 1.4 fF at code 0. One tie a side, switch
-contacts over half of each wide finger (so the two sides face each other over half its width) and
-the dummy units 1 um further from the leg strap took code 0 from 18.27 to 15.51 fF at typ.
+contacts over half of each wide finger and the dummy units 1 um further from the leg strap took
+code 0 from 18.27 to 15.51 fF at typ.
+
+The two contacts of a switch finger face each other across the gate, so their Metal1 and via pads
+couple the middle nodes of one bit. In the differential mode that coupling loads each middle node
+with twice its value, and 1.54 fF of it made 0.84 fF of code 0 at typ. Each finger now has one
+contact a side, with the rfp-side via below it and the rfn-side via above, which took the coupling
+to 1.03 fF and code 0 down by 0.27 to 0.30 fF. A contact adds about 17 Ohm (the kit's extraction
+value), so a 2.0 um finger gains about 25 Ohm on 1.01 kOhm at slow_cold and 0.79 kOhm at typ with
+0.8 V on its gate. That lowers an on bit's Q by about 3 % at slow_cold and 4 % at typ. The models
+do not see the contact count, so the bench figures below do not show it.
 
 Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect.toml bank
 --corner CORNER` on the drawn bank, extraction:
 
 | Corner | Code 0 | Range | Worst step | Q at codes 0 / 2 / 4 / 8 / 11 / 16 / 31 |
 |---|---|---|---|---|
-| typ | 12.16 fF | 26.1 fF | 0.21 LSB | 1778 / 186 / 139 / 98 / 73 / 47 / 42 |
-| slow_cold | 12.41 fF | 28.8 fF | 0.21 LSB | 1946 / 130 / 99 / 70 / 51 / 33 / 30 |
-| fast_hot | 12.39 fF | 22.9 fF | 0.42 LSB | 322 / 160 / 143 / 109 / 87 / 57 / 54 |
+| typ | 11.87 fF | 26.4 fF | 0.22 LSB | 1739 / 182 / 137 / 97 / 72 / 46 / 42 |
+| slow_cold | 12.11 fF | 29.1 fF | 0.22 LSB | 1883 / 127 / 98 / 69 / 51 / 32 / 30 |
+| fast_hot | 12.12 fF | 23.2 fF | 0.42 LSB | 330 / 159 / 142 / 109 / 87 / 57 / 54 |
 
-The worst step at fast_hot is the one from 15 to 16, with the one from 7 to 8 at 0.41 LSB. The cell
-is 1015.9 um2 with 71.6 fF of extracted wiring. The third bank (0.7 um per pair on every bit) read
+The worst step at fast_hot is the one from 7 to 8, with the one from 15 to 16 at 0.33 LSB. The cell
+is 1015.9 um2 with 71.0 fF of extracted wiring (`signoff run signoff/lobrect_capbank.toml`). The third bank (0.7 um per pair on every bit) read
 15.51, 15.93 and 15.50 fF at code 0 and the fourth (0.5 um per pair on every bit) 13.45, 13.75 and
 13.60 fF. The first cut's steps were off by up to 1.4 LSB. On the second drawn bank (18.27 fF at
 code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted wiring capacitor
@@ -162,9 +172,9 @@ capacitance. An off pair adds Cu x / (Cu + x) and an on pair about Cu, so a pair
 Cu^2 / (Cu + x) and falls as the middle node's load x grows. A narrower bit-4 switch therefore
 makes each of its pairs heavier in step, and with 16 pairs the 15 to 16 step grows. We dropped one
 pair and sized the switch so that 15 pairs make the step: with 0.3 um per pair a bit-4 pair steps
-6, 6 and 9 % more than a pair of bits 0 to 3 at typ, slow_cold and fast_hot. The spread over the
+6, 5 and 9 % more than a pair of bits 0 to 3 at typ, slow_cold and fast_hot. The spread over the
 corners sets the width, since fast_hot wants a wider switch than slow_cold. Each row is the bank
-deck on that layout's extraction:
+deck on that layout's extraction, with the switch contacts still over half of each wide finger:
 
 | Bit-4 switch | Code 0, typ / fast_hot | Step 15 to 16, typ / slow_cold / fast_hot |
 |---|---|---|
@@ -172,17 +182,17 @@ deck on that layout's extraction:
 | 4.5 um (0.3 um per pair, kept) | 12.16 / 12.39 fF | -0.06 / -0.13 / +0.42 LSB |
 | 5.4 um (0.36 um per pair) | 12.45 / 12.64 fF | -0.36 / not run / +0.05 LSB |
 
-With 15 pairs the bank is 1.29, 1.34 and 1.21 fF lighter at code 0 than the fourth bank (typ,
-slow_cold, fast_hot), and 6 % smaller. Q from code 16 up falls to 42, 30 and 53 at worst, against
-59 or more on the third bank.
+With 15 pairs and one contact a side the bank is 1.58, 1.64 and 1.48 fF lighter at code 0 than the
+fourth bank (typ, slow_cold, fast_hot), and 6 % smaller. Q from code 16 up falls to 42, 30 and 53
+at worst, against 59 or more on the third bank.
 
 Q of 85 over codes 0 to 11 at every corner is not met, and it was not met on the fourth bank
 either (77, 54 and 91 at code 11). Slow_cold sets it: bits 0 to 3 need about 0.8 um of switch per
 pair, and bit 4 then needs about 0.48 um per pair to keep the 15 to 16 step, which puts code 0 at
-13.82, 14.16 and 13.91 fF (extracted netlist with the switches scaled, Q 124, 89 and 132 at worst
-over codes 0 to 11). A lighter code 0 and that Q cannot both be had from switch width, so the
-kept bank takes the lighter code 0. Its Q is 91 or more over codes 0 to 4 at every corner and
-falls to 62 at code 7 at slow_cold.
+13.82, 14.16 and 13.91 fF (the extracted netlist of the 4.5 um row above with the switches
+scaled, Q 124, 89 and 132 at worst over codes 0 to 11). A lighter code 0 and that Q cannot both be
+had from switch width, so the kept bank takes the lighter code 0. Its Q is 89 or more over codes 0
+to 4 at every corner and falls to 61 at code 7 at slow_cold.
 
 Moving the off ties' stacks outside the tie_well well, on a Metal2 rail, shortened the TopMetal1
 fingers but raised the legs' wiring to vss from 3.18 to 3.83 fF a side, so it was dropped. The
@@ -252,9 +262,9 @@ fixed part for the best code to sit two or three codes clear of code 0 at slow_c
 rectifier's drawn Cp is 4.2 fF above its schematic, with an estimated floor near 10.5 fF (drawn
 rectifier, above).
 
-The fifth bank (bit 4 on 15 pairs, cap bank above) is 1.29, 1.34 and 1.21 fF lighter at code 0 than
-the fourth below, or 1.5, 1.4 and 1.6 of its codes (typ, slow_cold, fast_hot). Shifting the fourth
-bank's best codes by that much puts the best code near 1.5, 0.4 and 2.0. This is an estimate: the
+The fifth bank (bit 4 on 15 pairs, cap bank above) is 1.58, 1.64 and 1.48 fF lighter at code 0 than
+the fourth below, or 1.9, 1.7 and 2.0 of its codes (typ, slow_cold, fast_hot). Shifting the fourth
+bank's best codes by that much puts the best code near 1.8, 0.7 and 2.4. This is an estimate: the
 trim table, S11 and the stress rows have not been run on the fifth bank.
 
 ### A lighter bank, not kept
