@@ -97,8 +97,7 @@ Five bits of cap_cmim units, rfp to a unit to a middle node, an sg13_lv_nmos swi
 middle node, a unit to rfn. Bits 0 to 3 have 1, 2, 4 and 8 unit pairs with 0.5 um of switch per
 pair, and bit 4 has 15 pairs with 0.3 um per pair (below). Switches are repeated devices of at most
 2.0 um with no shared diffusion and one contact a side, so the off-state load of each of bits 0 to 3
-scales with the bit.
-On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1, 1, 2 and 4 per side for bits 0
+scales with the bit. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1, 1, 2 and 4 per side for bits 0
 to 4, and off ties (minimum hv PMOS from the middle node to its leg) one a side on every bit. The
 units are 1.145 um squares (a 1.14 um square is below the MIM.f area). Bit 0's unit is 1.27 um
 because it carries a whole tie set, and the off ties of bits 0 and 1 are 0.9 um long.
@@ -152,9 +151,9 @@ Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lob
 | fast_hot | 12.12 fF | 23.2 fF | 0.42 LSB | 330 / 159 / 142 / 109 / 87 / 57 / 54 |
 
 The worst step at fast_hot is the one from 7 to 8, with the one from 15 to 16 at 0.33 LSB. The cell
-is 1015.9 um2 with 71.0 fF of extracted wiring (`signoff run signoff/lobrect_capbank.toml`). The third bank (0.7 um per pair on every bit) read
-15.51, 15.93 and 15.50 fF at code 0 and the fourth (0.5 um per pair on every bit) 13.45, 13.75 and
-13.60 fF. The first cut's steps were off by up to 1.4 LSB. On the second drawn bank (18.27 fF at
+is 1015.9 um2 with 71.0 fF of extracted wiring (`signoff run signoff/lobrect_capbank.toml`). The
+third bank (0.7 um per pair on every bit) read 15.51, 15.93 and 15.50 fF at code 0 and the fourth
+(0.5 um per pair on every bit) 13.45, 13.75 and 13.60 fF. The first cut's steps were off by up to 1.4 LSB. On the second drawn bank (18.27 fF at
 code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted wiring capacitor
 removed 8.88 fF. The rest was wiring: the legs' TopMetal1 strap and Metal4 rail (3.9 fF of code 0),
 the middle nodes' straps and buses (2.9 fF) and each switch's own Metal1 from drain to source
@@ -194,9 +193,19 @@ scaled, Q 124, 89 and 132 at worst over codes 0 to 11). A lighter code 0 and tha
 had from switch width, so the kept bank takes the lighter code 0. Its Q is 89 or more over codes 0
 to 4 at every corner and falls to 61 at code 7 at slow_cold.
 
-Moving the off ties' stacks outside the tie_well well, on a Metal2 rail, shortened the TopMetal1
-fingers but raised the legs' wiring to vss from 3.18 to 3.83 fF a side, so it was dropped. The
-dummy units cost only 0.18 fF a side on the legs.
+A middle way does not meet either aim. Bits 0 to 3 at 0.6 um per pair with bit 4 at 0.39 um per
+pair give a worst Q over codes 0 to 11 of 89 at typ and 103 at fast_hot but 63 at slow_cold, with
+code 0 at 12.50, 12.76 and 12.70 fF (extracted netlist with the switches scaled).
+
+Trials on the legs' wiring that we dropped:
+
+- Moving the off ties' stacks outside the tie_well well, on a Metal2 rail, shortened the TopMetal1
+  fingers but raised the legs' wiring to vss from 3.18 to 3.83 fF a side.
+- Joining the off ties of one side on a Metal2 line with a single stack to the strap left code 0
+  where it was and put the 3 to 4 step at 0.49 LSB at typ and 0.71 LSB at fast_hot, because the
+  fingers' coupling to the middle nodes of bits 0 and 1 is part of their step.
+- Narrowing the strap to one column over the gaps between the islands moved code 0 by 0.01 fF.
+- The dummy units cost only 0.18 fF a side on the legs.
 
 ### Dummy units and centroids
 
