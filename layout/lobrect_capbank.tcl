@@ -132,7 +132,7 @@ foreach b {4 3 2 1 0} {
 # Metal5 island of units 0.6 um apart, and islands of two bits are 0.6 um apart. One TopMetal1
 # strap per leg runs over the islands, so it sees almost no substrate.
 set unit 1.145
-set unit0 1.27      ;# LSB unit, larger to make up for its share of the middle-node wiring
+set unit0 1.3       ;# LSB unit, larger to make up for its share of the middle-node wiring
 set uC1 8.6; set uC2 10.345
 set same 1.745
 set nrow {4 8 3 4 2 2 1 1 0 1}

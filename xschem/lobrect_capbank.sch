@@ -42,13 +42,13 @@ C {lab_pin.sym} 1120 100 0 1 {name=l22 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 70 0 1 {name=l23 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 130 0 1 {name=l24 sig_type=std_logic lab=mn0}
 T {off ties, 0.9 um gate to meet the tie rule at fast_hot} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=mp0}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=mn0}
-T {1.27 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
+T {1.3 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
 and its own strap, so a plain unit gave a step 15 to 25 % short on the extraction.
 Top plate on the leg, so the Metal5 bottom plate loads the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
@@ -216,8 +216,8 @@ L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
 T {Switch width trades Q against the code-0 load. Bits 0 to 3 have 0.5 um a unit pair. Bit 4 has
 0.3 um a pair, which leaves each of its pairs 5 to 9 % heavier in step than a pair of the lower bits,
 so it has 15 pairs and its step still lands within 0.4 LSB of 16 LSB at every corner. The extraction gives
-11.87 fF at code 0 and a 26.4 fF range at typ. Q at slow_cold is 127 at code 2, 89 at code 3,
-69 at code 8, 51 at code 11 and about 30 from code 16 up. With 16 pairs at 0.5 um on bit 4 code 0 read 13.45 fF,
+11.88 fF at code 0 and a 26.4 fF range at typ. Q at slow_cold is 127 at code 2, 87 at code 3,
+69 at code 8, 50 at code 11 and about 30 from code 16 up. With 16 pairs at 0.5 um on bit 4 code 0 read 13.45 fF,
 and 0.7 um a pair on every bit gave 15.5 fF.
 Each finger has one contact a side, with the rfp-side via below it and the rfn-side via above,
 so the two sides face each other over little more than the contact. Contacts over half of each
@@ -233,11 +233,11 @@ middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), whic
 meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy
 as their units, so their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives
 0.9 MOhm.
-Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 73, 109, 84, 189
+Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 76, 108, 84, 189
 and 397 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.
 One per two units cost 0.9 fF more at code 0. On the bank with 16 pairs on bit 4, one on every bit
 saved another 0.4 fF but put the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB with
-these ties. Here that step is +0.41 LSB.} 0 3800 0 0 0.2 0.2 {}
+these ties. Here that step is +0.35 LSB.} 0 3800 0 0 0.2 0.2 {}

@@ -99,7 +99,7 @@ pair, and bit 4 has 15 pairs with 0.3 um per pair (below). Switches are repeated
 2.0 um with no shared diffusion and one contact a side, so the off-state load of each of bits 0 to 3
 scales with the bit. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1, 1, 2 and 4 per side for bits 0
 to 4, and off ties (minimum hv PMOS from the middle node to its leg) one a side on every bit. The
-units are 1.145 um squares (a 1.14 um square is below the MIM.f area). Bit 0's unit is 1.27 um
+units are 1.145 um squares (a 1.14 um square is below the MIM.f area). Bit 0's unit is 1.3 um
 because it carries a whole tie set, and the off ties of bits 0 and 1 are 0.9 um long.
 
 The off ties' well sits on tie_well, held at 2/3 of vout by three equal lv PMOS diodes (0.15/4 um,
@@ -118,11 +118,11 @@ bank's capacitance (the drop when its units are taken out) over the conductance 
 
 | Bit | Branch C, fast_hot | Branch Q, fast_hot | Branch Q, typ / slow_cold |
 |---|---|---|---|
-| 0 | 0.44 fF | 73 | 298 / 315 |
-| 1 | 0.52 fF | 109 | 332 / 334 |
-| 2 | 0.87 fF | 84 | 664 / 816 |
+| 0 | 0.45 fF | 76 | 305 / 320 |
+| 1 | 0.52 fF | 108 | 330 / 332 |
+| 2 | 0.87 fF | 84 | 663 / 814 |
 | 3 | 1.72 fF | 189 | 1362 / 1619 |
-| 4 | 2.62 fF | 397 | 2134 / 2335 |
+| 4 | 2.62 fF | 397 | 2134 / 2334 |
 
 With a 0.45 um gate, bit 1 read 35 at fast_hot, on the fourth bank and on the fifth, so its ties
 now have the 0.9 um gate of bit 0. That cost 0.01 fF at code 0.
@@ -146,12 +146,14 @@ Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lob
 
 | Corner | Code 0 | Range | Worst step | Q at codes 0 / 2 / 4 / 8 / 11 / 16 / 31 |
 |---|---|---|---|---|
-| typ | 11.87 fF | 26.4 fF | 0.22 LSB | 1739 / 182 / 137 / 97 / 72 / 46 / 42 |
-| slow_cold | 12.11 fF | 29.1 fF | 0.22 LSB | 1883 / 127 / 98 / 69 / 51 / 32 / 30 |
-| fast_hot | 12.12 fF | 23.2 fF | 0.42 LSB | 330 / 159 / 142 / 109 / 87 / 57 / 54 |
+| typ | 11.88 fF | 26.4 fF | 0.27 LSB | 1739 / 181 / 137 / 97 / 72 / 46 / 42 |
+| slow_cold | 12.12 fF | 29.2 fF | 0.27 LSB | 1881 / 127 / 98 / 69 / 50 / 32 / 30 |
+| fast_hot | 12.13 fF | 23.2 fF | 0.35 LSB | 331 / 159 / 142 / 109 / 86 / 57 / 53 |
 
-The worst step at fast_hot is the one from 7 to 8, with the one from 15 to 16 at 0.33 LSB. The cell
-is 1015.9 um2 with 71.0 fF of extracted wiring (`signoff run signoff/lobrect_capbank.toml`). The
+The worst step at fast_hot is the one from 7 to 8, with the one from 15 to 16 at 0.27 LSB. Bit 0's
+unit went from 1.27 to 1.3 um for that, since the 7 to 8 step read 0.42 LSB at fast_hot with the
+smaller unit. The cell is 1016.6 um2 with 71.1 fF of extracted wiring
+(`signoff run signoff/lobrect_capbank.toml`). The
 third bank (0.7 um per pair on every bit) read 15.51, 15.93 and 15.50 fF at code 0 and the fourth
 (0.5 um per pair on every bit) 13.45, 13.75 and 13.60 fF. The first cut's steps were off by up to 1.4 LSB. On the second drawn bank (18.27 fF at
 code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted wiring capacitor
@@ -181,7 +183,7 @@ deck on that layout's extraction, with the switch contacts still over half of ea
 | 4.5 um (0.3 um per pair, kept) | 12.16 / 12.39 fF | -0.06 / -0.13 / +0.42 LSB |
 | 5.4 um (0.36 um per pair) | 12.45 / 12.64 fF | -0.36 / not run / +0.05 LSB |
 
-With 15 pairs and one contact a side the bank is 1.58, 1.64 and 1.48 fF lighter at code 0 than the
+With 15 pairs and one contact a side the bank is 1.57, 1.63 and 1.47 fF lighter at code 0 than the
 fourth bank (typ, slow_cold, fast_hot), and 6 % smaller. Q from code 16 up falls to 42, 30 and 53
 at worst, against 59 or more on the third bank.
 
@@ -190,7 +192,7 @@ either (77, 54 and 91 at code 11). Slow_cold sets it: bits 0 to 3 need about 0.8
 pair, and bit 4 then needs about 0.48 um per pair to keep the 15 to 16 step, which puts code 0 at
 13.82, 14.16 and 13.91 fF (the extracted netlist of the 4.5 um row above with the switches
 scaled, Q 124, 89 and 132 at worst over codes 0 to 11). A lighter code 0 and that Q cannot both be
-had from switch width, so the kept bank takes the lighter code 0. Its Q is 89 or more over codes 0
+had from switch width, so the kept bank takes the lighter code 0. Its Q is 87 or more over codes 0
 to 4 at every corner and falls to 61 at code 7 at slow_cold.
 
 A middle way does not meet either aim. Bits 0 to 3 at 0.6 um per pair with bit 4 at 0.39 um per
@@ -271,8 +273,8 @@ fixed part for the best code to sit two or three codes clear of code 0 at slow_c
 rectifier's drawn Cp is 4.2 fF above its schematic, with an estimated floor near 10.5 fF (drawn
 rectifier, above).
 
-The fifth bank (bit 4 on 15 pairs, cap bank above) is 1.58, 1.64 and 1.48 fF lighter at code 0 than
-the fourth below, or 1.9, 1.7 and 2.0 of its codes (typ, slow_cold, fast_hot). Shifting the fourth
+The fifth bank (bit 4 on 15 pairs, cap bank above) is 1.57, 1.63 and 1.47 fF lighter at code 0 than
+the fourth below, or 1.8, 1.7 and 2.0 of its codes (typ, slow_cold, fast_hot). Shifting the fourth
 bank's best codes by that much puts the best code near 1.8, 0.7 and 2.4. This is an estimate: the
 trim table, S11 and the stress rows have not been run on the fifth bank.
 
