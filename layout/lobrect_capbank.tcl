@@ -259,7 +259,8 @@ proc bands_half {} {
                 lappend gA $yg
             } else {
                 # The ties of bits 0 and 1 have a 0.9 um gate for the tie rule and sit 0.225 um
-                # further out, so their inner contact and the well edge stay where the others have them.
+                # further out, so their inner contact and the well edge stay where the others
+                # have them.
                 if {$b <= 1} {
                     set ug [expr {$uB+0.225}]; set uo [expr {$ug+0.51}]
                     dev HPL MT$nm$b\_$n [X $ug] $yo
@@ -329,7 +330,7 @@ proc switches {} {
                 set ut $uBus
                 set yt [expr {$s < 0 ? $ytP : $ytN}]
                 Vsw [expr {$s*0.255}] $yt
-                # Metal1 area
+                # Metal1 area on the shortest finger
                 if {$kind eq "N05"} { R metal1 [expr {$s*0.125}] [expr {$yt-0.15}] [expr {$s*0.5}] [expr {$yt+0.15}] }
                 H metal2 [expr {$s*0.255}] [expr {$s*$ut}] $yt
                 lappend ::busY($s,$b) $yt
