@@ -173,7 +173,7 @@ capacitance. An off pair adds Cu x / (Cu + x) and an on pair about Cu, so a pair
 Cu^2 / (Cu + x) and falls as the middle node's load x grows. A narrower bit-4 switch therefore
 makes each of its pairs heavier in step, and with 16 pairs the 15 to 16 step grows. We dropped one
 pair and sized the switch so that 15 pairs make the step: with 0.3 um per pair a bit-4 pair steps
-6, 5 and 9 % more than a pair of bits 0 to 3 at typ, slow_cold and fast_hot. The spread over the
+5, 5 and 9 % more than a pair of bits 0 to 3 at typ, slow_cold and fast_hot. The spread over the
 corners sets the width, since fast_hot wants a wider switch than slow_cold. Each row is the bank
 deck on that layout's extraction, with the switch contacts still over half of each wide finger:
 
