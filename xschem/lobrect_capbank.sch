@@ -42,13 +42,13 @@ C {lab_pin.sym} 1120 100 0 1 {name=l22 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 70 0 1 {name=l23 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 130 0 1 {name=l24 sig_type=std_logic lab=mn0}
 T {off ties, 0.9 um gate to meet the tie rule at fast_hot} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CP0 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=mp0}
-C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.27e-6 l=1.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CN0 model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l27 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 230 0 0 {name=l28 sig_type=std_logic lab=mn0}
-T {1.27 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
+T {1.3 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
 and its own strap, so a plain unit gave a step 15 to 25 % short on the extraction.
 Top plate on the leg, so the Metal5 bottom plate loads the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
@@ -69,17 +69,17 @@ C {lab_pin.sym} 720 700 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 670 0 1 {name=l39 sig_type=std_logic lab=mn1}
 C {lab_pin.sym} 720 730 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {on ties, minimum} 540 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=MTP1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=MTP1 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 700 0 0 {name=l41 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 920 700 0 1 {name=l42 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 920 670 0 1 {name=l43 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 920 730 0 1 {name=l44 sig_type=std_logic lab=mp1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 700 0 0 {name=MTN1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 700 0 0 {name=MTN1 l=0.9u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 700 0 0 {name=l45 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 1120 700 0 1 {name=l46 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 670 0 1 {name=l47 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 730 0 1 {name=l48 sig_type=std_logic lab=mn1}
-T {off ties, minimum hv} 940 740 0 0 0.2 0.2 {}
+T {off ties, 0.9 um gate to meet the tie rule at fast_hot} 940 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CP1[1:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l49 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 630 0 0 {name=l50 sig_type=std_logic lab=mp1}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[3:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 120 2530 0 1 {name=l104 sig_type=std_logic lab=mn4}
-T {switch, 0.5 um a unit pair, one 2.0 um finger per four units} 140 2540 0 0 0.2 0.2 {}
+T {switch, 0.3 um a unit pair, three 1.5 um fingers} 140 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l105 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 520 2500 0 1 {name=l106 sig_type=std_logic lab=vss}
@@ -188,13 +188,13 @@ C {lab_pin.sym} 1120 2500 0 1 {name=l118 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 2470 0 1 {name=l119 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 2530 0 1 {name=l120 sig_type=std_logic lab=mn4}
 T {off ties, minimum hv, one a side: every tie adds a TopVia1 stack on the leg} 940 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[14:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
-C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[15:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[14:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=mn4}
-T {minimum units} 1440 2500 0 0 0.2 0.2 {}
+T {minimum units, 15 pairs} 1440 2500 0 0 0.2 0.2 {}
 T {TIE WELL} 0 2920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3100 0 0 {name=MD1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3100 0 0 {name=l125 sig_type=std_logic lab=tie_well}
@@ -213,23 +213,31 @@ C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
-T {Switch width trades Q against the code-0 load. At 0.5 um a unit pair the extraction gives 13.45 fF
-at code 0 and a 26.0 fF range at typ. At slow_cold Q is 99 or more up to code 4 and 75 at code 8.
-The trim lands on the lowest codes, where the bank carries little of the match's current. Its loss
-share Qnet (Con / Ctotal) / Qbank, with Con taken as C(code) - C(0), is 0.5 % at code 2 and 3.6 %
-at code 8, slow_cold. 0.7 um a pair gave 15.5 fF at code 0.
-Contacts cover half of each wide finger, so the two sides face each other over half its width.
-Fingers stop at 2.0 um and every device is repeated rather than widened, so each bit has the
-same switch load per unit and the steps stay binary.} 0 3300 0 0 0.2 0.2 {}
+T {Switch width trades Q against the code-0 load. Bits 0 to 3 have 0.5 um a unit pair. Bit 4 has
+0.3 um a pair, which leaves each of its pairs 5 to 9 % heavier in step than a pair of the lower bits,
+so it has 15 pairs and its step still lands within 0.4 LSB of 16 LSB at every corner. The extraction gives
+11.88 fF at code 0 and a 26.4 fF range at typ. Q at slow_cold is 127 at code 2, 87 at code 3,
+69 at code 8, 50 at code 11 and about 30 from code 16 up. With 16 pairs at 0.5 um on bit 4 code 0 read 13.45 fF,
+and 0.7 um a pair on every bit gave 15.5 fF.
+Each finger has one contact a side, with the rfp-side via below it and the rfn-side via above,
+so the two sides face each other over little more than the contact. Contacts over half of each
+wide finger cost 0.3 fF at code 0. One contact adds about 25 Ohm to a 2.0 um finger (1.0 kOhm at
+slow_cold), which the models do not see.
+Fingers stop at 2.0 um and every device is repeated rather than widened, so bits 0 to 3 have the
+same switch load per unit and their steps stay binary.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
 0.04 pA at slow_cold and the operating point falls back to a transient start. At 2/3 of vout
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
 A tie runs across its unit, so an off bit's branch has Q = w R Cu (Cu + x) / x, where x is the
 middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), which every bit
-meets at every corner. Bit 0 needs the most, 1.27 MOhm at fast_hot, because its middle node is
-as heavy as its unit, so its tie has a 0.9 um gate (4.3 MOhm) where a 0.45 um one gave 0.9 MOhm.
+meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy
+as their units, so their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives
+0.9 MOhm.
+Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 76, 108, 84, 189
+and 397 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.
-One per two units cost 0.9 fF more at code 0. One on every bit saved another 0.4 fF but put
-the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB here.} 0 3800 0 0 0.2 0.2 {}
+One per two units cost 0.9 fF more at code 0. On the bank with 16 pairs on bit 4, one on every bit
+saved another 0.4 fF but put the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB with
+these ties. Here that step is +0.35 LSB.} 0 3800 0 0 0.2 0.2 {}
