@@ -142,8 +142,9 @@ characterisation and are still open.
        at typ, +1.4 LSB at the MSB, because each bit's ties are the same whatever its size. Q is
        78.8 at code 13, slow_cold.
      - degrades trim and efficiency
-     - Ties scaled with the bit; every step within half an LSB at each corner; bank Q of 80 at
-       the trimmed code (the bank's own configuration).
+     - Ties scaled with the bit, and bit 4 drawn as 15 unit pairs on a narrower switch, whose
+       pairs step 5 to 9 % more than the others, so that its step stays 16 LSB. Every step within
+       half an LSB at each corner; bank Q of 80 at the trimmed code (the bank's own configuration).
      - bank bench (dnl_max_lsb, q_trim); row bank_q of lobrect_capbank
    * - R16
      - The rectifier and limiter leaves held six cparasitic well estimates that no drawn device

@@ -60,20 +60,20 @@ substrate, 0.7 nA for both against 38.8 uA delivered.
 MN1/MN2 and MP1/MP2 are each a cross-quad of single fingers (half width each, merged by LVS) with
 a shorted dummy at each row end, and the rest is drawn once and mirrored about the centre, rfp on the
 left and rfn on the right. Each coupling cap sits on its own bottom-plate leg's side, so no leg
-crosses the block, and its top plate reaches the far switch gate on a thin Metal5 line. DF3 and DF4
-sit in the vout well of DF1, DF2 and MBP, so the only wells that float are DP's, on the PMOS gates.
-The cell is 142.7 um2 with 23.3 fF of extracted wiring.
+crosses the block, and its top plate reaches the far switch gate on a thin Metal5 line. The cell is
+143.0 um2 with 23.2 fF of extracted wiring.
 
 | Figure | Schematic | Extraction |
 |---|---|---|
-| rectifier_drive efficiency, typ / slow_cold / fast_hot | 68.6 / 70.4 / 65.7 % | 69.0 / 69.1 / 68.5 % |
-| worst lv terminal voltage at -15 dBm, typ | 1.207 V | 1.218 V |
-| rectifier_z at -17 dBm, typ: Rp / Cp | 54.3 kOhm / 8.01 fF | 63.45 kOhm / 11.59 fF |
-| no-RF current from 1.0 V, typ | 0.76 nA | not run on this cut (0.99 nA on the last) |
+| rectifier_drive efficiency, typ / slow_cold / fast_hot | 68.6 / 70.4 / 65.7 % | 68.9 / 69.0 / 68.4 % |
+| worst lv terminal voltage at -15 dBm, typ | 1.207 V | 1.215 V |
+| rectifier_z at -17 dBm, typ: Rp / Cp | 54.3 kOhm / 8.01 fF | 63.43 kOhm / 12.84 fF |
+| no-RF current from 1.0 V, typ | 0.76 nA | 0.99 nA (MBP at minimum, not run again) |
 
-The schematic column is from the cut with the leg wells and minimum MBP. Extraction figures come from `signoff run signoff/lobrect_rectifier.toml` and `signoff sim
-signoff/lobrect.toml rectifier_z --corner typ`. The block benches tune their bench-side tank to the
-cell's own Cp after 600 cycles, because a tank fixed at the schematic's Cp detuned the extraction to
+The schematic column is from the cell with MBP at its minimum width and was not run again. The
+extraction column comes from `signoff run signoff/lobrect_rectifier.toml` and `signoff sim
+signoff/lobrect.toml rectifier_z --corner typ` on the cell of commit a8f9d0f. The block benches
+tune their bench-side tank to the cell's own Cp after 600 cycles, because a tank fixed at the schematic's Cp detuned the extraction to
 43.5 %, and in the macro the trim does that tuning.
 
 The extracted Cp is 4.2 fF above the schematic's. Removing groups of extracted capacitors and
@@ -88,41 +88,41 @@ left sits in the quads and the plates, and we estimate about 10.5 fF as the floo
 With the lighter bank the better match put the worst lv voltage at -15 dBm on 100 kOhm at 1.502 V
 at typ and 1.517 V at slow_cold, MP1 from gate to drain: gp1 peaked about 0.12 V above vout while
 rfp dipped about 0.15 V below vss. MBP holds gp1 at vout in that half cycle, so a wider MBP lowers
-the peak, but its gate sits on the leg and each um costs the match's budget B (what the bank and
-wiring must supply, C_total(Rp) - Cp from tools/match.py's l_match at typ). Function bench, row
-stress_function, code 0 and the coils of benches/coils.inc:
+the peak. Its gate sits on the leg, though, so each um costs the match's budget B, the part that
+the bank and wiring must supply (C_total(Rp) - Cp, from tools/match.py's l_match at typ). Function
+bench, row stress_function:
 
-| Cut | Stress typ / slow_cold | Output typ / slow_cold |
+| Cell | Stress typ / slow_cold | Output typ / slow_cold |
 |---|---|---|
-| earlier cell, MBP 0.15 um | 1.502 / 1.517 V | |
-| earlier cell, MBP 0.3 um (a copy of its extraction) | 1.488 V / not run | 1.249 V |
-| earlier cell, MBP 0.3 um, CP 2.5 um (a copy) | 1.489 V / not run | 1.262 V |
-| earlier cell, MBP 0.6 um (a copy) | 1.452 / 1.464 V | 1.244 / 1.250 V |
-| earlier cell, MBP 0.7 um (a copy) | 1.442 / 1.452 V | 1.241 / 1.244 V |
-| kept cell, MBP 0.6 um | 1.459 / 1.481 V | 1.248 / 1.264 V |
-| kept cell, MBP 0.8 um | 1.447 / 1.463 V | 1.249 / 1.260 V |
+| MBP 0.15 um, fourth bank, code 0 | 1.502 / 1.517 V | 1.250 / 1.268 V |
+| MBP 0.3 um (a copy of that extraction) | 1.488 V / not run | 1.249 V |
+| MBP 0.3 um, CP 2.5 um (a copy) | 1.489 V / not run | 1.262 V |
+| MBP 0.6 um (a copy) | 1.452 / 1.464 V | 1.244 / 1.250 V |
+| MBP 0.7 um (a copy) | 1.442 / 1.452 V | 1.241 / 1.244 V |
+| MBP 0.6 um, DF3 and DF4 in the vout well | 1.459 / 1.481 V | 1.248 / 1.264 V |
+| MBP 0.8 um, DF3 and DF4 in the vout well | 1.447 / 1.463 V | 1.249 / 1.260 V |
+| MBP 0.8 um (kept), fifth bank, trimmed codes | STRESS_KEPT | VOUT_KEPT |
 
-A smaller CP did nothing for the peak. In the kept cell 0.6 um was not enough at slow_cold: its Cp
-fell by 0.8 fF, about one code, which brought code 0 to the slow_cold optimum (code -1.0 before)
-and the output up by 14 mV. MBP is 0.8 um.
+A smaller CP did nothing for the peak. The stress rises with the power that reaches the legs, so
+0.6 um, which held 1.464 V with code 0 below the slow_cold optimum, read 1.481 V once the match got
+closer to it. MBP is 0.8 um. The last row comes from the sign-off run (README, Results).
 
-B at typ, from `signoff sim signoff/lobrect.toml rectifier_z --corner typ` on each cut:
+B from `signoff sim signoff/lobrect.toml rectifier_z --corner typ` on each cell:
 
-| Cut | Rp | Cp | B |
+| Cell | Rp | Cp | B |
 |---|---|---|---|
-| earlier cell | 61.93 kOhm | 12.16 fF | 15.71 fF |
-| MBP 0.6 um, its drain riser off the M5 joining the plates to the trunk | 62.73 kOhm | 12.62 fF | 15.10 fF |
+| MBP 0.15 um | 61.93 kOhm | 12.16 fF | 15.71 fF |
+| MBP 0.6 um, its drain riser off the M5 that joins the plates to the trunk | 62.73 kOhm | 12.62 fF | 15.10 fF |
 | and DF3, DF4 in the vout well | 62.77 kOhm | 11.37 fF | 16.34 fF |
-| and MBP 0.8 um (kept) | 63.45 kOhm | 11.59 fF | 15.99 fF |
+| and MBP 0.8 um | 63.45 kOhm | 11.59 fF | 15.99 fF |
+| MBP 0.8 um with DF3 and DF4 in their own wells (kept) | 63.43 kOhm | 12.84 fF | 14.75 fF |
 
-The floating wells were the largest single loads. Left out of a copy of the rectifier_z deck, DF3's
+The floating wells are the largest single loads. Left out of a copy of the rectifier_z deck, DF3's
 and DF4's junctions (2.9 fF at 0 V on each leg, mostly sidewall) were worth 1.27 fF of B and DP1's
-and DP2's 1.0 fF. DF3 and DF4 conduct only when a leg falls a threshold below vss, and in steady
-state the legs dip about 0.15 V, so their wells moved to vout at the cost of body effect in that
-diode. From a discharged output at -15 dBm this cut reaches 0.9 V in 0.68 us at typ and 0.62 us at
-fast_hot (`signoff sim signoff/lobrect.toml startup --corner typ,fast_hot --samples 0`); slow_cold
-and the start-up below -17 dBm were not run on it. DP's well sets the clamp (its source junction
-conducts beside the channel) and stays on its gate.
+and DP2's 1.0 fF. Every diode of the rectifier keeps its bulk on its own gate-side terminal in a well
+of its own (self body bias), which is what sets the feed-forward and clamp currents, so DF3 and DF4
+went back to their own wells on the legs and the 1.24 fF they cost stays in the fixed part. Shrinking
+DP's wells saves only about 0.05 fF.
 
 The wiring was cut into pieces by leaving out single vias, to see which piece couples to which
 (extraction only). The largest gate-to-own-leg couplings are the bias devices' drains and lines,
@@ -145,9 +145,10 @@ earlier cell's 1.61 fF gate to own leg and 1.64 fF between opposite gates:
 
 `make coils` takes the series coils from the rectifier_z bench at typ. On the schematic (Rp 55.04
 kOhm, Cp 8.17 fF) it gave 0.5262 uH per leg and a load Q of 9.14, with 21.19 fF for the bank and
-wiring to supply. On the extraction (Rp 61.93 kOhm, Cp 12.16 fF) it gives 0.5551 uH, load Q 9.76 and
-27.88 fF in all, of which the bank and the wiring must supply 15.71 fF. benches/coils.inc holds the
-extracted values.
+wiring to supply. On the extraction of the kept cell (Rp 63.43 kOhm, Cp 12.84 fF) it gives 0.5611
+uH, load Q 9.89 and 27.59 fF in all, of which the bank and the wiring must supply 14.75 fF. With MBP
+at its minimum width the extraction gave 0.5551 uH and 15.71 fF. benches/coils.inc holds the kept
+cell's values.
 
 An earlier cut biased the gates through long hv diodes between opposite gates (DB1, DB2) and kept
 the coupling ratio low (1.6 um caps). It gave 65.8 % at typ and 1.29 V of stress, but its Rp at
@@ -300,46 +301,52 @@ Both stay on the pending list (capbank_matching).
 ## Fixed capacitance of the match
 
 The match's whole shunt capacitance is set by the rectifier's Rp and the balun (about
-1/(w sqrt(Rp Rs)), 27.9 fF on the extraction). The plan gave its fixed part 16 fF (rectifier 9 fF,
+1/(w sqrt(Rp Rs)), 27.6 fF on the extraction). The plan gave its fixed part 16 fF (rectifier 9 fF,
 bank at code 0 5 fF, wiring 2 fF) so that the nominal code would sit between 8 and 23. Drawn and
-extracted, the fixed part is 29.2 fF at typ: the rectifier's Cp 12.16 fF, the bank at code 0
-15.51 fF and 1.5 fF of top-level wiring. The bank and the wiring must supply 15.71 fF, so the
-tester's best code lies below code 0 at every corner and the trim keeps code 0 (trim codes on the
-extraction, below).
+extracted, the fixed part is 26.2 fF at typ: the rectifier's Cp 12.84 fF, the bank at code 0
+11.88 fF and 1.5 fF of top-level wiring. With the coils of benches/coils.inc the capacitance that
+resonates them against the rectifier's Rp is 27.59, 27.61 and 27.56 fF at typ, slow_cold and
+fast_hot (Rp 63.43, 65.91 and 60.56 kOhm, Cp 12.84, 12.86 and 12.82 fF, from `signoff sim
+signoff/lobrect.toml rectifier_z --corner CORNER`), so the bank and the wiring must supply 14.75 fF
+at every corner.
 
-| Layouts | Rectifier Cp | Bank at code 0 | Fixed part | S11 at code 0, typ / slow_cold / fast_hot |
+| Layouts | Rectifier Cp | Bank at code 0 | Fixed part | S11, typ / slow_cold / fast_hot |
 |---|---|---|---|---|
 | schematic, first cut | 8.17 fF | 8.36 fF | 18.0 fF | |
 | schematic, binary bank without the fixed pair | 8.01 fF | 9.72 fF | 19.2 fF | |
 | first (sheets and a dummy ring on the legs) | 13.41 fF | 23.51 fF | 38.4 fF | |
-| second | 12.16 fF | 18.27 fF | 31.9 fF | -6.8 / -6.0 / -7.7 dB |
-| third (kept) | 12.16 fF | 15.51 fF | 29.2 fF | -14.9 / -12.6 / -17.8 dB |
+| second | 12.16 fF | 18.27 fF | 31.9 fF | -6.8 / -6.0 / -7.7 dB at code 0 |
+| third | 12.16 fF | 15.51 fF | 29.2 fF | -14.9 / -12.6 / -17.8 dB at code 0 |
+| fourth bank | 12.16 fF | 13.45 fF | 27.1 fF | -24.1 / -36.6 / -19.0 dB at code 0 |
+| fifth bank, MBP 0.8 um (kept) | 12.84 fF | 11.88 fF | 26.2 fF | S11_KEPT at the trimmed codes |
 
 S11 at -17 dBm comes from `signoff sim signoff/lobrect.toml match --corner CORNER --at code=0` on
-the second layouts and from the sign-off run on the third (README, Results). With the third bank
-S11 holds at every corner at code 0, and the output at typ falls by 30 mV from code 0 to code 1.
-The trim, though, has no range left below its kept code:
-the coils at +10 % or the cmim at +10 % move the optimum further below code 0, where no code
-reaches it. This stays on the pending list (trim_range).
+the second layouts and from the sign-off runs on the others (the fourth from `.ci/run` on 54b30b2,
+the kept one from the README's run).
 
-With the coils of benches/coils.inc, the capacitance that resonates them against the rectifier's
-Rp is 27.88, 27.90 and 27.84 fF at typ, slow_cold and fast_hot (Rp 61.93, 64.68 and 58.33 kOhm, Cp
-12.16, 12.23 and 12.10 fF, from `signoff sim signoff/lobrect.toml rectifier_z --corner CORNER`), so
-the bank and the wiring must supply about 15.7 fF at every corner.
+The bank's off-state load is the larger part of the fixed capacitance. Each off unit pair adds
+about 0.3 fF through its switch's junctions and ties, so 31 pairs gave about 9 fF even with no
+wiring (8.88 fF measured on the second bank with every extracted wiring capacitor removed), and the
+wiring of the bands of switches and ties adds the rest. On the rectifier, DF3's and DF4's wells
+cost 1.24 fF of B and MBP's 0.8 um another 0.96 fF (drawn rectifier, above).
 
-The bank's off-state load is the larger part. Each off unit pair adds about 0.3 fF through its
-switch's junctions and ties, so 31 pairs give about 9 fF even with no wiring (8.88 fF measured on
-the second bank with every extracted wiring capacitor removed), and the wiring of the bands of
-switches and ties adds the rest. The lighter bank below shows that 2.1 fF off code 0 brings the
-best output only to about code 0 at typ and code -1 at slow_cold, so about 3 fF more must leave the
-fixed part for the best code to sit two or three codes clear of code 0 at slow_cold. The
-rectifier's drawn Cp is 4.2 fF above its schematic, with an estimated floor near 10.5 fF (drawn
-rectifier, above).
+The fifth bank took 1.57 fF off code 0 at typ, but MBP took 0.96 fF out of B for the stress row, so
+the tester's best code moved up by less than one code. The trim keeps code 0 at typ and slow_cold
+and code 1 at fast_hot (trim codes on the extraction, below). A parabola through codes 0, 1 and 2
+puts the best output at code 0.2, -1.2 and 0.8. The coils at +10 % or the cmim at +10 % move the
+optimum further below code 0, where no code reaches it, so the trim has no range left at slow_cold.
+This stays on the pending list (trim_range), with three attempts made:
 
-The fifth bank (bit 4 on 15 pairs, cap bank above) is 1.57, 1.63 and 1.47 fF lighter at code 0 than
-the fourth below, or 1.8, 1.7 and 2.0 of its codes (typ, slow_cold, fast_hot). Shifting the fourth
-bank's best codes by that much puts the best code near 1.8, 0.7 and 2.4. This is an estimate: the
-trim table, S11 and the stress rows have not been run on the fifth bank.
+| Attempt | Change | Best code from the parabola, typ / slow_cold / fast_hot |
+|---|---|---|
+| 1 | third bank, one off tie a side and contacts over half of each finger (15.51 fF at code 0) | below 0 at every corner (codes 0 and 1 read 0.968 / 0.938, 0.957 / 0.908 and 0.940 / 0.926 V) |
+| 2 | fourth bank, 0.5 um of switch a pair (13.45 fF) | -0.06 / -1.0 / +0.4, broke stress_function |
+| 3 | fifth bank, bit 4 on 15 pairs with 0.3 um a pair (11.88 fF), MBP 0.8 um | 0.2 / -1.2 / 0.8 |
+
+Each attempt stopped at a row that must hold. The bank's Q sets its switch width (Q at slow_cold
+falls below 80 from code 5 up on the fifth bank), the stress row sets MBP, and the self-biased wells
+of DF3 and DF4 stay. About 1.5 fF more would have to leave the fixed part for the best code at
+slow_cold to sit two codes clear of code 0.
 
 ### A lighter bank, not kept
 
@@ -488,20 +495,21 @@ coils' loss and the rectifier's Rp there make the match broad.
 
 ## Trim codes at the corners, extraction
 
-On the extracted rectifier, bank and limiter, `make trim-table START="0 0 1"` ran the same
+On the extracted rectifier, bank and limiter, `make trim-table START="1 1 1"` ran the same
 procedure (benches/trim_table.inc holds its output):
 
 | Corner | Code kept | Outputs of the codes run |
 |---|---|---|
-| typ | 0 | 0: 0.9680, 1: 0.9379 V |
-| slow_cold | 0 | 0: 0.9566, 1: 0.9079 V |
-| fast_hot | 0 | 0: 0.9403, 1: 0.9256, 2: 0.8968 V |
+| typ | 0 | 0: 0.9871, 1: 0.9839, 2: 0.9697 V |
+| slow_cold | 0 | 0: 0.9939, 1: 0.9798, 2: 0.9574 V |
+| fast_hot | 1 | 0: 0.9495, 1: 0.9518, 2: 0.9462 V |
 
-Every corner keeps code 0, the end of the range: the output falls with each code up, so the
-tester's best lies below the bank (see the fixed capacitance of the match, above). The trim row
-compares code 0 with its one neighbour, code 1, and so passes; by the trim procedure's rule a code
-at either end of the range is a miss (pending: trim_range). S11 at code 0 still holds at every
-corner (README, Results).
+At fast_hot the kept code beats both neighbours. At typ and slow_cold the output falls from code 0
+up, so the tester's best lies at or below code 0 (see the fixed capacitance of the match, above).
+The trim row compares code 0 with its one neighbour, code 1, and so passes there, but by the trim
+procedure's rule a code at either end of the range is a miss (pending: trim_range). With the third
+bank the same procedure (`make trim-table START="0 0 1"`) kept code 0 at every corner, with 0.9680,
+0.9566 and 0.9403 V.
 
 ## Start-up with the code pins held low
 
