@@ -86,12 +86,11 @@ C {lab_pin.sym} 820 600 0 1 {name=l32 sig_type=std_logic lab=vout}
 T {Mirror of MBN1, but 0.8 um: it must
 hold gp1's peak at vout while rfp dips
 below vss. At -15 dBm on 100 kOhm MP1's
-gate to drain read 1.46 / 1.48 V (typ /
-slow_cold) at 0.6 um and 1.45 / 1.46 V
-at 0.8 um; the minimum device gave
-1.50 V in the earlier cell. Its gate is
-on the leg, so it is no wider. A resistor
-to vout gave 1.6 V with less drive.} 910 550 0 0 0.2 0.2 {}
+gate to drain reads 1.45 / 1.46 V (typ /
+slow_cold, trimmed); the minimum device
+gave 1.50 / 1.52 V with the earlier bank
+and 0.6 um 1.48 V at slow_cold. Its gate
+is on the leg, so it is no wider.} 910 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MBN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 600 0 0 {name=l33 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1420 570 0 1 {name=l34 sig_type=std_logic lab=gn2}

@@ -50,43 +50,45 @@ gate drive while the output is still low. The match and trim testbenches drive t
 Every figure below is from the extraction: the rectifier, the bank and the limiter as drawn and
 extracted, their floating wells beside them, the storage capacitor and the top level's wire loads
 from the schematic. They come from the `signoff run signoff/lobrect.toml` that `.ci/run` made in a
-clean clone of commit ab69f85, with an empty HOME; it ends SIGNOFF OPEN, every failure on the
+clean clone of commit 5f0d1db, with an empty HOME; it ends SIGNOFF OPEN, every failure on the
 pending list. The sign-off table labels these rows "on the schematic" because the
 storage capacitor has no layout; each run's cells.spice holds the three extracted cells. "Typical" is
 the typ corner; "worst" is the worst of typ, slow_cold and fast_hot (the mismatch row: worst of
-eight fixed seeds at typ). Each corner runs its own trim code from benches/trim_table.inc, which is
-code 0 at all three. A row marked "no" is on the pending list, signoff/pending, with its reason.
+eight fixed seeds at typ). Each corner runs its own trim code from benches/trim_table.inc: code 0
+at typ and slow_cold, code 1 at fast_hot. A row marked "no" is on the pending list, signoff/pending,
+with its reason.
 
 | Row | Limit | Typical | Worst (corner) | Met | Source |
 |---|---|---|---|---|---|
-| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.202 V | | yes | extraction |
-| function: the same at every corner | at least 1.0 V | 1.202 V | 1.120 V (fast_hot) | yes | extraction |
-| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 15.39 uA | 14.34 uA (fast_hot) | yes | extraction |
-| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 15.30 uA (seed 8) | yes | extraction |
-| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 48.2 % (at -16 dBm) | 45.5 % (fast_hot, at -14 dBm) | yes | extraction |
-| s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -14.95 dB | -12.60 dB (slow_cold) | yes | extraction |
-| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.658 V | 1.829 V (slow_cold) | no | extraction |
-| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.26 mV | 20.33 mV (fast_hot) | yes | extraction |
-| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.22 nA | | yes | extraction |
-| trim: chosen code over its better neighbour | at least 0 mV | +30.0 mV | +14.7 mV (fast_hot) | yes | extraction |
+| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.252 V | | yes | extraction |
+| function: the same at every corner | at least 1.0 V | 1.252 V | 1.145 V (fast_hot) | yes | extraction |
+| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 16.06 uA | 14.96 uA (fast_hot) | yes | extraction |
+| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 16.00 uA (sample 1) | yes | extraction |
+| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 50.5 % (at -16 dBm) | 47.2 % (fast_hot, at -14 dBm) | yes | extraction |
+| s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -18.70 dB | -18.70 dB (typ) | yes | extraction |
+| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.695 V | 1.879 V (slow_cold) | no | extraction |
+| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.36 mV | 20.37 mV (fast_hot) | yes | extraction |
+| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.21 nA | | yes | extraction |
+| trim: chosen code over its better neighbour | at least 0 mV | +3.25 mV | +2.28 mV (fast_hot) | yes | extraction |
 | model_agreement | at most 3 pts | not built | | no | |
 | limiter_stability: phase margin | at least 45 deg | 115.3 deg | 106.8 deg (slow_cold) | yes | extraction |
-| startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.704 us | 0.807 us (slow_cold) | yes | extraction |
+| startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.682 us | 0.754 us (slow_cold) | yes | extraction |
 | dynamic_range (stretch, model) | at least 8 dB | not built | | no | |
-| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 9.25 uA | | no | extraction |
+| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 9.72 uA | | no | extraction |
 
 Two rows of our own hold the thin-oxide devices to 1.5 V between any two terminals. At -15 dBm the
-worst is 1.449 V at typ (met at every corner). At -10 dBm it is 2.001 V at typ and 2.172 V at
-slow_cold (not met, out of reach with the clamp: doc/attempts/), because the output sits at the
-clamp level while the legs swing below vss.
+worst is 1.463 V at slow_cold, MP1 from gate to drain (met at every corner). At -10 dBm it is
+1.952 V at typ and 2.138 V at slow_cold (not met, out of reach with the clamp: doc/attempts/),
+because the output sits at the clamp level while the legs swing below vss.
 
-The trim keeps code 0 at every corner: the tester's best code lies below the bank, because the
-drawn bank at code 0 (15.5 fF) and the rectifier's extracted Cp (12.2 fF) leave less than the
-match needs for the bank. S11 still holds at code 0, but the trim has no range left for coils or
-cmim at +10 % (pending: trim_range; doc/design_notes.md, fixed capacitance of the match). The trim
-row compares code 0 with its only neighbour, code 1. The clamp misses because the limiter's diode
-stack cannot hold the clamp and the 1.0 V leakage over the corners at once (six recorded attempts
-in doc/design_notes.md); its locked row carries out_of_reach.
+The trim keeps code 0 at typ and slow_cold and code 1 at fast_hot. At typ and slow_cold the
+tester's best code lies at or below code 0, because the drawn bank at code 0 (11.9 fF) and the
+rectifier's extracted Cp (12.8 fF) leave little of what the match needs for the bank. S11 holds
+at the kept codes, but the trim has no range left below them for coils or cmim at +10 % (pending:
+trim_range; doc/design_notes.md, fixed capacitance of the match, with three attempts). There the
+trim row compares code 0 with its only neighbour, code 1. The clamp misses because the limiter's
+diode stack cannot hold the clamp and the 1.0 V leakage over the corners at once (six recorded
+attempts in doc/design_notes.md); its locked row carries out_of_reach.
 
 doc/design_notes.md (schematic and extraction) gives each row's figure from the schematic beside
 the one above.
@@ -95,8 +97,8 @@ the one above.
 
 | Cell | Area | Extracted wiring | Matching |
 |---|---|---|---|
-| lobrect_rectifier | 142.7 um2 | 23.3 fF | MN1/MN2 and MP1/MP2 as cross-quads with end dummies, halves mirrored about the centre |
-| lobrect_capbank | 1227.6 um2 | 81.2 fF | rfp and rfn halves mirrored, one island of units per bit, dummy units at the column ends |
+| lobrect_rectifier | 143.0 um2 | 23.2 fF | MN1/MN2 and MP1/MP2 as cross-quads with end dummies, halves mirrored about the centre |
+| lobrect_capbank | 1016.6 um2 | 71.1 fF | rfp and rfn halves mirrored, one island of units per bit, dummy units at the column ends |
 | lobrect_limiter | 8229.6 um2 | 839.2 fF | the rppd as 90 straight legs of 80 um; 792 fF of the wiring sits on the legs' floating body nets |
 
 Area and wiring come from `signoff run` on each cell's own configuration (signoff/lobrect_rectifier.toml,

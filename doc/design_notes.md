@@ -101,7 +101,7 @@ bench, row stress_function:
 | MBP 0.7 um (a copy) | 1.442 / 1.452 V | 1.241 / 1.244 V |
 | MBP 0.6 um, DF3 and DF4 in the vout well | 1.459 / 1.481 V | 1.248 / 1.264 V |
 | MBP 0.8 um, DF3 and DF4 in the vout well | 1.447 / 1.463 V | 1.249 / 1.260 V |
-| MBP 0.8 um (kept), fifth bank, trimmed codes | STRESS_KEPT | VOUT_KEPT |
+| MBP 0.8 um (kept), fifth bank, trimmed codes | 1.447 / 1.463 V | 1.252 / 1.262 V |
 
 A smaller CP did nothing for the peak. The stress rises with the power that reaches the legs, so
 0.6 um, which held 1.464 V with code 0 below the slow_cold optimum, read 1.481 V once the match got
@@ -296,6 +296,8 @@ only. Neither a full dummy ring nor a common centroid fits the match:
   bit 4 by 0.1 LSB. The trim picks its code by measurement, so a static bit error moves the chosen
   code but not the match.
 
+On the kept bank the same column would move the trim's best code about 1.2 codes further below
+code 0 (1.04 fF over its 0.85 fF LSB at typ, estimated from the third bank's figure, not drawn).
 Both stay on the pending list (capbank_matching).
 
 ## Fixed capacitance of the match
@@ -318,7 +320,7 @@ at every corner.
 | second | 12.16 fF | 18.27 fF | 31.9 fF | -6.8 / -6.0 / -7.7 dB at code 0 |
 | third | 12.16 fF | 15.51 fF | 29.2 fF | -14.9 / -12.6 / -17.8 dB at code 0 |
 | fourth bank | 12.16 fF | 13.45 fF | 27.1 fF | -24.1 / -36.6 / -19.0 dB at code 0 |
-| fifth bank, MBP 0.8 um (kept) | 12.84 fF | 11.88 fF | 26.2 fF | S11_KEPT at the trimmed codes |
+| fifth bank, MBP 0.8 um (kept) | 12.84 fF | 11.88 fF | 26.2 fF | -18.7 / -21.2 / -22.2 dB at the trimmed codes |
 
 S11 at -17 dBm comes from `signoff sim signoff/lobrect.toml match --corner CORNER --at code=0` on
 the second layouts and from the sign-off runs on the others (the fourth from `.ci/run` on 54b30b2,
@@ -522,97 +524,84 @@ in the README), and the start-up testbench drives them from vout through 100 kOh
 ## Cold start at -17 dBm
 
 The field starts from a discharged store, with the code pins fed by the fuses from vout through
-100 kOhm. The start-up bench was run at -17 dBm with the kept code at each corner (`signoff sim
-signoff/lobrect.toml startup --corner CORNER --at pin_dbm=-17 --at code=0`, extraction of the
-rectifier, bank and limiter). At code 0 every pin is at vss, so the bank has its off state from the
-first cycle and the fuse drive plays no part.
+100 kOhm. The start-up bench was run at -17, -19 and -21 dBm with each corner's trimmed code from
+benches/trim_table.inc (`signoff sim signoff/lobrect.toml startup --corner CORNER --at
+pin_dbm=P`, extraction of the rectifier, bank and limiter, commit c5c4ce7 with the start-up deck
+of 65e83a8):
 
-| Corner | Code | Time to 0.9 V | Output after 5 us |
+| Corner | Code | Time to 0.9 V at -17 dBm | Output after 5 us at -17 / -19 / -21 dBm |
 |---|---|---|---|
-| typ | 0 | 1.348 us | 0.969 V |
-| slow_cold | 0 | 1.712 us | 0.953 V |
-| fast_hot | 0 | 1.207 us | 0.941 V |
+| typ | 0 | 1.259 us | 0.988 / 0.759 / 0.563 V |
+| slow_cold | 0 | 1.403 us | 0.994 / 0.757 / 0.546 V |
+| fast_hot | 1 | 1.182 us | 0.954 / 0.755 / 0.574 V |
 
-So -17 dBm is enough to start at every corner on 100 kOhm. The same bench at -19 and -21 dBm
-(`--at pin_dbm=-19`, `--at pin_dbm=-21`, trim code 0 from the table) does not reach 0.9 V in 5 us:
+At -19 and -21 dBm the output after 5 us is also its highest, still rising slowly, and stays
+below 0.9 V. So -17 dBm is enough to start at every corner on 100 kOhm, and the start-up power lies
+between -19 and -17 dBm. At fast_hot the code is 1, so bit 0 is off until vout lifts its pin.
 
-| Corner | Output after 5 us at -19 dBm | at -21 dBm |
-|---|---|---|
-| typ | 0.756 V (its highest) | 0.564 V (its highest) |
-| slow_cold | 0.720 V (its highest) | 0.509 V (its highest) |
-| fast_hot | no figure: ngspice stopped at 108.9 ns, 'timestep too small' at xdut.xrect.gn2 | no figure: stopped at 198.3 ns, 'timestep too small' at vout |
-
-At -17 dBm the trimmed output on 100 kOhm is 0.94 to 0.97 V, so on that load the start-up power
-lies between -19 and -17 dBm. The fast_hot runs below -17 dBm fail in ngspice. With maxord=2 or
-with rshunt=1e12 added to the options (configurations in a working copy, not kept) the -19 dBm run
-stopped at the same 108.866 ns at the same node, so neither the integration order nor a floating
-node is the cause. gn2 is the NMOS gate node, on its coupling cap from rfp, its hv PMOS diode to
-vss and its bias NMOS; the cause was not traced further, no sign-off bench meets it, and it is on the pending list (startup_low_power), since the
-datasheet's start-up sweep will need those points.
-
-On the lighter bank (fixed capacitance of the match, above) the fast_hot run stopped at -17 dBm as
-well, at 162.7 ns with 'timestep too small' at sec_p, while the sign-off's -15 dBm run reached 0.9 V
-in 0.61 us. Run by hand in copies of that run folder: with the two leg wells' ddnwpsub diodes
-replaced by fixed 2.93 fF capacitors the -17 dBm run went past 0.17 us, but a diode with only the
-kit's capacitance terms (its conducting diodes left out) stopped at the same time, and trtol=1,
-chgtol=1e-16, maxord=3 and a 5 ps step limit each stopped or stalled before 0.17 us. abstol=1e-13
-with vntol=1e-7 ran -17 and -19 dBm to 5 us (0.764 V at the end at -19 dBm) but stopped at -21
-dBm, and a raised-cosine source ramp ran -21 dBm to 5 us but stalled at -19 dBm.
-None of these was kept. The stop moves with the legs' well model and with the step control, and its
-cause is still not traced.
+Until 65e83a8 the fast_hot runs below -17 dBm stopped in ngspice with 'timestep too small' (at
+-19 dBm after 108.9 ns at xdut.xrect.gn2, at -21 dBm after 198.3 ns at vout, third bank). maxord=2,
+rshunt=1e12, trtol=1, chgtol=1e-16, a 5 ps step limit, tighter abstol and vntol, and a
+raised-cosine source ramp each left at least one point stopped, and a larger gmin or starting from
+an operating point instead of uic stopped at the same time. With reltol at 1e-3 instead of the
+sign-off's 1e-4 every point ran to 5 us, and at -15 dBm, typ, the time to 0.9 V read 0.694892 us
+against 0.694898 us at 1e-4 (code 1, copies of the same run folder). The start-up deck now sets
+reltol to 1e-3 for itself, because it measures a crossing time and not a settled level.
 
 ## Schematic and extraction
 
 Each row's worst corner on the schematic and on the extraction. The schematic column comes from
 `signoff run signoff/lobrect.toml` on a working copy of commit ff2f779 whose configuration had its
 three [[cell]] layout entries removed, so every cell ran from its schematic, with the schematic's
-trim codes (typ 10, slow_cold 9, fast_hot 11, from the earlier schematic sweep); its efficiency
-came from `signoff sim ... efficiency` on that copy with the bench's fix. The extraction column is
-the README's (`.ci/run` in a clean clone of ab69f85, trim code 0 at every corner).
+trim codes (typ 10, slow_cold 9, fast_hot 11, from the earlier schematic sweep). That copy held the
+third bank's schematic and MBP at its minimum width, and the schematic was not run again on the
+kept rectifier and fifth bank. The middle column is the extraction of that same design (`.ci/run`
+in a clean clone of ab69f85, trim code 0 at every corner) and the last column the README's
+(`.ci/run` in a clean clone of 5f0d1db, codes 0, 0 and 1).
 
-| Row | Schematic, worst (corner) | Extraction, worst (corner) |
-|---|---|---|
-| function | 1.114 V (fast_hot) | 1.120 V (fast_hot) |
-| function_typ | 1.213 V | 1.202 V |
-| sensitivity | 14.23 uA (fast_hot) | 14.34 uA (fast_hot) |
-| sensitivity_mismatch | 15.78 uA (seed 3) | 15.30 uA (seed 8) |
-| efficiency_peak | 45.7 % (fast_hot) | 45.5 % (fast_hot) |
-| s11 | -14.14 dB (fast_hot) | -12.60 dB (slow_cold) |
-| clamp | 1.844 V (slow_cold) | 1.829 V (slow_cold) |
-| ripple | 20.41 mV (fast_hot) | 20.33 mV (fast_hot) |
-| leakage | 21.29 nA (typ) | 21.22 nA (typ) |
-| trim | -6.70 mV (fast_hot) | +14.7 mV (fast_hot), code 0 at the end of the range |
-| limiter_stability | 105.9 deg (slow_cold) | 106.8 deg (slow_cold) |
-| startup | 0.968 us (slow_cold) | 0.807 us (slow_cold) |
-| sensitivity_17 (stretch) | 9.43 uA | 9.25 uA |
-| stress_function | 1.444 V (slow_cold) | 1.449 V (typ) |
-| stress_clamp | 2.185 V (slow_cold) | 2.172 V (slow_cold) |
+| Row | Schematic, ff2f779 | Extraction, ab69f85 | Extraction, 5f0d1db (kept) |
+|---|---|---|---|
+| function | 1.114 V (fast_hot) | 1.120 V (fast_hot) | 1.145 V (fast_hot) |
+| function_typ | 1.213 V | 1.202 V | 1.252 V |
+| sensitivity | 14.23 uA (fast_hot) | 14.34 uA (fast_hot) | 14.96 uA (fast_hot) |
+| sensitivity_mismatch | 15.78 uA (seed 3) | 15.30 uA (seed 8) | 16.00 uA (sample 1) |
+| efficiency_peak | 45.7 % (fast_hot) | 45.5 % (fast_hot) | 47.2 % (fast_hot) |
+| s11 | -14.14 dB (fast_hot) | -12.60 dB (slow_cold) | -18.70 dB (typ) |
+| clamp | 1.844 V (slow_cold) | 1.829 V (slow_cold) | 1.879 V (slow_cold) |
+| ripple | 20.41 mV (fast_hot) | 20.33 mV (fast_hot) | 20.37 mV (fast_hot) |
+| leakage | 21.29 nA (typ) | 21.22 nA (typ) | 21.21 nA (typ) |
+| trim | -6.70 mV (fast_hot) | +14.7 mV (fast_hot), code 0 | +2.28 mV (fast_hot) |
+| limiter_stability | 105.9 deg (slow_cold) | 106.8 deg (slow_cold) | 106.8 deg (slow_cold) |
+| startup | 0.968 us (slow_cold) | 0.807 us (slow_cold) | 0.754 us (slow_cold) |
+| sensitivity_17 (stretch) | 9.43 uA | 9.25 uA | 9.72 uA |
+| stress_function | 1.444 V (slow_cold) | 1.449 V (typ) | 1.463 V (slow_cold) |
+| stress_clamp | 2.185 V (slow_cold) | 2.172 V (slow_cold) | 2.138 V (slow_cold) |
 
-On the schematic the trim row now misses at all three corners (-3.1, -0.1 and -6.7 mV), because
-its codes came from a sweep of an earlier bank schematic; the schematic's table was not swept
-again, since the committed table is the extraction's. The start-up is faster on the extraction
-because code 0 leaves every bank switch off from the first cycle, while the schematic's codes 9 to
-11 wait for vout to turn their bits on.
+On the schematic the trim row missed at all three corners (-3.1, -0.1 and -6.7 mV), because its
+codes came from a sweep of an earlier bank schematic; the schematic's table was not swept again,
+since the committed table is the extraction's. The start-up is faster on the extraction because
+codes 0 and 1 leave the bank's larger bits off from the first cycle, while the schematic's codes 9
+to 11 wait for vout to turn their bits on.
 
 ## Run time
 
 On the extractions the macro runs at about 250 CPU seconds per simulated microsecond (the
 schematic at about 93, the first schematic cut at 38). The whole `.ci/run` in a clean clone of
-ab69f85, with an empty HOME and a read-only copy of the shared folder beside it, took 3,167 s of
-wall time (52 min 47 s) and 19,784 CPU seconds on 8 cores (`/usr/bin/time -v`), against an aim of
-30 minutes; it ended with exit 0. The four configurations run side by side: the rectifier's (with
+5f0d1db, with an empty HOME and a copy of the shared folder beside it, took 3,438 s of wall time
+(57 min 18 s) and 18,003 CPU seconds on 8 cores (`/usr/bin/time -v`), against an aim of 30
+minutes; it ended with exit 0. On ab69f85 it took 3,167 s and 19,784 CPU seconds. The four configurations run side by side: the rectifier's (with
 its two planted faults), the bank's and the limiter's end within a few minutes, and the macro's
-`signoff run` takes 3,159 s of spec. Its longest runs are the three trim runs (two or three codes
+`signoff run` takes 3,432 s of spec. Its longest runs are the three trim runs (two or three codes
 of 3 us each, about 30 minutes apiece), which start only after the other benches have taken the
 cores, so the trim bench sets the wall time. Earlier, on the schematic, the whole `.ci/run` took
 551 s of wall time and 3,340 CPU seconds.
 
-The sensitivity bench at `--at pin_dbm=-17` gives 9.25 uA against 15.39 uA at the default -15 dBm
-on the extraction, which shows that the parameter reaches the deck.
+The sensitivity bench at `--at pin_dbm=-17` gives 9.72 uA against 16.06 uA at the default -15 dBm
+on the extraction at typ, which shows that the parameter reaches the deck.
 
 ## Settling
 
-From the typ runs of the same CI run, each figure's remaining error (extrapolated from its last three
+From the typ runs of the `.ci/run` on ab69f85 (third bank), each figure's remaining error (extrapolated from its last three
 windows) against a tenth of its margin: function 0.85 mV against 22.6 mV, sensitivity below 0.001 uA
 against 0.62 uA, S11 0.012 dB against 1.17 dB, ripple 0.001 mV against 2.2 mV, leakage below 0.001 nA
 against 8.2 nA, and trim 0.002 mV against 0.23 mV. The clamp output moves by about 2 mV from window to
@@ -655,5 +644,8 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | rectifier layout fault | the planted quad-via fault no longer failed LVS (`signoff run signoff/lobrect_rectifier.toml`: no item of lvs went from pass to fail) | the left-out via2 at the rfp trunk had become redundant after later layout changes, and the leg stayed joined; the other path was not traced | the fault now leaves out the via1 on the lower-right finger's drain, and LVS finds one more device and two more nets |
 | benches | efficiency bench giving no value ('&index: no such variable') once it checked its precharge | the run index was made after the precharge analysis, so it lived in that analysis's plot and was gone at the first reset | the index is made before any analysis; a three-run ngspice deck showed both orders |
 | benches | limiter_loop at slow_cold needing ngspice's transient operating point (sign-off note) | its DC sweep began at 0 V, and a first operating point at 0 V or at 2.5 V defeats gmin and source stepping there | the sweep runs from 1.0 V, below every corner's clamp point, and converges at the three corners |
-| benches | the start-up bench at fast_hot and -19 or -21 dBm stops with 'timestep too small' (extraction) | not traced | open, on the pending list |
-| bank | a bank 2.1 fF lighter at code 0 took the lv stress at -15 dBm to 1.517 V at slow_cold | the better match swings the legs further, and MP1's gate-to-drain voltage grows with the swing | the third bank is kept; the rectifier's gate coupling must be sized again before a lighter bank returns |
+| benches | the start-up bench at fast_hot and -19 or -21 dBm stops with 'timestep too small' (extraction) | the step control at reltol 1e-4, not traced to one device | the start-up deck runs at reltol 1e-3, which moves the -15 dBm time by less than 0.1 ns |
+| bank | a bank 2.1 fF lighter at code 0 took the lv stress at -15 dBm to 1.517 V at slow_cold | the better match swings the legs further, and MP1's gate rises about 0.12 V above vout while its drain dips below vss | MBP1 and MBP2 at 0.8 um hold the gate's peak closer to vout |
+| bank | bit 1's off-tie branch Q read 35 at fast_hot against the rule's 40 (fourth bank) | its middle node is about as heavy as its unit, like bit 0's, but its ties had the 0.45 um gate | bit 1's off ties take bit 0's 0.9 um gate |
+| bank | with bit 4's switch at 0.3 um a pair, the 15 to 16 step grew past half an LSB with 16 pairs | a lighter middle node makes each pair's step larger (Cu^2 / (Cu + x)) | bit 4 drawn with 15 pairs |
+| rectifier | DF3 and DF4 moved into the vout well gave 1.24 fF of the match's budget but took their bulk off the leg | the lv diodes' self body bias is part of the circuit | their own wells on the legs kept |
