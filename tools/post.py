@@ -69,12 +69,21 @@ def lv_devices(folder):
 
 
 def stress_figures(wave, folder, start):
-    worst = rfmeas.worst_stress(wave, lv_devices(folder), start)
+    devices = lv_devices(folder)
+    worst = rfmeas.worst_stress(wave, devices, start)
     figures = {}
     for label, (device, value) in worst.items():
         figures[f"stress_{label}_v"] = value
         figures[f"stress_{label}_at"] = device
     figures["stress_v"] = max(value for _, value in worst.values())
+
+    # the bank on its own, since an on switch has its gate at vout over a middle node near vss
+    bank = [(path, nets) for path, nets in devices if path.startswith("xdut.xbank.")]
+    if not bank:
+        raise WaveformError("no lv device found below xdut.xbank")
+    bank_worst = rfmeas.largest(list(rfmeas.worst_stress(wave, bank, start).values()))
+    figures["stress_bank_v"] = bank_worst[1]
+    figures["stress_bank_at"] = bank_worst[0]
     return figures
 
 
