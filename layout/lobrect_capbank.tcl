@@ -40,10 +40,11 @@ proc Vsw {x y} {
 # corner the generator is given. The switches have one contact a side (diffcov 10), because
 # the full contact strips of the two sides faced each other and loaded the middle nodes.
 array set KIND {
-    N05  {sg13_lv_nmos {w 0.5 l 0.13 nf 1 guard 0 diffcov 10} 0.405 0.525}
     N10  {sg13_lv_nmos {w 1.0 l 0.13 nf 1 guard 0 diffcov 10} 0.405 0.775}
+    N12  {sg13_lv_nmos {w 1.2 l 0.13 nf 1 guard 0 diffcov 10} 0.405 0.875}
+    N16  {sg13_lv_nmos {w 1.6 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.075}
+    N18  {sg13_lv_nmos {w 1.8 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.175}
     N20  {sg13_lv_nmos {w 2.0 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.275}
-    N15  {sg13_lv_nmos {w 1.5 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.025}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
     HP   {sg13_hv_pmos {w 0.3 l 0.45 nf 1 guard 0} 1.185 0.865}
     HPL  {sg13_hv_pmos {w 0.3 l 0.9 nf 1 guard 0} 1.41 0.865}
@@ -64,9 +65,9 @@ proc dev {kind name x y} {
 # island's Metal5 strap comes in over the ties. The drain stubs of a band are all its middle
 # node, so they only keep clear of the gate pads they pass over.
 set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 0.95
-set nsw {4 3 3 2 2 1 1 1 0 1}
-set wsw {4 N15 3 N20 2 N20 1 N10 0 N05}
-set hsw {N20 1.275 N15 1.025 N10 0.775 N05 0.525}
+set nsw {4 3 3 3 2 2 1 1 0 1}
+set wsw {4 N16 3 N20 2 N12 1 N18 0 N10}
+set hsw {N20 1.275 N18 1.175 N16 1.075 N12 0.875 N10 0.775}
 set non {4 4 3 2 2 1 1 1 0 1}
 set noff {4 1 3 1 2 1 1 1 0 1}
 
@@ -115,10 +116,8 @@ foreach b {4 3 2 1 0} {
     set ys $start
     for {set k 0} {$k < [dict get $nsw $b]} {incr k} {
         set yo [expr {$ys+$hb}]
-        # the contacts sit 0.095 um below the gate centre; the rfn pad of the shortest
-        # finger stays lower to keep clear of its gate pad
-        set up [expr {$kind eq "N05" ? -0.045 : 0.105}]
-        lappend band($b,sw) [list $yo [expr {$yo-0.295}] [expr {$yo+$up}]]
+        # the contacts sit 0.095 um below the gate centre
+        lappend band($b,sw) [list $yo [expr {$yo-0.295}] [expr {$yo+0.105}]]
         set ys [expr {$yo+$hb+0.7}]
     }
     set band($b,start) $start
@@ -135,8 +134,8 @@ set unit 1.145
 set unit0 1.3       ;# LSB unit, larger to make up for its share of the middle-node wiring
 set uC1 8.6; set uC2 10.345
 set same 1.745
-set nrow {4 8 3 4 2 2 1 1 0 1}
-set nunit {4 15 3 8 2 4 1 2 0 1}   ;# unit pairs a bit
+set nrow {4 7 3 4 2 2 1 1 0 1}
+set nunit {4 14 3 8 2 4 1 2 0 1}   ;# unit pairs a bit
 
 # islands packed down from bit 0, which sits level with its band
 set top [expr {($band(0,start)+$band(0,end)+$unit0)/2.0}]
@@ -223,7 +222,7 @@ proc array_half {} {
 
     # leg strap, narrowed to one column over bit 0
     sR metal6 [expr {$uC1-0.25}] $strapBot [expr {$uC2+$unit+0.25}] [expr {$blk(1,top)+0.25}]
-    sR metal6 [expr {$uC1-0.2}] [expr {$blk(1,top)}] [expr {$uC1+1.44}] [expr {$blk(0,top)+0.25}]
+    sR metal6 [expr {$uC1-0.25}] [expr {$blk(1,top)}] [expr {$uC1+1.44}] [expr {$blk(0,top)+0.25}]
 
     # fingers out to the off ties, merged where TopMetal1 spacing would not fit between them
     set run [list [lindex $::tieVias 0]]
@@ -330,8 +329,6 @@ proc switches {} {
                 set ut $uBus
                 set yt [expr {$s < 0 ? $ytP : $ytN}]
                 Vsw [expr {$s*0.255}] $yt
-                # Metal1 area on the shortest finger
-                if {$kind eq "N05"} { R metal1 [expr {$s*0.125}] [expr {$yt-0.15}] [expr {$s*0.5}] [expr {$yt+0.15}] }
                 H metal2 [expr {$s*0.255}] [expr {$s*$ut}] $yt
                 lappend ::busY($s,$b) $yt
             }

@@ -14,7 +14,7 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=code4}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vout}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {BIT 0} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 120 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 70 0 1 {name=l7 sig_type=std_logic lab=mp0}
@@ -52,7 +52,7 @@ T {1.3 um, not the 1.145 um unit: bit 0 carries a whole on tie, a whole off tie
 and its own strap, so a plain unit gave a step 15 to 25 % short on the extraction.
 Top plate on the leg, so the Metal5 bottom plate loads the middle node and not the leg} 1440 100 0 0 0.2 0.2 {}
 T {BIT 1} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=MS1 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 700 0 0 {name=l29 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 120 700 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 670 0 1 {name=l31 sig_type=std_logic lab=mp1}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1400 770 0 0 {name=l51 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 830 0 0 {name=l52 sig_type=std_logic lab=mn1}
 T {minimum units} 1440 700 0 0 0.2 0.2 {}
 T {BIT 2} 0 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MS2[1:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1300 0 0 {name=l53 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 120 1300 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1270 0 1 {name=l55 sig_type=std_logic lab=mp2}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1400 1370 0 0 {name=l75 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 1430 0 0 {name=l76 sig_type=std_logic lab=mn2}
 T {minimum units} 1440 1300 0 0 0.2 0.2 {}
 T {BIT 3} 0 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[1:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MS3[2:0] l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 1900 0 0 {name=l77 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 120 1900 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1870 0 1 {name=l79 sig_type=std_logic lab=mp3}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[2:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
@@ -188,10 +188,10 @@ C {lab_pin.sym} 1120 2500 0 1 {name=l118 sig_type=std_logic lab=tie_well}
 C {lab_pin.sym} 1120 2470 0 1 {name=l119 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1120 2530 0 1 {name=l120 sig_type=std_logic lab=mn4}
 T {off ties, minimum hv, one a side: every tie adds a TopVia1 stack on the leg} 940 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[14:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2400 0 0 {name=CP4[13:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2370 0 0 {name=l121 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
-C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[14:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[13:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=mn4}
 T {minimum units, 15 pairs} 1440 2500 0 0 0.2 0.2 {}
