@@ -19,7 +19,7 @@ C {lab_pin.sym} 80 100 0 0 {name=l5 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 120 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 70 0 1 {name=l7 sig_type=std_logic lab=mp0}
 C {lab_pin.sym} 120 130 0 1 {name=l8 sig_type=std_logic lab=mn0}
-T {switch, 0.5 um a unit pair} 140 140 0 0 0.2 0.2 {}
+T {switch, 1.0 um, with bit 3 for Q at code 9} 140 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MOP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l9 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 520 100 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 80 700 0 0 {name=l29 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 120 700 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 670 0 1 {name=l31 sig_type=std_logic lab=mp1}
 C {lab_pin.sym} 120 730 0 1 {name=l32 sig_type=std_logic lab=mn1}
-T {switch, 0.5 um a unit pair} 140 740 0 0 0.2 0.2 {}
+T {switch, one 1.8 um finger, with bit 3 for Q at code 10} 140 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MOP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l33 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 520 700 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 80 1300 0 0 {name=l53 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 120 1300 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1270 0 1 {name=l55 sig_type=std_logic lab=mp2}
 C {lab_pin.sym} 120 1330 0 1 {name=l56 sig_type=std_logic lab=mn2}
-T {switch, 0.5 um a unit pair, one 2.0 um finger} 140 1340 0 0 0.2 0.2 {}
+T {switch, two 1.2 um fingers, with bits 0 and 1 for Q at code 7} 140 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1300 0 0 {name=MOP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1300 0 0 {name=l57 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 520 1300 0 1 {name=l58 sig_type=std_logic lab=vss}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 80 1900 0 0 {name=l77 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 120 1900 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1870 0 1 {name=l79 sig_type=std_logic lab=mp3}
 C {lab_pin.sym} 120 1930 0 1 {name=l80 sig_type=std_logic lab=mn3}
-T {switch, 0.5 um a unit pair, one 2.0 um finger per four units} 140 1940 0 0 0.2 0.2 {}
+T {switch, three 2.0 um fingers, 0.75 um a unit pair, for Q at codes 8 to 10} 140 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MOP3[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1900 0 0 {name=l81 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 520 1900 0 1 {name=l82 sig_type=std_logic lab=vss}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 120 2530 0 1 {name=l104 sig_type=std_logic lab=mn4}
-T {switch, 0.3 um a unit pair, three 1.5 um fingers} 140 2540 0 0 0.2 0.2 {}
+T {switch, three 1.6 um fingers: the width that centres the 15 to 16 step over the corners} 140 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l105 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 520 2500 0 1 {name=l106 sig_type=std_logic lab=vss}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 1400 2430 0 0 {name=l122 sig_type=std_logic lab=mp4}
 C {sg13g2_pr/cap_cmim.sym} 1400 2600 0 0 {name=CN4[13:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2570 0 0 {name=l123 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2630 0 0 {name=l124 sig_type=std_logic lab=mn4}
-T {minimum units, 15 pairs} 1440 2500 0 0 0.2 0.2 {}
+T {minimum units, 14 pairs} 1440 2500 0 0 0.2 0.2 {}
 T {TIE WELL} 0 2920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 3100 0 0 {name=MD1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 3100 0 0 {name=l125 sig_type=std_logic lab=tie_well}
@@ -213,18 +213,18 @@ C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
-T {Switch width trades Q against the code-0 load. Bits 0 to 3 have 0.5 um a unit pair. Bit 4 has
-0.3 um a pair, which leaves each of its pairs 5 to 9 % heavier in step than a pair of the lower bits,
-so it has 15 pairs and its step still lands within 0.4 LSB of 16 LSB at every corner. The extraction gives
-11.88 fF at code 0 and a 26.4 fF range at typ. Q at slow_cold is 127 at code 2, 87 at code 3,
-69 at code 8, 50 at code 11 and about 30 from code 16 up. With 16 pairs at 0.5 um on bit 4 code 0 read 13.45 fF,
-and 0.7 um a pair on every bit gave 15.5 fF.
+T {Switch width trades Q against the code-0 load. The trimmed codes lie between about 4 and 12, so
+only bits 0 to 3 are sized for Q, to 89 or more at slow_cold up to code 10. Bit 4 is sized for its step.
+Its switch loads its middle nodes far less than the lower bits load theirs, so each of its pairs steps
+more: with 15 pairs the 15 to 16 step was 0.7 to 1.3 LSB long, so it has 14. The extraction gives
+12.69 fF at code 0 and a 24.2 fF range at typ. Q at slow_cold is 104 at code 8, 90 at code 10,
+83 at code 11, 74 at code 12 and about 40 from code 16 up. With 0.5 um a pair on bits 0 to 3 and 15
+pairs on bit 4, code 0 read 11.88 fF and Q at slow_cold 69 at code 8.
 Each finger has one contact a side, with the rfp-side via below it and the rfn-side via above,
 so the two sides face each other over little more than the contact. Contacts over half of each
 wide finger cost 0.3 fF at code 0. One contact adds about 25 Ohm to a 2.0 um finger (1.0 kOhm at
 slow_cold), which the models do not see.
-Fingers stop at 2.0 um and every device is repeated rather than widened, so bits 0 to 3 have the
-same switch load per unit and their steps stay binary.} 0 3300 0 0 0.2 0.2 {}
+Fingers stop at 2.0 um and every device is repeated rather than widened.} 0 3300 0 0 0.2 0.2 {}
 T {The off ties sit on tie_well, not on vout. With the well on vout a minimum hv PMOS passes
 0.04 pA at slow_cold and the operating point falls back to a transient start. At 2/3 of vout
 each tie is about 23 MOhm at typ, 2 to 3 GOhm at slow_cold and 0.9 MOhm at fast_hot.
@@ -233,11 +233,11 @@ middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), whic
 meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy
 as their units, so their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives
 0.9 MOhm.
-Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 76, 108, 84, 189
-and 397 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
+Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 78, 118, 83, 179
+and 371 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.
 One per two units cost 0.9 fF more at code 0. On the bank with 16 pairs on bit 4, one on every bit
 saved another 0.4 fF but put the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB with
-these ties. Here that step is +0.35 LSB.} 0 3800 0 0 0.2 0.2 {}
+these ties. Here that step is +0.29 LSB.} 0 3800 0 0 0.2 0.2 {}
