@@ -42,7 +42,7 @@ proc Vsw {x y} {
 array set KIND {
     N10  {sg13_lv_nmos {w 1.0 l 0.13 nf 1 guard 0 diffcov 10} 0.405 0.775}
     N12  {sg13_lv_nmos {w 1.2 l 0.13 nf 1 guard 0 diffcov 10} 0.405 0.875}
-    N16  {sg13_lv_nmos {w 1.6 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.075}
+    N15  {sg13_lv_nmos {w 1.5 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.025}
     N18  {sg13_lv_nmos {w 1.8 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.175}
     N20  {sg13_lv_nmos {w 2.0 l 0.13 nf 1 guard 0 diffcov 10} 0.405 1.275}
     N015 {sg13_lv_nmos {w 0.15 l 0.13 nf 1 guard 0} 0.435 0.39}
@@ -66,9 +66,9 @@ proc dev {kind name x y} {
 # node, so they only keep clear of the gate pads they pass over.
 set uA 1.9; set uB 4.6; set uVss 2.8; set uRfp 5.5; set uWell 6.6; set uBus 0.95
 set nsw {4 3 3 3 2 2 1 1 0 1}
-set wsw {4 N16 3 N20 2 N12 1 N18 0 N10}
-set hsw {N20 1.275 N18 1.175 N16 1.075 N12 0.875 N10 0.775}
-set non {4 4 3 2 2 1 1 1 0 1}
+set wsw {4 N15 3 N20 2 N12 1 N18 0 N10}
+set hsw {N20 1.275 N18 1.175 N15 1.025 N12 0.875 N10 0.775}
+set non {4 4 3 1 2 1 1 1 0 1}
 set noff {4 1 3 1 2 1 1 1 0 1}
 
 proc clear {y used} {

@@ -130,17 +130,17 @@ C {lab_pin.sym} 120 1900 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1870 0 1 {name=l79 sig_type=std_logic lab=mp3}
 C {lab_pin.sym} 120 1930 0 1 {name=l80 sig_type=std_logic lab=mn3}
 T {switch, three 2.0 um fingers, 0.75 um a unit pair, for Q at codes 8 to 10} 140 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MOP3[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1900 0 0 {name=MOP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1900 0 0 {name=l81 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 520 1900 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1870 0 1 {name=l83 sig_type=std_logic lab=mp3}
 C {lab_pin.sym} 520 1930 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1900 0 0 {name=MON3[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1900 0 0 {name=MON3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1900 0 0 {name=l85 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 720 1900 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 1870 0 1 {name=l87 sig_type=std_logic lab=mn3}
 C {lab_pin.sym} 720 1930 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {on ties, one per four units} 540 1940 0 0 0.2 0.2 {}
+T {on ties, one a side} 540 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=MTP3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 1900 0 0 {name=l89 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 920 1900 0 1 {name=l90 sig_type=std_logic lab=tie_well}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 1400 1970 0 0 {name=l99 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1400 2030 0 0 {name=l100 sig_type=std_logic lab=mn3}
 T {minimum units} 1440 1900 0 0 0.2 0.2 {}
 T {BIT 4} 0 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[2:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2500 0 0 {name=MS4[2:0] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 2500 0 0 {name=l101 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 120 2500 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 2470 0 1 {name=l103 sig_type=std_logic lab=mp4}
 C {lab_pin.sym} 120 2530 0 1 {name=l104 sig_type=std_logic lab=mn4}
-T {switch, three 1.6 um fingers: the width that centres the 15 to 16 step over the corners} 140 2540 0 0 0.2 0.2 {}
+T {switch, three 1.5 um fingers: the width that centres the 15 to 16 step over the corners} 140 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2500 0 0 {name=MOP4[3:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l105 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 520 2500 0 1 {name=l106 sig_type=std_logic lab=vss}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 680 2500 0 0 {name=l109 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 720 2500 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 2470 0 1 {name=l111 sig_type=std_logic lab=mn4}
 C {lab_pin.sym} 720 2530 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {on ties, one per four units} 540 2540 0 0 0.2 0.2 {}
+T {on ties, one per four units, part of the load that sets the step} 540 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2500 0 0 {name=MTP4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 2500 0 0 {name=l113 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 920 2500 0 1 {name=l114 sig_type=std_logic lab=tie_well}
@@ -214,11 +214,11 @@ C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
 T {Switch width trades Q against the code-0 load. The trimmed codes lie between about 4 and 12, so
-only bits 0 to 3 are sized for Q, to 89 or more at slow_cold up to code 10. Bit 4 is sized for its step.
+only bits 0 to 3 are sized for Q, to 88 or more at slow_cold up to code 10. Bit 4 is sized for its step.
 Its switch loads its middle nodes far less than the lower bits load theirs, so each of its pairs steps
 more: with 15 pairs the 15 to 16 step was 0.7 to 1.3 LSB long, so it has 14. The extraction gives
-12.69 fF at code 0 and a 24.2 fF range at typ. Q at slow_cold is 104 at code 8, 90 at code 10,
-83 at code 11, 74 at code 12 and about 40 from code 16 up. With 0.5 um a pair on bits 0 to 3 and 15
+12.53 fF at code 0 and a 24.3 fF range at typ. Q at slow_cold is 102 at code 8, 88 at code 10,
+82 at code 11, 73 at code 12 and about 37 from code 16 up. With 0.5 um a pair on bits 0 to 3 and 15
 pairs on bit 4, code 0 read 11.88 fF and Q at slow_cold 69 at code 8.
 Each finger has one contact a side, with the rfp-side via below it and the rfn-side via above,
 so the two sides face each other over little more than the contact. Contacts over half of each
@@ -233,11 +233,11 @@ middle node's load to ground. Q of 40 needs R above 40 x / (w Cu (Cu + x)), whic
 meets at every corner. Bits 0 and 1 need the most, because their middle nodes are about as heavy
 as their units, so their ties have a 0.9 um gate (4.3 MOhm at fast_hot) where a 0.45 um one gives
 0.9 MOhm.
-Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 78, 118, 83, 179
-and 371 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
+Measured at fast_hot from the loss each bit's ties add at code 0, the branch Q is 78, 118, 83, 183
+and 372 for bits 0 to 4. Bit 1 read 35 with a 0.45 um gate.
 One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stack and a TopMetal1
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
-T {The on ties hold an on bit's middle nodes at 0 V, one per four units and at least one a bit.
-One per two units cost 0.9 fF more at code 0. On the bank with 16 pairs on bit 4, one on every bit
-saved another 0.4 fF but put the 7 to 8 step at +0.47 LSB at fast_hot, against +0.34 LSB with
-these ties. Here that step is +0.29 LSB.} 0 3800 0 0 0.2 0.2 {}
+T {The on ties hold an on bit's middle nodes at 0 V, one a side on bits 0 to 3 and four on bit 4.
+One per two units cost 0.9 fF more at code 0. A second tie a side on bit 3 cost 0.16 fF at code 0,
+its own load and the bit-4 switch width that kept the 15 to 16 step. Bit 4 keeps four because its
+step needs that load. The 7 to 8 step is +0.38 LSB at fast_hot.} 0 3800 0 0 0.2 0.2 {}
