@@ -239,5 +239,5 @@ One off tie a side on every bit. Each tie reaches the leg through a TopVia1 stac
 finger. Leaving the fingers out of the layout took 1.3 fF off code 0.} 0 3500 0 0 0.2 0.2 {}
 T {The on ties hold an on bit's middle nodes at 0 V, one a side on bits 0 to 3 and four on bit 4.
 One per two units cost 0.9 fF more at code 0. A second tie a side on bit 3 cost 0.16 fF at code 0,
-its own load and the bit-4 switch width that kept the 15 to 16 step. Bit 4 keeps four because its
-step needs that load. The 7 to 8 step is +0.38 LSB at fast_hot.} 0 3800 0 0 0.2 0.2 {}
+with the wider bit-4 switch its load called for to keep the 15 to 16 step. Bit 4 keeps four because
+its step needs that load. The 7 to 8 step is +0.38 LSB at fast_hot.} 0 3800 0 0 0.2 0.2 {}
