@@ -158,13 +158,14 @@ drew 23 nA with no RF. We replaced it with the synchronous bias above.
 ## Cap bank
 
 Five bits of cap_cmim units, rfp to a unit to a middle node, an sg13_lv_nmos switch to the other
-middle node, a unit to rfn. Bits 0 to 3 have 1, 2, 4 and 8 unit pairs with 0.5 um of switch per
-pair, and bit 4 has 15 pairs with 0.3 um per pair (below). Switches are repeated devices of at most
-2.0 um with no shared diffusion and one contact a side, so the off-state load of each of bits 0 to 3
-scales with the bit. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1, 1, 2 and 4 per side for bits 0
-to 4, and off ties (minimum hv PMOS from the middle node to its leg) one a side on every bit. The
-units are 1.145 um squares (a 1.14 um square is below the MIM.f area). Bit 0's unit is 1.3 um
-because it carries a whole tie set, and the off ties of bits 0 and 1 are 0.9 um long.
+middle node, a unit to rfn. Bits 0 to 3 have 1, 2, 4 and 8 unit pairs and bit 4 has 14 (below).
+The switches are 1.0 um (bit 0), one 1.8 um finger (bit 1), two 1.2 um fingers (bit 2), three
+2.0 um fingers (bit 3) and three 1.5 um fingers (bit 4), repeated devices with no shared diffusion
+and one contact a side. On ties (minimum lv NMOS to vss, gate on the code pin) number 1, 1, 1, 1
+and 4 per side for bits 0 to 4, and off ties (minimum hv PMOS from the middle node to its leg) one
+a side on every bit. The units are 1.145 um squares (a 1.14 um square is below the MIM.f area).
+Bit 0's unit is 1.3 um because it carries a whole tie set, and the off ties of bits 0 and 1 are
+0.9 um long.
 
 The off ties' well sits on tie_well, held at 2/3 of vout by three equal lv PMOS diodes (0.15/4 um,
 2.8 nA from 1.0 V at typ). With the well on vout the ties were about 1.3 TOhm at slow_cold, the
@@ -182,11 +183,15 @@ bank's capacitance (the drop when its units are taken out) over the conductance 
 
 | Bit | Branch C, fast_hot | Branch Q, fast_hot | Branch Q, typ / slow_cold |
 |---|---|---|---|
-| 0 | 0.45 fF | 76 | 305 / 320 |
-| 1 | 0.52 fF | 108 | 330 / 332 |
-| 2 | 0.87 fF | 84 | 663 / 814 |
-| 3 | 1.72 fF | 189 | 1362 / 1619 |
-| 4 | 2.62 fF | 397 | 2134 / 2334 |
+| 0 | 0.503 fF | 78 | 349 / 375 |
+| 1 | 0.654 fF | 118 | 442 / 458 |
+| 2 | 1.057 fF | 83 | 789 / 1050 |
+| 3 | 2.180 fF | 183 | 1674 / 2191 |
+| 4 | 2.605 fF | 372 | 2117 / 2344 |
+
+These come from the netlists of the bank bench's runs on the extraction of the kept bank, with a
+scratch script that is not part of the project. The same script gives 76, 108, 84, 189 and 397 at
+fast_hot on the fifth bank, the figures recorded for it.
 
 With a 0.45 um gate, bit 1 read 35 at fast_hot, on the fourth bank and on the fifth, so its ties
 now have the 0.9 um gate of bit 0. That cost 0.01 fF at code 0.
@@ -208,16 +213,48 @@ do not see the contact count, so the bench figures below do not show it.
 Bank C and Q per code with 0.8 V on the code pins, from `signoff sim signoff/lobrect.toml bank
 --corner CORNER` on the drawn bank, extraction:
 
-| Corner | Code 0 | Range | Worst step | Q at codes 0 / 2 / 4 / 8 / 11 / 16 / 31 |
+| Corner | Code 0 | Range | Worst step | Q at codes 0 / 2 / 4 / 6 / 8 / 10 / 12 / 16 / 31 |
 |---|---|---|---|---|
-| typ | 11.88 fF | 26.4 fF | 0.27 LSB | 1739 / 181 / 137 / 97 / 72 / 46 / 42 |
-| slow_cold | 12.12 fF | 29.2 fF | 0.27 LSB | 1881 / 127 / 98 / 69 / 50 / 32 / 30 |
-| fast_hot | 12.13 fF | 23.2 fF | 0.35 LSB | 331 / 159 / 142 / 109 / 86 / 57 / 53 |
+| typ | 12.53 fF | 24.33 fF | 0.35 LSB | 1826 / 340 / 161 / 140 / 142 / 123 / 103 / 53 / 51 |
+| slow_cold | 12.82 fF | 26.91 fF | 0.35 LSB | 2071 / 252 / 113 / 98 / 102 / 88 / 73 / 37 / 36 |
+| fast_hot | 12.71 fF | 21.28 fF | 0.38 LSB | 291 / 209 / 156 / 147 / 144 / 131 / 121 / 63 / 65 |
 
-The worst step at fast_hot is the one from 7 to 8, with the one from 15 to 16 at 0.27 LSB. Bit 0's
-unit went from 1.27 to 1.3 um for that, since the 7 to 8 step read 0.42 LSB at fast_hot with the
-smaller unit. The cell is 1016.6 um2 with 71.1 fF of extracted wiring
-(`signoff run signoff/lobrect_capbank.toml`). The
+The codes in use lie between about 3 and 12 once the coils set the centre (Coils, below), so the
+switches of bits 0 to 3 are sized for Q there. Each width is set by the code that binds it: bit 3
+by codes 8 to 10, bit 0 with bit 3 by code 9, bit 1 by code 10 and bit 2 with bits 0 and 1 by
+code 7. Q at slow_cold is 88 or more at every code up to 10 and 82.8 at code 11, and falls to 73.8
+at code 12. At typ and fast_hot it stays at 80 or more up to code 15. The fifth bank, with 0.5 um
+of switch per pair on bits 0 to 3, read 98 at code 4 and 69 at code 8 at slow_cold. Widening only
+the bits in use cost 0.65 to 0.70 fF at code 0, against about 1.7 fF for the same Q from every
+bit. The LSB is 0.785, 0.868 and 0.687 fF at typ, slow_cold and fast_hot.
+
+With the wider lower bits, 15 pairs on bit 4 made the 15 to 16 step 0.7 to 1.3 LSB long, and a
+6.0 um bit-4 switch still did not bring it in while costing 0.6 fF more at code 0. Bit 4 has 14
+pairs, and its switch width centres that step over the corners (-0.33 LSB at slow_cold, +0.32 LSB
+at fast_hot). The range is about 8 % smaller than the fifth bank's. Bit 3 lost its second on tie a
+side, which saved 0.16 fF at code 0 with the narrower bit-4 switch that it allowed. The worst step
+is 7 to 8 at fast_hot (+0.38 LSB).
+
+Sizings tried, all on the extraction. Q is at slow_cold and the worst step is the largest of the
+three corners (bits 0 / 1 / 2 / 3 switch; bit 4 switch):
+
+| Sizing | Code 0, typ / slow_cold / fast_hot | Q at 4 / 6 / 8 / 10 / 12 | Worst step |
+|---|---|---|---|
+| fifth bank | 11.88 / 12.12 / 12.13 fF | 98 / 72 / 69 / 56 / 55 | 0.35 LSB |
+| 0.8 / 1.6 / 2x1.5 / 3x2.0; 14 pairs, 3x1.2 | 12.43 / 12.71 / 12.61 fF | 143 / 111 / 103 / 86 / 80 | 0.84 LSB |
+| same; bit 4 3x1.6 | 12.76 / 13.05 / 12.92 fF | 146 / 114 / 105 / 87 / 81 | 0.41 LSB |
+| same; 15 pairs, 3x2.0 | 13.28 / 13.59 / 13.42 fF | 150 / 117 / 107 / 89 / 83 | 1.34 LSB |
+| 1.1 / 2.0 / 2x1.3 / 4x1.6; 3x1.8 | 13.11 / 13.43 / 13.25 fF | 128 / 112 / 109 / 95 / 79 | 0.44 LSB |
+| 1.0 / 1.8 / 2x1.2 / 3x2.0, one on tie on bits 3 and 4; 3x1.6 | 12.28 / 12.55 / 12.47 fF | 111 / 97 / 101 / 87 / 72 | 0.64 LSB |
+| 1.0 / 1.8 / 2x1.2 / 3x2.0, one on tie on bit 3; 3x1.5 (kept) | 12.53 / 12.82 / 12.71 fF | 113 / 98 / 102 / 88 / 73 | 0.38 LSB |
+| 0.9 / 1.8 / 2x1.2 / 3x1.9, one on tie on bit 3; 3x1.4 | 12.30 / 12.57 / 12.48 fF | 111 / 97 / 95 / 83 / 70 | 0.46 LSB |
+
+The last row is 0.25 fF lighter at code 0, but its lowest Q over codes 1 to 10 is 83 and its 7 to
+8 step 0.46 LSB, too thin a margin on both. The cell is 1134.9 um2 with 71.24 fF of extracted
+wiring (`signoff run signoff/lobrect_capbank.toml`, SIGNOFF PASS).
+
+The fifth bank had 0.5 um of switch per pair on bits 0 to 3 and 15 pairs on bit 4 at 0.3 um per
+pair, and read 11.88, 12.12 and 12.13 fF at code 0. The
 third bank (0.7 um per pair on every bit) read 15.51, 15.93 and 15.50 fF at code 0 and the fourth
 (0.5 um per pair on every bit) 13.45, 13.75 and 13.60 fF. The first cut's steps were off by up to 1.4 LSB. On the second drawn bank (18.27 fF at
 code 0, typ) the schematic read 9.72 fF and the drawn devices with every extracted wiring capacitor
@@ -230,10 +267,10 @@ Switch width against code 0 and Q (schematic, with the fixed pair then still in)
 gave 10.8 fF and a lowest Q of 73 over codes 8 to 20 at slow_cold, 0.8 um 11.5 fF and 85, 0.9 um
 12.2 fF and 97.
 
-### Bit 4 on 15 pairs
+### Bit 4 on the fifth bank
 
-Bit 4 carries half of the bank's off-state load, so its switch is where width buys the most code-0
-capacitance. An off pair adds Cu x / (Cu + x) and an on pair about Cu, so a pair's step is
+On the fifth bank, bit 4 carried half of the off-state load, so its switch was where width bought
+the most code-0 capacitance. An off pair adds Cu x / (Cu + x) and an on pair about Cu, so a pair's step is
 Cu^2 / (Cu + x) and falls as the middle node's load x grows. A narrower bit-4 switch therefore
 makes each of its pairs heavier in step, and with 16 pairs the 15 to 16 step grows. We dropped one
 pair and sized the switch so that 15 pairs make the step: with 0.3 um per pair a bit-4 pair steps
