@@ -174,3 +174,67 @@ characterisation and are still open.
      - degrades the model's trim
      - Bank C and Q per code from a large-signal run, which the model takes.
      - not run yet
+
+The drawn and extracted core was read again as at a design review: the clean-clone ``.ci/run`` of
+142f1cd, its extractions, the typ waveforms, the design notes and the pending list, with hand
+calculation and short runs on a copy where a figure is given. R21 to R26 are fixed by centring the
+trim with the coils and by cutting the sign-off's CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With the coils of the exact L match the tester's best code is code 0 at typ and slow_cold
+       (parabola vertices 0.2 and -1.2), an end of the range with no neighbour below it, and
+       coils or cmim at +10 % put the optimum below the bank. The trim row read +3.25 mV only
+       because it compared code 0 with code 1, and the trim search counted a code outside 0 to
+       31 as a lower neighbour. Five banks did not bring the fixed part (26.2 fF of 27.6 fF) down.
+     - blocks trim
+     - Coils below the exact match, sized on the transistors' optimum; the factor is an input of
+       tools/match.py and stands in the header of benches/coils.inc. A chosen code at either end
+       of the range is a miss in the search and fails the trim row's measurement.
+     - COVER_R21
+   * - R22
+     - At the new codes the bank's Q binds: 98 at code 4 and 69 at code 8 at slow_cold, against
+       80 at the trimmed code, and the bank's share of the power grows with the code.
+     - degrades margin
+     - Switches of bits 0 to 3 widened for Q at the codes in use (0.65 to 0.70 fF more at code
+       0), and bit 4 on 14 pairs to keep its step. Q at slow_cold is 88 or more up to code 10.
+     - COVER_R22
+   * - R23
+     - In the field the bank sits at code 0 until vout passes the switch threshold, and with the
+       smaller coils code 0 is a detuned state (about 1.5 dB at typ by hand, 2.8 dB with the coils
+       at -10 %).
+     - degrades the cold-start power
+     - Start-up at -17 dBm with fuse-fed pins recorded at three corners with nominal coils and
+       coils at -10 %; the startup row at -15 dBm holds at every corner.
+     - COVER_R23
+   * - R24
+     - The locked clamp row listed its three attempts as sentences, which signoff reads as file
+       names, and a 'tool:' row stood for what was not a fault of the tool.
+     - process
+     - The lock names doc/attempts/clamp_1.md to clamp_3.md, written from attempts 3, 4 and 6 of
+       the limiter's record; the pending row gives the true reason, out of reach with its best
+       figure.
+     - COVER_R24
+   * - R25
+     - Two clean-clone runs of ``.ci/run`` took 57 and 60 min and 18,003 and 18,468 CPU s on 8
+       cores, about 150 min on 2 cores before the model's benches, against a 120 min limit.
+     - blocks landing on a small machine
+     - 12,000 CPU s for the whole ``.ci/run``, about 9,000 for today's benches: lengths from each
+       figure's remaining error, saves limited to what each measurement reads, runs in cycles of
+       f0.
+     - COVER_R25
+   * - R26
+     - With interior codes an on bit's switch gate sits at vout, the clamp level at -10 dBm, over
+       a middle node near 0 V.
+     - degrades reliability
+     - The clamp bench prints the bank's worst lv terminal voltage beside the macro's, and the
+       stress record lists it beside MP1's.
+     - COVER_R26
