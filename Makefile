@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot clean
 
 all: netlist layout
 
@@ -59,12 +59,22 @@ signoff: netlist layout
 	signoff run $(CONFIG)
 
 # GENERATED BENCH PARTS
+# coils below the exact L match, so that the bank trims both ways at every corner
+COIL_FACTOR := 0.83
+
 coils: netlist layout
 	signoff sim $(CONFIG) rectifier_z --corner typ | tee build/rectifier_z.txt
-	$(PYTHON) tools/match.py < build/rectifier_z.txt
+	$(PYTHON) tools/match.py --factor $(COIL_FACTOR) < build/rectifier_z.txt
+
+# predicted codes at typ, slow_cold and fast_hot with the nominal coils
+TRIM_START ?= 7 5 8
+JOBS ?= 2
+WIDTH ?= 1
 
 trim-table: netlist layout
-	$(PYTHON) tools/trim_sweep.py --start $(or $(START),13 13 13)
+	@mkdir -p $(RECORD)
+	$(PYTHON) tools/trim_sweep.py --start $(TRIM_START) --jobs $(JOBS) --width $(WIDTH) \
+	  --table benches/trim_table.inc --record $(RECORD)/trim_table.txt
 
 # PLOTS
 layout-png: layout
@@ -85,6 +95,23 @@ bank-sweep: netlist layout
 	signoff sim $(CONFIG) bank --corner typ > $(RECORD)/bank.txt
 	signoff sim $(CONFIG) bank --corner slow_cold >> $(RECORD)/bank.txt
 	grep '^bank' $(RECORD)/bank.txt
+
+# the nominal coils are the trim table's own search, run again only when its inputs change; a
+# miss leaves the table as it was but still writes the record
+$(RECORD)/trim_table.txt: benches/coils.inc benches/parts.inc $(NETLISTS) $(LAYOUTS)
+	-$(MAKE) trim-table
+	@test -s $@ || { echo "no record from the trim table"; exit 1; }
+
+trim-coils: netlist layout $(RECORD)/trim_table.txt
+	$(PYTHON) tools/trim_sweep.py --start $(TRIM_START) --coil-scale 0.9 1.1 --jobs $(JOBS) \
+	  --width $(WIDTH) --record $(RECORD)/trim_coils_scaled.txt
+	cat $(RECORD)/trim_table.txt $(RECORD)/trim_coils_scaled.txt > $(RECORD)/trim_coils.txt
+	cat $(RECORD)/trim_coils.txt
+
+cold-start: netlist layout
+	@mkdir -p $(RECORD)
+	$(PYTHON) tools/cold_start.py --power -17 --coil-scale 1 0.9 --jobs $(JOBS) \
+	  --record $(RECORD)/cold_start.txt
 
 leakage-fast-hot: netlist layout
 	signoff sim $(CONFIG) leakage --corner fast_hot

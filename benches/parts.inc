@@ -17,12 +17,14 @@ vbal sec_n sec_x 0
 fbal bal_in 0 vbal 4
 
 * SERIES COILS
-* one per leg, Q 40 at f0, values from coils.inc
+* one per leg, Q 40 at f0, values from coils.inc; coil_scale moves both for the tolerance runs
 .include benches/coils.inc
-.param rcoil = {2*3.14159265359*f0*lcoil/40}
-lcoil_p sec_p coil_p {lcoil}
+.param coil_scale = 1
+.param lleg = {lcoil*coil_scale}
+.param rcoil = {2*3.14159265359*f0*lleg/40}
+lcoil_p sec_p coil_p {lleg}
 rcoil_p coil_p rfp {rcoil}
-lcoil_n sec_n coil_n {lcoil}
+lcoil_n sec_n coil_n {lleg}
 rcoil_n coil_n rfn {rcoil}
 
 * TRIM CODE

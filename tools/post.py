@@ -301,36 +301,40 @@ def startup(folder):
 
 
 def trim(folder):
+    """Chosen code against both neighbours. A code at 0 or 31 lacks one and fails: the tester's
+    choice there is an edge of the bank, not a shown maximum."""
     check_precharge(folder)
     params = read_params(folder)
     chosen, = need(params, "code")
+    if chosen != int(chosen) or not 0 <= chosen <= 31:
+        raise WaveformError(f"code {chosen:g} is not a code of the bank (0 to 31)")
+    chosen = int(chosen)
     outputs = {}
     for offset, tag in ((-1, "below"), (0, "chosen"), (1, "above")):
-        code = int(chosen) + offset
-        path = os.path.join(folder, f"run_{tag}.raw")
-        if code < 0 or code > 31:
+        code = chosen + offset
+        if not 0 <= code <= 31:
             continue
-        wave = rfmeas.read_raw(path)
+        wave = rfmeas.read_raw(os.path.join(folder, f"run_{tag}.raw"))
         time = rfmeas.time_axis(wave)
-        edges = windows(time, params)
         vout = rfmeas.signal(wave, "v(vout)")
-        values = [rfmeas.mean(time, vout, *edge) for edge in edges]
+        values = [rfmeas.mean(time, vout, *edge) for edge in windows(time, params)]
         outputs[tag] = (code, values)
-    if "chosen" not in outputs or len(outputs) < 2:
-        raise WaveformError("the chosen code or both neighbours are missing")
+    if len(outputs) < 3:
+        side = "below" if chosen == 0 else "above"
+        levels = ", ".join(f"{code}: {values[-1]:.4f} V" for code, values in outputs.values())
+        raise WaveformError(f"code {chosen} is an end of the range with no code {side} it "
+                            f"({levels}), so it is not shown to be the best")
+
     figures = {}
     for tag, (code, values) in outputs.items():
         figures[f"vout_{tag}_v"] = values[-1]
         figures[f"err_{tag}_mv"] = rfmeas.remaining_error(values) * 1e3
         figures[f"code_{tag}"] = code
-    neighbours = [(tag, values[-1]) for tag, (code, values) in outputs.items() if tag != "chosen"]
-    better = rfmeas.largest(neighbours)
-    figures["margin_mv"] = (outputs["chosen"][1][-1] - better[1]) * 1e3
-    if len(outputs) == 3:
-        below, chosen_v, above = (outputs[tag][1][-1] for tag in ("below", "chosen", "above"))
-        curvature = below - 2 * chosen_v + above
-        if curvature < 0:
-            figures["vertex_code"] = chosen + 0.5 * (below - above) / curvature
+    below, level, above = (outputs[tag][1][-1] for tag in ("below", "chosen", "above"))
+    figures["margin_mv"] = (level - max(below, above)) * 1e3
+    curvature = below - 2 * level + above
+    if curvature < 0:
+        figures["vertex_code"] = chosen + 0.5 * (below - above) / curvature
     return figures
 
 

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Trim table from transistor runs of the tester's procedure at each corner.
+"""Tester's choice of trim code from transistor runs at each corner, for one or more coil scales.
 
 The tester applies -17 dBm on 100 kOhm, drives the code pins, steps the code and keeps the one
 with the highest output. Each call of the trim bench settles one code and its two neighbours, so
-the search moves three codes at a time from a start code until the best code found has a lower
-output on each side. Writes benches/trim_table.inc."""
+the search moves three codes at a time from a predicted start until the best code found has a
+lower output on each side. A best code at 0 or 31 has no code on one side and is a miss."""
 
 import argparse
 import concurrent.futures
@@ -14,12 +14,24 @@ import sys
 
 CONFIG = "signoff/lobrect.toml"
 CORNERS = ("typ", "slow_cold", "fast_hot")
+TOP = 31
 CALLS = 8
 
+# The coils resonate with about 33 fF at the nominal codes and a code is about 0.85 fF, so a coil
+# scale s moves the best code by about 40 (1/s - 1).
+CODES_PER_SCALE = 40
 
-def run(config, corner, centre):
-    command = ["signoff", "sim", config, "trim", "--corner", corner, "--at", f"code={centre}",
-               "--out", f"build/trim_sweep/{corner}_{centre}"]
+
+class BenchError(Exception):
+    pass
+
+
+def run(config, corner, scale, centre):
+    """Outputs of codes centre - 1 to centre + 1 from one call of the trim bench."""
+    command = ["signoff", "sim", config, "trim", "--corner", corner, "--at", f"code={centre}"]
+    if scale != 1:
+        command += ["--at", f"coil_scale={scale:g}"]
+    command += ["--out", f"build/trim_sweep/coil_{scale:g}/{corner}_{centre}"]
     result = subprocess.run(command, capture_output=True, text=True)
     found = {}
     for line in result.stdout.splitlines():
@@ -29,55 +41,152 @@ def run(config, corner, centre):
         for tag in ("below", "chosen", "above"):
             if f"code_{tag}" in values and f"vout_{tag}_v" in values:
                 found[int(float(values[f"code_{tag}"]))] = float(values[f"vout_{tag}_v"])
-    if len(found) < 2:
-        sys.exit(f"trim_sweep.py: the trim bench at {corner}, code {centre}, gave no output\n"
-                 f"{result.stdout}{result.stderr}")
+    if sorted(found) != [centre - 1, centre, centre + 1]:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+        raise BenchError(f"the trim bench at {corner}, coil scale {scale:g}, code {centre} "
+                         f"gave outputs for codes {sorted(found)}\n{tail}")
     return found
 
 
-def search(config, corner, start):
+def centres_from(code, step, width, known):
+    """Up to width centres from code in steps of step, each adding a code not yet run."""
+    centres = []
+    centre = code
+    while len(centres) < width and 1 <= centre <= TOP - 1:
+        if {centre - 1, centre, centre + 1} - known and centre not in centres:
+            centres.append(centre)
+        centre += step
+    return centres
+
+
+def first_centres(start, width, known):
+    centres = [start]
+    for distance in range(3, 3 * width, 3):
+        centres += [start - distance, start + distance]
+    centres = [min(max(centre, 1), TOP - 1) for centre in centres]
+    return list(dict.fromkeys(centres))[:width]
+
+
+def search(pool, config, corner, scale, start, width):
+    """Outputs by code, the best code and its result: met, miss, unsettled or an error."""
     outputs = {}
-    centre = start
-    for _ in range(CALLS):
-        outputs.update(run(config, corner, centre))
+    calls = 0
+    centres = first_centres(start, width, set())
+    while True:
+        jobs = [pool.submit(run, config, corner, scale, centre) for centre in centres]
+        calls += len(jobs)
+        try:
+            for job in jobs:
+                outputs.update(job.result())
+        except BenchError as error:
+            return outputs, None, f"error: {error}", calls
         best = max(outputs, key=outputs.get)
-        lower = [code for code in (best - 1, best + 1) if code in outputs or not 0 <= code <= 31]
-        if len(lower) == 2:
-            return outputs, best
-        centre = best - 2 if best - 1 not in outputs else best + 2
-        centre = min(max(centre, 1), 30)
-    sys.exit(f"trim_sweep.py: no interior best code at {corner} after {CALLS} calls: {outputs}")
+        if best - 1 in outputs and best + 1 in outputs:
+            return outputs, best, "met", calls
+        if best == 0 and 1 in outputs:
+            return outputs, best, "miss: end of the range, no code below", calls
+        if best == TOP and TOP - 1 in outputs:
+            return outputs, best, "miss: end of the range, no code above", calls
+        if calls >= CALLS:
+            return outputs, best, f"unsettled after {calls} calls", calls
+        if best - 1 not in outputs:
+            centres = centres_from(max(best - 2, 1), -3, width, set(outputs))
+        else:
+            centres = centres_from(min(best + 2, TOP - 1), 3, width, set(outputs))
+        if not centres:
+            return outputs, best, "unsettled: no code left to run", calls
+        centres = centres[:CALLS - calls]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--start", type=int, nargs=3, required=True, metavar=("TYP", "SLOW", "FAST"))
-    parser.add_argument("--config", default=CONFIG)
-    options = parser.parse_args()
+def predicted(start, scale):
+    code = start + round(CODES_PER_SCALE * (1 / scale - 1))
+    return min(max(code, 1), TOP - 1)
 
-    with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
-        jobs = [pool.submit(search, options.config, corner, start)
-                for corner, start in zip(CORNERS, options.start)]
-        results = [job.result() for job in jobs]
 
-    starts = " ".join(str(start) for start in options.start)
+def record_lines(scale, corner, start, outputs, best, result, calls):
+    head = f"coil_scale {scale:g} {corner}: "
+    if best is None:
+        return [head + f"no code, {result}"]
+    neighbours = []
+    for code in (best - 1, best, best + 1):
+        if code in outputs:
+            neighbours.append(f"{code}: {outputs[code]:.4f} V")
+        elif not 0 <= code <= TOP:
+            neighbours.append(f"{code}: outside the bank")
+        else:
+            neighbours.append(f"{code}: not run")
+    lines = [head + f"code {best} {result} ({', '.join(neighbours)})"]
+    present = [outputs[code] for code in (best - 1, best + 1) if code in outputs]
+    if present:
+        lines[0] += f", margin {(outputs[best] - max(present)) * 1e3:.2f} mV"
+    runs = ", ".join(f"{code}: {outputs[code]:.4f}" for code in sorted(outputs))
+    lines.append(f"    start {start}, {calls} calls, runs {runs} V")
+    return lines
+
+
+def table_lines(starts, results):
     lines = [
-        f"* Generated by tools/trim_sweep.py --start {starts}; do not edit.",
+        f"* Generated by tools/trim_sweep.py --start {' '.join(map(str, starts))}; do not edit.",
         "* Output at -17 dBm on 100 kOhm, code pins driven by the tester, transistors, each code",
         "* settled from a precharge; the code kept is the one with the highest output.",
     ]
-    for corner, (outputs, best) in zip(CORNERS, results):
+    for corner, (outputs, best, _, _) in zip(CORNERS, results):
         runs = ", ".join(f"{code}: {outputs[code]:.4f}" for code in sorted(outputs))
         lines.append(f"*   {corner}: code {best} ({runs} V)")
-    codes = [best for _, best in results]
-    levels = [outputs[best] for outputs, best in results]
+    codes = [best for _, best, _, _ in results]
+    levels = [outputs[best] for outputs, best, _, _ in results]
     lines += [
         f".param code = {{corner_id == 1 ? {codes[1]} : corner_id == 2 ? {codes[2]} : {codes[0]}}}",
         f".param vtrim = {{corner_id == 1 ? {levels[1]:.4f} : corner_id == 2 ? {levels[2]:.4f} : {levels[0]:.4f}}}",
     ]
-    with open("benches/trim_table.inc", "w") as handle:
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--start", type=int, nargs=3, required=True, metavar=("TYP", "SLOW", "FAST"),
+                        help="predicted codes with the nominal coils")
+    parser.add_argument("--coil-scale", type=float, nargs="+", default=[1.0])
+    parser.add_argument("--jobs", type=int, default=2, help="trim bench calls at once")
+    parser.add_argument("--width", type=int, default=1, help="calls at once within one search")
+    parser.add_argument("--table", help="trim table to write from the nominal coils")
+    parser.add_argument("--record", required=True)
+    parser.add_argument("--config", default=CONFIG)
+    options = parser.parse_args()
+    if options.table and options.coil_scale != [1.0]:
+        parser.error("the trim table comes from the nominal coils alone")
+    if not all(0 <= start <= TOP for start in options.start):
+        parser.error(f"start codes must lie in 0 to {TOP}")
+    if options.jobs < 1 or options.width < 1:
+        parser.error("jobs and width must be at least 1")
+
+    cases = [(scale, corner, predicted(start, scale))
+             for scale in options.coil_scale for corner, start in zip(CORNERS, options.start)]
+
+    # each search waits on its own calls, so the searches get threads of their own
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool, \
+            concurrent.futures.ThreadPoolExecutor(len(cases)) as searches:
+        jobs = [searches.submit(search, pool, options.config, corner, scale, start, options.width)
+                for scale, corner, start in cases]
+        results = [job.result() for job in jobs]
+
+    lines = ["* Tester's choice at -17 dBm on 100 kOhm, transistors; a code at 0 or 31 is a miss"]
+    for (scale, corner, start), result in zip(cases, results):
+        lines += record_lines(scale, corner, start, *result)
+    with open(options.record, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines))
+
+    failed = [result for _, _, result, _ in results if not result.startswith(("met", "miss"))]
+    if failed:
+        sys.exit(f"trim_sweep.py: {len(failed)} searches without a result, see {options.record}")
+    if options.table:
+        if any(result != "met" for _, _, result, _ in results):
+            sys.exit(f"trim_sweep.py: a corner missed, so {options.table} is left as it was")
+        table = table_lines(options.start, results)
+        with open(options.table, "w") as handle:
+            handle.write("\n".join(table) + "\n")
+        print("\n".join(table))
 
 
 if __name__ == "__main__":
