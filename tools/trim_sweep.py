@@ -17,8 +17,8 @@ CORNERS = ("typ", "slow_cold", "fast_hot")
 TOP = 31
 CALLS = 8
 
-# The coils resonate with about 33 fF at the nominal codes and a code is about 0.85 fF, so a coil
-# scale s moves the best code by about 40 (1/s - 1).
+# Coils scaled by s need about 1/s of the shunt capacitance, which is near 33 fF at the nominal
+# codes, and a code is about 0.85 fF at typ (bank sweep), so the best code moves by 40 (1/s - 1).
 CODES_PER_SCALE = 40
 
 
