@@ -266,7 +266,7 @@ def test_cold_start_keeps_the_post_line(tmp_path):
     run = tmp_path / "spec" / "startup" / "typ_pin_dbm_-17.0"
     run.mkdir(parents=True)
     line = ("post startup: output ends at 0.712 V, below 0.90 V, after 5.00 us (highest 0.713 V)")
-    (run / "run.log").write_text("ngspice output\n" + line + "\n")
+    (run / "post.log").write_text(line + "\n")
     state, text = cold_start.outcome("typ", "startup typ: failed\n", str(tmp_path))
     assert state == "not reached"
     assert text == line[len("post startup: "):]

@@ -32,13 +32,13 @@ def outcome(corner, text, folder):
             end = re.search(r"\bvout_end_v=([-+0-9.eE]+)", line)
             if time and end:
                 return "reached", f"0.9 V after {float(time.group(1)):.3f} us, {float(end.group(1)):.3f} V at the end"
-    logs = glob.glob(os.path.join(folder, "spec", "startup", "*", "run.log"))
+    logs = glob.glob(os.path.join(folder, "spec", "startup", "*", "post.log"))
     for log in logs:
         for line in open(log, errors="replace").read().splitlines():
             if line.startswith("post startup:"):
                 return "not reached", line[len("post startup:"):].strip()
     tail = " / ".join(text.strip().splitlines()[-3:])
-    return "no result", f"neither a time nor the post's verdict ({len(logs)} run logs): {tail}"
+    return "no result", f"neither a time nor the post's verdict ({len(logs)} post logs): {tail}"
 
 
 def main():
