@@ -203,6 +203,17 @@ def test_run_reads_bench_line(monkeypatch):
     assert "coil_scale=0.9" in commands[0] and "code=9" in commands[0]
 
 
+def test_run_reads_signoff_output(monkeypatch):
+    """The bench line as signoff prints it for one call, trim typ at code 7."""
+    stdout = open(os.path.join(CASES, "trim_typ_7.txt")).read()
+    monkeypatch.setattr(subprocess, "run", lambda command, **kwargs: Completed(stdout))
+    assert trim_sweep.run("config", "typ", 1.0, 7) == {6: 0.93559, 7: 0.93862, 8: 0.93122}
+    with pytest.raises(trim_sweep.BenchError):
+        trim_sweep.run("config", "typ", 1.0, 8)
+    with pytest.raises(trim_sweep.BenchError):
+        trim_sweep.run("config", "fast_hot", 1.0, 7)
+
+
 @pytest.mark.parametrize("stdout", [
     "",
     "trim slow_cold: post failed\n",
@@ -247,8 +258,9 @@ def test_table_written_when_every_corner_met(tmp_path, monkeypatch):
     assert ".param vtrim = {corner_id == 1 ? 0.9400 : corner_id == 2 ? 0.9400 : 0.9400}" in text
 
 
-def test_scaled_coils_write_no_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", "7", "5", "8", "--coil-scale", "0.9",
+@pytest.mark.parametrize("extra", [["--coil-scale", "0.9"], ["--corners", "typ", "fast_hot"]])
+def test_table_only_from_every_nominal_corner(tmp_path, monkeypatch, extra):
+    monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", "7", "5", "8", *extra,
                                       "--table", str(tmp_path / "t.inc"), "--record", str(tmp_path / "r")])
     with pytest.raises(SystemExit):
         trim_sweep.main()

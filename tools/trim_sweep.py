@@ -147,21 +147,23 @@ def main():
     parser.add_argument("--start", type=int, nargs=3, required=True, metavar=("TYP", "SLOW", "FAST"),
                         help="predicted codes with the nominal coils")
     parser.add_argument("--coil-scale", type=float, nargs="+", default=[1.0])
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     parser.add_argument("--jobs", type=int, default=2, help="trim bench calls at once")
     parser.add_argument("--width", type=int, default=1, help="calls at once within one search")
     parser.add_argument("--table", help="trim table to write from the nominal coils")
     parser.add_argument("--record", required=True)
     parser.add_argument("--config", default=CONFIG)
     options = parser.parse_args()
-    if options.table and options.coil_scale != [1.0]:
-        parser.error("the trim table comes from the nominal coils alone")
+    if options.table and (options.coil_scale != [1.0] or options.corners != list(CORNERS)):
+        parser.error("the trim table comes from the nominal coils at every corner")
     if not all(0 <= start <= TOP for start in options.start):
         parser.error(f"start codes must lie in 0 to {TOP}")
     if options.jobs < 1 or options.width < 1:
         parser.error("jobs and width must be at least 1")
 
     cases = [(scale, corner, predicted(start, scale))
-             for scale in options.coil_scale for corner, start in zip(CORNERS, options.start)]
+             for scale in options.coil_scale for corner, start in zip(CORNERS, options.start)
+             if corner in options.corners]
 
     # each search waits on its own calls, so the searches get threads of their own
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool, \
