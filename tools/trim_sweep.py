@@ -59,7 +59,7 @@ def centres_from(code, step, width, known):
     return centres
 
 
-def first_centres(start, width, known):
+def first_centres(start, width):
     centres = [start]
     for distance in range(3, 3 * width, 3):
         centres += [start - distance, start + distance]
@@ -71,7 +71,7 @@ def search(pool, config, corner, scale, start, width):
     """Outputs by code, the best code and its result: met, miss, unsettled or an error."""
     outputs = {}
     calls = 0
-    centres = first_centres(start, width, set())
+    centres = first_centres(start, width)
     while True:
         jobs = [pool.submit(run, config, corner, scale, centre) for centre in centres]
         calls += len(jobs)
