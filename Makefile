@@ -67,7 +67,7 @@ coils: netlist layout
 	$(PYTHON) tools/match.py --factor $(COIL_FACTOR) < build/rectifier_z.txt
 
 # predicted codes at typ, slow_cold and fast_hot with the nominal coils
-TRIM_START ?= 7 5 8
+TRIM_START ?= 7 6 8
 JOBS ?= 2
 WIDTH ?= 1
 

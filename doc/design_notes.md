@@ -147,8 +147,27 @@ earlier cell's 1.61 fF gate to own leg and 1.64 fF between opposite gates:
 kOhm, Cp 8.17 fF) it gave 0.5262 uH per leg and a load Q of 9.14, with 21.19 fF for the bank and
 wiring to supply. On the extraction of the kept cell (Rp 63.43 kOhm, Cp 12.84 fF) it gives 0.5611
 uH, load Q 9.89 and 27.59 fF in all, of which the bank and the wiring must supply 14.75 fF. With MBP
-at its minimum width the extraction gave 0.5551 uH and 15.71 fF. benches/coils.inc holds the kept
-cell's values.
+at its minimum width the extraction gave 0.5551 uH and 15.71 fF. That is the exact L match.
+
+The coils we use are 0.83 of the exact match, 0.4657 uH per leg (`make coils`, which passes
+COIL_FACTOR from the Makefile to tools/match.py and states it in the header of benches/coils.inc).
+With the exact match the tester's best code was code 0 at typ and slow_cold, an end of the range
+(fixed capacitance of the match, below). Smaller coils need more shunt capacitance to resonate, so
+the bank supplies more of it and the best code moves up. The factor is sized on the transistors'
+optimum and not on the L-match equations, which put slow_cold's optimum about 2.3 fF too high. At
+0.83, with the bank of wider lower bits, trim runs at -17 dBm on 100 kOhm (`signoff sim
+signoff/lobrect.toml trim --corner CORNER --at code=N`, extraction, a scratch copy of 93905c5 with
+these coils) read:
+
+| Corner | Outputs of the codes run | Best |
+|---|---|---|
+| typ | 5: 0.9356, 6: 0.9428, 7: 0.9465, 8: 0.9371, 9: 0.9218 V | 7 |
+| slow_cold | 3: 0.8970, 4: 0.9267, 5: 0.9365, 6: 0.9387, 7: 0.9318 V | 6 |
+| fast_hot | 7: 0.9200, 8: 0.9246, 9: 0.9216 V | 8 |
+
+Those runs started from the old table's precharge, about 45 mV above these levels, and their
+remaining errors were 0.03 to 0.27 mV. The trim table (trim codes on the extraction, below) is
+the record that counts.
 
 An earlier cut biased the gates through long hv diodes between opposite gates (DB1, DB2) and kept
 the coupling ratio low (1.6 um caps). It gave 65.8 % at typ and 1.29 V of stress, but its Rp at
