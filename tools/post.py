@@ -68,13 +68,17 @@ def lv_devices(folder):
     return devices
 
 
-def stress_figures(wave, folder, start):
-    worst = rfmeas.worst_stress(wave, lv_devices(folder), start)
+def stress_figures(wave, devices, edges):
+    """Worst terminal voltages over the last three windows, with each window's worst and its settling."""
+    worst = rfmeas.worst_stress(wave, devices, edges[0][0], edges[-1][1])
     figures = {}
     for label, (device, value) in worst.items():
         figures[f"stress_{label}_v"] = value
         figures[f"stress_{label}_at"] = device
     figures["stress_v"] = max(value for _, value in worst.values())
+    per_window = [max(value for _, value in rfmeas.worst_stress(wave, devices, *edge).values()) for edge in edges]
+    figures.update({f"stress_w{k + 1}": value for k, value in enumerate(per_window)})
+    figures["stress_err_mv"] = rfmeas.remaining_error(per_window) * 1e3
     return figures
 
 
@@ -170,7 +174,7 @@ def output_level(folder):
     figures.update(settled("vout", values, 1.0, "mv"))
     figures["vout_err_mv"] *= 1e3
     devices = lv_devices(folder)
-    figures.update(stress_figures(wave, folder, edges[0][0]))
+    figures.update(stress_figures(wave, devices, edges))
     device, drive = gate_drive(wave, devices, edges[0][0])
     figures["gate_drive_v"] = drive
     figures["gate_drive_at"] = device

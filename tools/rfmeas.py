@@ -314,10 +314,10 @@ def node_voltage(wave, net):
     raise WaveformError(f"no saved voltage for net '{net}'")
 
 
-def worst_stress(wave, devices, start=None):
+def worst_stress(wave, devices, start=None, stop=None):
     """Largest |Vgs|, |Vgd| and |Vds| over the devices, each with the device that sets it."""
     time = time_axis(wave)
-    keep = time >= (start if start is not None else time[0])
+    keep = (time >= (start if start is not None else time[0])) & (time <= (stop if stop is not None else time[-1]))
     result = {}
     for label, (a, b) in {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s")}.items():
         pairs = []
