@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table limiter-sweep bank-sweep leakage-fast-hot bench-times clean
 
 all: netlist layout
 
@@ -88,6 +88,11 @@ bank-sweep: netlist layout
 
 leakage-fast-hot: netlist layout
 	signoff sim $(CONFIG) leakage --corner fast_hot
+
+# one signoff sim per bench and corner, JOBS at a time
+JOBS ?= 8
+bench-times: netlist layout
+	$(PYTHON) tools/bench_times.py --config $(CONFIG) --jobs $(JOBS) --out $(RECORD)
 
 clean:
 	rm -rf build
