@@ -2,7 +2,9 @@ lobrect sensitivity: current into a held 1.0 V
 .param pin_dbm = -15
 .param source_dbm = {pin_dbm}
 .param ramp_s = 0
-.param window_cycles = 90
+.param window_cycles = 45
+.param run_cycles = 180
+.param save_cycles = {3*window_cycles + 9}
 .include benches/parts.inc
 xpins vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
 vhold vout 0 1.0
@@ -10,6 +12,8 @@ vhold vout 0 1.0
 .include benches/start.inc
 .csparam f0 = {f0}
 .csparam window_cycles = {window_cycles}
+.csparam tstop = {run_cycles/f0}
+.csparam tsave = {max(run_cycles-save_cycles,0)/f0}
 
 .control
 * PRECHARGE CHECK
@@ -19,7 +23,7 @@ write start.raw v(vout) v(rfp) v(rfn) v(xdut.gp1) v(xdut.gp2) v(xdut.xrect.gn1) 
 echo "$&start_vout $&start_leg $&start_gp $&start_gn" > start.txt
 
 save i(vhold)
-tran 10p 0.6u 0.29u 20p
+tran 10p $&tstop $&tsave 20p
 write run.raw i(vhold)
 echo "f0 $&f0" > params.txt
 echo "window_cycles $&window_cycles" >> params.txt
