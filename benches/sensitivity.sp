@@ -3,7 +3,7 @@ lobrect sensitivity: current into a held 1.0 V
 .param source_dbm = {pin_dbm}
 .param ramp_s = 0
 .param window_cycles = 45
-.param run_cycles = 180
+.param run_cycles = 270
 .param save_cycles = {3*window_cycles + 9}
 .include benches/parts.inc
 xpins vout 0 code0 code1 code2 code3 code4 fuse_pins code={code}
