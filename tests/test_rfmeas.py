@@ -260,7 +260,7 @@ def test_startup_never_reaching_level_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     time = np.linspace(0, 5e-6, 101)
     write_raw(tmp_path / "run.raw", ["time", "v(vout)"], [time, 0.7 * time / 5e-6])
-    (tmp_path / "params.txt").write_text("level 0.9\n")
+    (tmp_path / "params.txt").write_text("level 0.9\nstop_s 5e-6\n")
     assert post.main(["post.py", "startup"]) == 1
     assert "below 0.90 V" in capsys.readouterr().err
 
@@ -270,9 +270,25 @@ def test_startup_counts_the_last_crossing(tmp_path, capsys, monkeypatch):
     time = np.linspace(0, 5e-6, 501)
     vout = np.interp(time, [0, 1e-6, 1.5e-6, 3e-6, 5e-6], [0, 0.95, 0.85, 1.0, 1.0])
     write_raw(tmp_path / "run.raw", ["time", "v(vout)"], [time, vout])
-    (tmp_path / "params.txt").write_text("level 0.9\n")
+    (tmp_path / "params.txt").write_text("level 0.9\nstop_s 5e-6\n")
     assert post.main(["post.py", "startup"]) == 0
     assert figure(capsys.readouterr().out, "t_us") == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("fall, fails", [(0.02, False), (0.08, True)])
+def test_startup_cut_short_must_stay_above(tmp_path, capsys, monkeypatch, fall, fails):
+    """A run cut at 2 us fails when its end slope would bring the output under the level by 5 us."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, 2e-6, 401)
+    vout = np.interp(time, [0, 1e-6, 2e-6], [0, 1.0, 1.0 - fall])
+    write_raw(tmp_path / "run.raw", ["time", "v(vout)"], [time, vout])
+    (tmp_path / "params.txt").write_text("level 0.9\nstop_s 5e-6\n")
+    assert post.main(["post.py", "startup"]) == (1 if fails else 0)
+    captured = capsys.readouterr()
+    if fails:
+        assert "falling" in captured.err
+    else:
+        assert figure(captured.out, "vout_at_stop_v") == pytest.approx(1.0 - fall - fall * 3, abs=1e-3)
 
 
 @pytest.mark.parametrize("outputs", [(0.80, 0.83, 0.81), (0.81, 0.83, 0.80)])

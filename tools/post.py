@@ -290,7 +290,7 @@ def leakage(folder):
 def startup(folder):
     params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
-    level, = need(params, "level")
+    level, stop = need(params, "level", "stop_s")
     below = vout < level
     if below[-1]:
         raise WaveformError(
@@ -301,7 +301,28 @@ def startup(folder):
     index = int(np.nonzero(below)[0][-1]) + 1
     t0, t1, v0, v1 = time[index - 1], time[index], vout[index - 1], vout[index]
     crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return {"t_us": crossing * 1e6, "vout_end_v": float(vout[-1])}
+    figures = {"t_us": crossing * 1e6, "vout_end_v": float(vout[-1])}
+    figures.update(stays_above(time, vout, level, stop))
+    return figures
+
+
+def stays_above(time, vout, level, stop, span=0.2e-6):
+    """A run cut short of stop must not be falling fast enough to come back under the level by then.
+
+    The slope is taken between the means of the last two halves of span."""
+    end = time[-1]
+    if end >= stop * (1 - 1e-6):
+        return {}
+    if end - time[0] < span:
+        raise WaveformError(f"run ends {end * 1e6:.3f} us after its start, too soon to judge its slope")
+    half = span / 2
+    slope = (rfmeas.mean(time, vout, end - half, end) - rfmeas.mean(time, vout, end - span, end - half)) / half
+    projected = float(vout[-1]) + min(slope, 0.0) * (stop - end)
+    if projected < level:
+        raise WaveformError(
+            f"run cut at {end * 1e6:.3f} us with the output falling {-slope * 1e-6:.3f} mV/ns, which would "
+            f"take it to {projected:.3f} V by {stop * 1e6:.2f} us; run it to the end with --at hold_s={stop}")
+    return {"vout_slope_v_per_us": slope * 1e-6, "vout_at_stop_v": projected}
 
 
 def trim(folder):
