@@ -25,20 +25,25 @@ def entries(path):
 
 
 def timed(config, bench, corner, folder):
-    """One signoff sim under /usr/bin/time: (cpu_s, wall_s, exit status)."""
+    """One signoff sim on one core under /usr/bin/time: (cpu_s, wall_s, runs, exit status).
+
+    A bench with sampled or swept rows makes several runs, one folder each."""
     name = f"{bench}.{corner}"
     record = os.path.join(folder, f"{name}.time")
+    out = os.path.join(folder, name)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         status = subprocess.call(
             ["/usr/bin/time", "-f", "%U %S %e", "-o", record,
-             "signoff", "sim", config, bench, "--corner", corner, "--out", os.path.join(folder, name)],
+             "signoff", "sim", config, bench, "-j", "1", "--corner", corner, "--out", out],
             stdout=log, stderr=subprocess.STDOUT)
     try:
         fields = open(record).read().split()[-3:]
         user, system, wall = (float(field) for field in fields)
     except (OSError, ValueError):
-        return None, None, status or 1
-    return user + system, wall, status
+        return None, None, 0, status or 1
+    made = os.path.join(out, "spec", bench)
+    count = len(os.listdir(made)) if os.path.isdir(made) else 0
+    return user + system, wall, count, status
 
 
 def main(argv):
@@ -64,23 +69,23 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda run: timed(args.config, *run, folder), runs))
 
-    lines = ["| Bench | Corner | CPU s | Wall s | Exit |", "|---|---|---|---|---|"]
+    # a missed row exits 1 as well, so only a run without a time record fails the table
+    lines = ["| Bench | Corner | Runs | CPU s | Wall s | Exit |", "|---|---|---|---|---|---|"]
     total = 0.0
-    failed = 0
-    for (bench, corner), (cpu, wall, status) in zip(runs, results):
+    missing = 0
+    for (bench, corner), (cpu, wall, count, status) in zip(runs, results):
         if cpu is None:
-            lines.append(f"| {bench} | {corner} | no record | | {status} |")
-            failed += 1
+            lines.append(f"| {bench} | {corner} | {count} | no record | | {status} |")
+            missing += 1
             continue
         total += cpu
-        failed += status != 0
-        lines.append(f"| {bench} | {corner} | {cpu:.0f} | {wall:.0f} | {status} |")
-    lines.append(f"| all | | {total:.0f} | | {failed} failed |")
+        lines.append(f"| {bench} | {corner} | {count} | {cpu:.0f} | {wall:.0f} | {status} |")
+    lines.append(f"| all | | | {total:.0f} | | |")
     table = os.path.join(args.out, f"{stem}_times.md")
     with open(table, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 1 if failed else 0
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
