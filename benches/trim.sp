@@ -3,6 +3,9 @@ lobrect trim: chosen code against both neighbours, -17 dBm on 100 kOhm
 .param source_dbm = {pin_dbm}
 .param ramp_s = 0
 .param window_cycles = 270
+* a neighbour that starts 14 mV above its own output settles to 0.2 mV in about 2100 cycles
+.param run_cycles = 2160
+.param save_cycles = {3*window_cycles + 9}
 .include benches/parts.inc
 xpins 0 code0 code1 code2 code3 code4 tester_pins code={code}
 rload vout 0 100k
@@ -10,6 +13,8 @@ rload vout 0 100k
 .include benches/start.inc
 .csparam f0 = {f0}
 .csparam window_cycles = {window_cycles}
+.csparam tstop = {run_cycles/f0}
+.csparam tsave = {max(run_cycles-save_cycles,0)/f0}
 .csparam chosen = {code}
 
 .control
@@ -33,19 +38,19 @@ if below >= 0
   alterparam code = $&below
   reset
   save v(vout)
-  tran 10p 3u 2.09u 20p
+  tran 10p $&tstop $&tsave 20p
   write run_below.raw v(vout)
 end
 alterparam code = $&picked
 reset
 save v(vout)
-tran 10p 3u 2.09u 20p
+tran 10p $&tstop $&tsave 20p
 write run_chosen.raw v(vout)
 if above <= 31
   alterparam code = $&above
   reset
   save v(vout)
-  tran 10p 3u 2.09u 20p
+  tran 10p $&tstop $&tsave 20p
   write run_above.raw v(vout)
 end
 .endc
