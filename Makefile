@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times clean
 
 all: netlist layout
 
@@ -68,7 +68,8 @@ coils: netlist layout
 
 # predicted codes at typ, slow_cold and fast_hot with the nominal coils
 TRIM_START ?= 7 6 8
-JOBS ?= 2
+# simulations at once in the recorded sweeps
+JOBS ?= 4
 WIDTH ?= 1
 
 trim-table: netlist layout
@@ -115,6 +116,10 @@ cold-start: netlist layout
 
 leakage-fast-hot: netlist layout
 	signoff sim $(CONFIG) leakage --corner fast_hot
+
+# one signoff sim per bench and corner, JOBS at a time
+bench-times: netlist layout
+	$(PYTHON) tools/bench_times.py --config $(CONFIG) --jobs $(JOBS) --out $(RECORD)
 
 clean:
 	rm -rf build

@@ -68,20 +68,23 @@ def lv_devices(folder):
     return devices
 
 
-def stress_figures(wave, folder, start):
-    devices = lv_devices(folder)
-    worst = rfmeas.worst_stress(wave, devices, start)
+def stress_figures(wave, devices, edges):
+    """Worst terminal voltages over the last three windows, with each window's worst and its settling."""
+    worst = rfmeas.worst_stress(wave, devices, edges[0][0], edges[-1][1])
     figures = {}
     for label, (device, value) in worst.items():
         figures[f"stress_{label}_v"] = value
         figures[f"stress_{label}_at"] = device
     figures["stress_v"] = max(value for _, value in worst.values())
+    per_window = [max(value for _, value in rfmeas.worst_stress(wave, devices, *edge).values()) for edge in edges]
+    figures.update({f"stress_w{k + 1}": value for k, value in enumerate(per_window)})
+    figures["stress_err_mv"] = rfmeas.remaining_error(per_window) * 1e3
 
     # the bank on its own, since an on switch has its gate at vout over a middle node near vss
     bank = [(path, nets) for path, nets in devices if path.startswith("xdut.xbank.")]
     if not bank:
         raise WaveformError("no lv device found below xdut.xbank")
-    bank_worst = rfmeas.largest(list(rfmeas.worst_stress(wave, bank, start).values()))
+    bank_worst = rfmeas.largest(list(rfmeas.worst_stress(wave, bank, edges[0][0], edges[-1][1]).values()))
     figures["stress_bank_v"] = bank_worst[1]
     figures["stress_bank_at"] = bank_worst[0]
     return figures
@@ -179,7 +182,7 @@ def output_level(folder):
     figures.update(settled("vout", values, 1.0, "mv"))
     figures["vout_err_mv"] *= 1e3
     devices = lv_devices(folder)
-    figures.update(stress_figures(wave, folder, edges[0][0]))
+    figures.update(stress_figures(wave, devices, edges))
     device, drive = gate_drive(wave, devices, edges[0][0])
     figures["gate_drive_v"] = drive
     figures["gate_drive_at"] = device
@@ -295,7 +298,7 @@ def leakage(folder):
 def startup(folder):
     params, wave, time = open_run(folder)
     vout = rfmeas.signal(wave, "v(vout)")
-    level, = need(params, "level")
+    level, stop = need(params, "level", "stop_s")
     below = vout < level
     if below[-1]:
         raise WaveformError(
@@ -306,7 +309,28 @@ def startup(folder):
     index = int(np.nonzero(below)[0][-1]) + 1
     t0, t1, v0, v1 = time[index - 1], time[index], vout[index - 1], vout[index]
     crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return {"t_us": crossing * 1e6, "vout_end_v": float(vout[-1])}
+    figures = {"t_us": crossing * 1e6, "vout_end_v": float(vout[-1])}
+    figures.update(stays_above(time, vout, level, stop))
+    return figures
+
+
+def stays_above(time, vout, level, stop, span=0.2e-6):
+    """A run cut short of stop must not be falling fast enough to come back under the level by then.
+
+    The slope is taken between the means of the last two halves of span."""
+    end = time[-1]
+    if end >= stop * (1 - 1e-6):
+        return {}
+    if end - time[0] < span:
+        raise WaveformError(f"run ends {end * 1e6:.3f} us after its start, too soon to judge its slope")
+    half = span / 2
+    slope = (rfmeas.mean(time, vout, end - half, end) - rfmeas.mean(time, vout, end - span, end - half)) / half
+    projected = float(vout[-1]) + min(slope, 0.0) * (stop - end)
+    if projected < level:
+        raise WaveformError(
+            f"run cut at {end * 1e6:.3f} us with the output falling {-slope * 1e-6:.3f} mV/ns, which would "
+            f"take it to {projected:.3f} V by {stop * 1e6:.2f} us; run it to the end with --at hold_s={stop}")
+    return {"vout_slope_v_per_us": slope * 1e-6, "vout_at_stop_v": projected}
 
 
 def trim(folder):
