@@ -3,8 +3,9 @@ lobrect trim: chosen code against both neighbours, -17 dBm on 100 kOhm
 .param source_dbm = {pin_dbm}
 .param ramp_s = 0
 .param window_cycles = 270
-* a neighbour that starts 14 mV above its own output settles to 0.2 mV in about 2100 cycles
-.param run_cycles = 2160
+* Each code starts from its own output in the trim table and settles to 0.2 mV in about 1300
+* cycles; one that starts 14 mV away needs about 2100.
+.param run_cycles = 1440
 .param save_cycles = {3*window_cycles + 9}
 
 * PER-CODE PRECHARGE

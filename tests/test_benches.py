@@ -82,9 +82,36 @@ def test_stress_figures_settle_by_window():
     time = np.linspace(0, 3e-9, 301)
     level = 1.4 - 0.008 * np.exp(-time / 1e-9)
     wave = {"time": time, "v(a)": level}
-    devices = [("xm1", {"d": "a", "g": "a", "s": "0", "b": "0"})]
+    wave["v(gate)"] = np.full_like(time, 1.1)
+    devices = [("xm1", {"d": "a", "g": "a", "s": "0", "b": "0"}),
+               ("xdut.xbank.xms0", {"d": "a", "g": "gate", "s": "0", "b": "0"})]
     edges = [(0, 1e-9), (1e-9, 2e-9), (2e-9, 3e-9)]
     figures = post.stress_figures(wave, devices, edges)
+    assert figures["stress_bank_v"] == pytest.approx(level[-1])
+    assert figures["stress_bank_at"] == "xdut.xbank.xms0"
     assert figures["stress_v"] == pytest.approx(level[-1])
     assert figures["stress_w1"] == pytest.approx(1.4 - 0.008 * np.exp(-1))
     assert figures["stress_err_mv"] == pytest.approx(8 * np.exp(-3), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bank_stress_is_the_bank_devices_worst(order):
+    time = np.linspace(0, 3e-9, 31)
+    wave = {"time": time, "v(vout)": np.full_like(time, 1.7), "v(mid)": np.full_like(time, 0.1),
+            "v(leg)": 0.8 + 0.9 * np.sin(2 * np.pi * time / 1e-9)}
+    devices = [("xdut.xrect.xmp1", {"d": "leg", "g": "vout", "s": "vout", "b": "vout"}),
+               ("xdut.xbank.xms3", {"d": "mid", "g": "vout", "s": "mid", "b": "0"}),
+               ("xdut.xbank.xmop3", {"d": "mid", "g": "0", "s": "0", "b": "0"})][::order]
+    edges = [(0, 1e-9), (1e-9, 2e-9), (2e-9, 3e-9)]
+    figures = post.stress_figures(wave, devices, edges)
+    assert figures["stress_bank_at"] == "xdut.xbank.xms3"
+    assert figures["stress_bank_v"] == pytest.approx(1.6)
+    assert figures["stress_v"] > figures["stress_bank_v"]
+
+
+def test_bank_stress_without_bank_devices_fails():
+    time = np.linspace(0, 3e-9, 31)
+    wave = {"time": time, "v(a)": np.full_like(time, 1.0)}
+    devices = [("xdut.xrect.xmn1", {"d": "a", "g": "a", "s": "0", "b": "0"})]
+    with pytest.raises(post.WaveformError):
+        post.stress_figures(wave, devices, [(0, 1e-9), (1e-9, 2e-9), (2e-9, 3e-9)])

@@ -258,6 +258,26 @@ def test_table_written_when_every_corner_met(tmp_path, monkeypatch):
     assert ".param vtrim = {corner_id == 1 ? 0.9400 : corner_id == 2 ? 0.9400 : 0.9400}" in text
 
 
+def test_table_gives_each_neighbour_its_own_level(tmp_path, monkeypatch):
+    table = tmp_path / "trim_table.inc"
+    record = tmp_path / "record.txt"
+    slopes = {"typ": (0.001, 0.004), "slow_cold": (0.002, 0.005), "fast_hot": (0.006, 0.003)}
+
+    def curve(corner, best):
+        rise, fall = slopes[corner]
+        return lambda code: 0.94 - (rise if code < best else fall) * abs(code - best)
+
+    curves = {"typ": curve("typ", 7), "slow_cold": curve("slow_cold", 5), "fast_hot": curve("fast_hot", 9)}
+    monkeypatch.setattr(trim_sweep, "run", lambda config, corner, scale, centre:
+                        {code: curves[corner](code) for code in (centre - 1, centre, centre + 1)})
+    monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", "7", "5", "9", "--table", str(table),
+                                      "--record", str(record)])
+    trim_sweep.main()
+    text = table.read_text()
+    assert ".param vtrim_below = {corner_id == 1 ? 0.9380 : corner_id == 2 ? 0.9340 : 0.9390}" in text
+    assert ".param vtrim_above = {corner_id == 1 ? 0.9350 : corner_id == 2 ? 0.9370 : 0.9360}" in text
+
+
 @pytest.mark.parametrize("extra", [["--coil-scale", "0.9"], ["--corners", "typ", "fast_hot"]])
 def test_table_only_from_every_nominal_corner(tmp_path, monkeypatch, extra):
     monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", "7", "5", "8", *extra,

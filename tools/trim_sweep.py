@@ -134,11 +134,13 @@ def table_lines(starts, results):
         runs = ", ".join(f"{code}: {outputs[code]:.4f}" for code in sorted(outputs))
         lines.append(f"*   {corner}: code {best} ({runs} V)")
     codes = [best for _, best, _, _ in results]
-    levels = [outputs[best] for outputs, best, _, _ in results]
-    lines += [
-        f".param code = {{corner_id == 1 ? {codes[1]} : corner_id == 2 ? {codes[2]} : {codes[0]}}}",
-        f".param vtrim = {{corner_id == 1 ? {levels[1]:.4f} : corner_id == 2 ? {levels[2]:.4f} : {levels[0]:.4f}}}",
-    ]
+    lines.append(f".param code = {{corner_id == 1 ? {codes[1]} : corner_id == 2 ? {codes[2]} : {codes[0]}}}")
+
+    # each neighbour's own output is its precharge in the trim bench
+    for name, offset in (("vtrim", 0), ("vtrim_below", -1), ("vtrim_above", 1)):
+        levels = [outputs[best + offset] for outputs, best, _, _ in results]
+        lines.append(f".param {name} = {{corner_id == 1 ? {levels[1]:.4f} : "
+                     f"corner_id == 2 ? {levels[2]:.4f} : {levels[0]:.4f}}}")
     return lines
 
 
