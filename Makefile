@@ -103,9 +103,10 @@ $(RECORD)/trim_table.txt: benches/coils.inc benches/parts.inc $(NETLISTS) $(LAYO
 	-$(MAKE) trim-table
 	@test -s $@ || { echo "no record from the trim table"; exit 1; }
 
+# the scaled coils' outputs lie up to 45 mV from the table's precharge, so their codes run longer
 trim-coils: netlist layout $(RECORD)/trim_table.txt
 	$(PYTHON) tools/trim_sweep.py --start $(TRIM_START) --coil-scale 0.9 1.1 --jobs $(JOBS) \
-	  --width $(WIDTH) --record $(RECORD)/trim_coils_scaled.txt
+	  --width $(WIDTH) --cycles 2700 --record $(RECORD)/trim_coils_scaled.txt
 	cat $(RECORD)/trim_table.txt $(RECORD)/trim_coils_scaled.txt > $(RECORD)/trim_coils.txt
 	cat $(RECORD)/trim_coils.txt
 

@@ -214,6 +214,27 @@ def test_run_reads_signoff_output(monkeypatch):
         trim_sweep.run("config", "fast_hot", 1.0, 7)
 
 
+def test_record_gives_the_largest_remaining_error(monkeypatch):
+    stdout = open(os.path.join(CASES, "trim_typ_7.txt")).read()
+    monkeypatch.setattr(subprocess, "run", lambda command, **kwargs: Completed(stdout))
+    monkeypatch.setattr(trim_sweep, "ERRORS", {})
+    outputs = trim_sweep.run("config", "typ", 1.0, 7)
+    lines = trim_sweep.record_lines(1.0, "typ", 7, outputs, 7, "met", 1)
+    assert lines[-1] == "    largest remaining error of the three codes 0.046 mV"
+
+
+def test_cycles_reach_the_bench(monkeypatch):
+    commands = []
+
+    def fake(command, **kwargs):
+        commands.append(command)
+        return Completed(bench_line("typ", 9, peak(9)) + "\n")
+    monkeypatch.setattr(subprocess, "run", fake)
+    monkeypatch.setattr(trim_sweep, "CYCLES", 2700)
+    trim_sweep.run("config", "typ", 1.1, 9)
+    assert "run_cycles=2700" in commands[0]
+
+
 @pytest.mark.parametrize("stdout", [
     "",
     "trim slow_cold: post failed\n",

@@ -26,11 +26,20 @@ class BenchError(Exception):
     pass
 
 
+# run length of every trim bench call in cycles, where the bench's own is not enough
+CYCLES = None
+
+# largest remaining error of each code run, by (coil scale, corner, code), in mV
+ERRORS = {}
+
+
 def run(config, corner, scale, centre):
     """Outputs of codes centre - 1 to centre + 1 from one call of the trim bench."""
     command = ["signoff", "sim", config, "trim", "--corner", corner, "--at", f"code={centre}"]
     if scale != 1:
         command += ["--at", f"coil_scale={scale:g}"]
+    if CYCLES:
+        command += ["--at", f"run_cycles={CYCLES}"]
     command += ["--out", f"build/trim_sweep/coil_{scale:g}/{corner}_{centre}"]
     result = subprocess.run(command, capture_output=True, text=True)
     found = {}
@@ -40,7 +49,10 @@ def run(config, corner, scale, centre):
         values = dict(re.findall(r"\b(\w+)=([-+0-9.eE]+)", line))
         for tag in ("below", "chosen", "above"):
             if f"code_{tag}" in values and f"vout_{tag}_v" in values:
-                found[int(float(values[f"code_{tag}"]))] = float(values[f"vout_{tag}_v"])
+                code = int(float(values[f"code_{tag}"]))
+                found[code] = float(values[f"vout_{tag}_v"])
+                if f"err_{tag}_mv" in values:
+                    ERRORS[(scale, corner, code)] = abs(float(values[f"err_{tag}_mv"]))
     if sorted(found) != [centre - 1, centre, centre + 1]:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
         raise BenchError(f"the trim bench at {corner}, coil scale {scale:g}, code {centre} "
@@ -121,6 +133,10 @@ def record_lines(scale, corner, start, outputs, best, result, calls):
         lines[0] += f", margin {(outputs[best] - max(present)) * 1e3:.2f} mV"
     runs = ", ".join(f"{code}: {outputs[code]:.4f}" for code in sorted(outputs))
     lines.append(f"    start {start}, {calls} calls, runs {runs} V")
+    errors = [ERRORS[(scale, corner, code)] for code in (best - 1, best, best + 1)
+              if (scale, corner, code) in ERRORS]
+    if errors:
+        lines.append(f"    largest remaining error of the three codes {max(errors):.3f} mV")
     return lines
 
 
@@ -153,6 +169,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="trim bench calls at once")
     parser.add_argument("--width", type=int, default=1, help="calls at once within one search")
     parser.add_argument("--table", help="trim table to write from the nominal coils")
+    parser.add_argument("--cycles", type=int, help="run length of each code in cycles of f0")
     parser.add_argument("--record", required=True)
     parser.add_argument("--config", default=CONFIG)
     options = parser.parse_args()
@@ -162,6 +179,10 @@ def main():
         parser.error(f"start codes must lie in 0 to {TOP}")
     if options.jobs < 1 or options.width < 1:
         parser.error("jobs and width must be at least 1")
+    if options.cycles is not None and options.cycles < 1000:
+        parser.error("a trim run of under 1000 cycles does not settle to 0.2 mV")
+    global CYCLES
+    CYCLES = options.cycles
 
     cases = [(scale, corner, predicted(start, scale))
              for scale in options.coil_scale for corner, start in zip(CORNERS, options.start)
