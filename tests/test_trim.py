@@ -325,6 +325,14 @@ def test_cold_start_keeps_the_post_line(tmp_path):
     assert text == line[len("post startup: "):]
 
 
+def test_cold_start_other_post_failure_has_no_result(tmp_path):
+    run = tmp_path / "spec" / "startup" / "fast_hot_pin_dbm_-17.0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("post startup: params.txt lacks stop_s\n")
+    state, _ = cold_start.outcome("fast_hot", "startup fast_hot: failed\n", str(tmp_path))
+    assert state == "no result"
+
+
 def test_cold_start_without_verdict_has_no_result(tmp_path):
     state, _ = cold_start.outcome("typ", "startup typ: t_us=2.3\n", str(tmp_path))
     assert state == "no result"

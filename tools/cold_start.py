@@ -25,7 +25,7 @@ def run(config, corner, scale, power):
 def outcome(corner, text, folder):
     """The time to the level, or the post's line for a run that never got there.
 
-    A run that neither printed a time nor left the post's verdict in its log has no result."""
+    Any other outcome, a post that failed for another reason among them, has no result."""
     for line in text.splitlines():
         if line.startswith(f"startup {corner}"):
             time = re.search(r"\bt_us=([-+0-9.eE]+)", line)
@@ -35,7 +35,7 @@ def outcome(corner, text, folder):
     logs = glob.glob(os.path.join(folder, "spec", "startup", "*", "post.log"))
     for log in logs:
         for line in open(log, errors="replace").read().splitlines():
-            if line.startswith("post startup:"):
+            if line.startswith("post startup: output ends at"):
                 return "not reached", line[len("post startup:"):].strip()
     tail = " / ".join(text.strip().splitlines()[-3:])
     return "no result", f"neither a time nor the post's verdict ({len(logs)} post logs): {tail}"
