@@ -553,21 +553,27 @@ coils' loss and the rectifier's Rp there make the match broad.
 
 ## Trim codes at the corners, extraction
 
-On the extracted rectifier, bank and limiter, `make trim-table START="1 1 1"` ran the same
-procedure (benches/trim_table.inc holds its output):
+On the extracted rectifier, bank and limiter, with the coils at 0.83 of the exact match, `make
+trim-table` ran the tester's procedure from the predicted codes 7, 6 and 8 (TRIM_START in the
+Makefile). Each call of the trim bench settles a code and both neighbours, and the search stops
+when the best code found has a lower output on each side. A best code at 0 or 31 has no neighbour
+on one side and is a miss, in the search and in the trim row. benches/trim_table.inc holds the
+result, with each neighbour's output as its precharge in the trim bench
+(build/sweeps/trim_table.txt is the record):
 
-| Corner | Code kept | Outputs of the codes run |
-|---|---|---|
-| typ | 0 | 0: 0.9871, 1: 0.9839, 2: 0.9697 V |
-| slow_cold | 0 | 0: 0.9939, 1: 0.9798, 2: 0.9574 V |
-| fast_hot | 1 | 0: 0.9495, 1: 0.9518, 2: 0.9462 V |
+| Corner | Code kept | Outputs of the codes run | Margin |
+|---|---|---|---|
+| typ | 7 | 6: 0.9428, 7: 0.9465, 8: 0.9373 V | 3.66 mV |
+| slow_cold | 6 | 5: 0.9363, 6: 0.9384, 7: 0.9318 V | 2.08 mV |
+| fast_hot | 8 | 7: 0.9201, 8: 0.9248, 9: 0.9217 V | 3.11 mV |
 
-At fast_hot the kept code beats both neighbours. At typ and slow_cold the output falls from code 0
-up, so the tester's best lies at or below code 0 (see the fixed capacitance of the match, above).
-The trim row compares code 0 with its one neighbour, code 1, and so passes there, but by the trim
-procedure's rule a code at either end of the range is a miss (pending: trim_range). With the third
-bank the same procedure (`make trim-table START="0 0 1"`) kept code 0 at every corner, with 0.9680,
-0.9566 and 0.9403 V.
+Each search took one call. The bank's Q at these codes is 126.4, 98.4 and 144.0
+(`signoff run signoff/lobrect_capbank.toml`, SIGNOFF PASS).
+
+Before the coils were moved, the same procedure on the fifth bank kept code 0 at typ and
+slow_cold (0: 0.9871 and 0.9939 V, 1: 0.9839 and 0.9798 V) and code 1 at fast_hot. The trim row
+then compared code 0 with its one neighbour and passed, and the search counted a code outside the
+bank as a lower neighbour. Both now fail such a code.
 
 ## Start-up with the code pins held low
 
