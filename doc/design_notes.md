@@ -389,11 +389,11 @@ wiring of the bands of switches and ties adds the rest. On the rectifier, DF3's 
 cost 1.24 fF of B and MBP's 0.8 um another 0.96 fF (drawn rectifier, above).
 
 The fifth bank took 1.57 fF off code 0 at typ, but MBP took 0.96 fF out of B for the stress row, so
-the tester's best code moved up by less than one code. The trim keeps code 0 at typ and slow_cold
-and code 1 at fast_hot (trim codes on the extraction, below). A parabola through codes 0, 1 and 2
-puts the best output at code 0.2, -1.2 and 0.8. The coils at +10 % or the cmim at +10 % move the
-optimum further below code 0, where no code reaches it, so the trim has no range left at slow_cold.
-This stays on the pending list (trim_range), with three attempts made:
+the tester's best code moved up by less than one code. With the coils of the exact match the trim
+kept code 0 at typ and slow_cold and code 1 at fast_hot, and a parabola through codes 0, 1 and 2
+put the best output at code 0.2, -1.2 and 0.8. The coils at +10 % or the cmim at +10 % would move
+the optimum further below code 0, where no code reaches it. Three attempts on the bank and the
+rectifier did not move it:
 
 | Attempt | Change | Best code from the parabola, typ / slow_cold / fast_hot |
 |---|---|---|
@@ -404,7 +404,8 @@ This stays on the pending list (trim_range), with three attempts made:
 Each attempt stopped at a row that must hold. The bank's Q sets its switch width (Q at slow_cold
 falls below 80 from code 5 up on the fifth bank), the stress row sets MBP, and the self-biased wells
 of DF3 and DF4 stay. About 1.5 fF more would have to leave the fixed part for the best code at
-slow_cold to sit two codes clear of code 0.
+slow_cold to sit two codes clear of code 0. The coils are off chip, so they now set the centre
+instead (Coils, above), and the codes are 7, 6 and 8.
 
 ### A lighter bank, not kept
 
