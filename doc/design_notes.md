@@ -352,9 +352,12 @@ only. Neither a full dummy ring nor a common centroid fits the match:
   bit 4 by 0.1 LSB. The trim picks its code by measurement, so a static bit error moves the chosen
   code but not the match.
 
-On the kept bank the same column would move the trim's best code about 1.2 codes further below
-code 0 (1.04 fF over its 0.85 fF LSB at typ, estimated from the third bank's figure, not drawn).
-Both stay on the pending list (capbank_matching).
+With the coils setting the centre, the same column would no longer cost the trim its range. It
+would move every code down by about 1.2 (1.04 fF over the 0.785 fF LSB at typ, scaled from the
+third bank's figure, not drawn), to about 6, 5 and 7, and slow_cold with the coils at +10 % towards
+code 0. A coil factor about 0.02 lower would take that back. The dummy ring and common-centroid
+bits are still not drawn, so capbank_matching stays on the pending list, now as a layout item
+whose cost the coil factor can absorb.
 
 ## Fixed capacitance of the match
 
