@@ -124,8 +124,10 @@ Pass the tests (installs the Python packages it needs, netlists, and runs the me
 
 Other targets: `make layout` draws the three cells into build/layout, `make signoff` runs every check
 of the macro, `make coils` and `make trim-table` regenerate benches/coils.inc and
-benches/trim_table.inc, and `make limiter-sweep`, `make bank-sweep` and `make leakage-fast-hot` make
-the recorded sweeps of doc/design_notes.md.
+benches/trim_table.inc, and `make trim-coils`, `make cold-start`, `make bench-times`, `make
+limiter-sweep`, `make bank-sweep` and `make leakage-fast-hot` make the recorded sweeps of
+doc/design_notes.md in build/sweeps (the tester's choice with the coils at -10, 0 and +10 %, the
+start-up at -17 dBm, and the CPU time of every bench at each corner among them).
 
 ## Layout of the repository
 
