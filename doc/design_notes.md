@@ -590,20 +590,32 @@ in the README), and the start-up testbench drives them from vout through 100 kOh
 ## Cold start at -17 dBm
 
 The field starts from a discharged store, with the code pins fed by the fuses from vout through
-100 kOhm. The start-up bench was run at -17, -19 and -21 dBm with each corner's trimmed code from
-benches/trim_table.inc (`signoff sim signoff/lobrect.toml startup --corner CORNER --at
-pin_dbm=P`, extraction of the rectifier, bank and limiter, commit c5c4ce7 with the start-up deck
-of 65e83a8):
+100 kOhm. The bank then sits at code 0 until vout passes the switch threshold, and with the coils
+below the exact match code 0 is a detuned state. `make cold-start` runs the start-up bench at -17
+dBm at the three corners with the nominal coils and with the coils at -10 %, each corner with its
+trimmed code, and `tools/cold_start.py --power P --coil-scale S` the other points (extraction of
+the rectifier, bank and limiter, commit 3340ce8; the records are in build/sweeps):
 
-| Corner | Code | Time to 0.9 V at -17 dBm | Output after 5 us at -17 / -19 / -21 dBm |
-|---|---|---|---|
-| typ | 0 | 1.259 us | 0.988 / 0.759 / 0.563 V |
-| slow_cold | 0 | 1.403 us | 0.994 / 0.757 / 0.546 V |
-| fast_hot | 1 | 1.182 us | 0.954 / 0.755 / 0.574 V |
+| Coils | Corner | -18 dBm | -17 dBm | -16 dBm |
+|---|---|---|---|---|
+| nominal | typ | 0.832 V at most | 0.9 V after 1.539 us | |
+| nominal | slow_cold | 0.529 V at most | 0.9 V after 2.015 us | |
+| nominal | fast_hot | 0.826 V at most | 0.9 V after 1.329 us | |
+| -10 % | typ | | 0.852 V at most | 0.9 V after 1.188 us |
+| -10 % | slow_cold | | 0.514 V at most | 0.9 V after 1.553 us |
+| -10 % | fast_hot | | 0.856 V at most | 0.9 V after 0.958 us |
 
-At -19 and -21 dBm the output after 5 us is also its highest, still rising slowly, and stays
-below 0.9 V. So -17 dBm is enough to start at every corner on 100 kOhm, and the start-up power lies
-between -19 and -17 dBm. At fast_hot the code is 1, so bit 0 is off until vout lifts its pin.
+A run that does not reach 0.9 V runs 5 us, and its highest output is given. The start-up power on
+100 kOhm therefore lies between -18 and -17 dBm with the nominal coils and between -17 and -16 dBm
+with the coils at -10 %, at every corner. Slow_cold is the corner that stalls lowest, because its
+bank switches turn on last as vout rises. At -15 dBm with the coils at -10 %, slow_cold and
+fast_hot reach 0.9 V after 0.935 and 0.659 us, and the typ run stopped in ngspice with 'timestep
+too small' at 0.119 us on an off tie of the bank (xdut.xbank.x102); that point was not traced. The
+startup row at -15 dBm with the nominal coils is the sign-off's.
+
+With the coils of the exact match and the fifth bank (commit c5c4ce7, codes 0, 0 and 1), -17 dBm
+started at every corner in 1.26 to 1.40 us and -19 and -21 dBm did not (0.76 and 0.56 V after
+5 us).
 
 Until 65e83a8 the fast_hot runs below -17 dBm stopped in ngspice with 'timestep too small' (at
 -19 dBm after 108.9 ns at xdut.xrect.gn2, at -21 dBm after 198.3 ns at vout, third bank). maxord=2,
