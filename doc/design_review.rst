@@ -199,14 +199,16 @@ trim with the coils and by cutting the sign-off's CPU time.
      - Coils below the exact match, sized on the transistors' optimum; the factor is an input of
        tools/match.py and stands in the header of benches/coils.inc. A chosen code at either end
        of the range is a miss in the search and fails the trim row's measurement.
-     - COVER_R21
+     - trim row at three corners (codes 7, 6 and 8); ``make trim-table`` and ``make trim-coils``
+       (recorded); tests ``test_trim.py`` at codes 0 and 31
    * - R22
      - At the new codes the bank's Q binds: 98 at code 4 and 69 at code 8 at slow_cold, against
        80 at the trimmed code, and the bank's share of the power grows with the code.
      - degrades margin
      - Switches of bits 0 to 3 widened for Q at the codes in use (0.65 to 0.70 fF more at code
        0), and bit 4 on 14 pairs to keep its step. Q at slow_cold is 88 or more up to code 10.
-     - COVER_R22
+     - bank_q of lobrect_capbank at each corner's trimmed code (126.4, 98.4, 144.0); sensitivity and
+       efficiency rows
    * - R23
      - In the field the bank sits at code 0 until vout passes the switch threshold, and with the
        smaller coils code 0 is a detuned state (about 1.5 dB at typ by hand, 2.8 dB with the coils
@@ -214,7 +216,8 @@ trim with the coils and by cutting the sign-off's CPU time.
      - degrades the cold-start power
      - Start-up at -17 dBm with fuse-fed pins recorded at three corners with nominal coils and
        coils at -10 %; the startup row at -15 dBm holds at every corner.
-     - COVER_R23
+     - startup row at every corner; ``make cold-start`` and ``tools/cold_start.py`` at -18 to -16
+       dBm (recorded)
    * - R24
      - The locked clamp row listed its three attempts as sentences, which signoff reads as file
        names, and a 'tool:' row stood for what was not a fault of the tool.
@@ -222,7 +225,7 @@ trim with the coils and by cutting the sign-off's CPU time.
      - The lock names doc/attempts/clamp_1.md to clamp_3.md, written from attempts 3, 4 and 6 of
        the limiter's record; the pending row gives the true reason, out of reach with its best
        figure.
-     - COVER_R24
+     - clamp row with doc/attempts/clamp_1.md to clamp_3.md; ``signoff lock``
    * - R25
      - Two clean-clone runs of ``.ci/run`` took 57 and 60 min and 18,003 and 18,468 CPU s on 8
        cores, about 150 min on 2 cores before the model's benches, against a 120 min limit.
@@ -230,11 +233,12 @@ trim with the coils and by cutting the sign-off's CPU time.
      - 12,000 CPU s for the whole ``.ci/run``, about 9,000 for today's benches: lengths from each
        figure's remaining error, saves limited to what each measurement reads, runs in cycles of
        f0.
-     - COVER_R25
+     - ``make bench-times`` and the clean-clone ``.ci/run`` under ``/usr/bin/time -v`` (design
+       notes, run time)
    * - R26
      - With interior codes an on bit's switch gate sits at vout, the clamp level at -10 dBm, over
        a middle node near 0 V.
      - degrades reliability
      - The clamp bench prints the bank's worst lv terminal voltage beside the macro's, and the
        stress record lists it beside MP1's.
-     - COVER_R26
+     - clamp bench (stress_bank_v beside stress_v) at every corner; design notes, device stress
