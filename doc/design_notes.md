@@ -574,6 +574,31 @@ result, with each neighbour's output as its precharge in the trim bench
 Each search took one call. The bank's Q at these codes is 126.4, 98.4 and 144.0
 (`signoff run signoff/lobrect_capbank.toml`, SIGNOFF PASS).
 
+`make trim-coils` runs the same procedure with both coils at -10 % and +10 % (coil_scale 0.9 and
+1.1 in benches/parts.inc, each code run 2700 cycles because the table's precharge lies up to 45 mV
+from these outputs), and writes build/sweeps/trim_coils.txt with the nominal case from the trim
+table. Outputs at -17 dBm on 100 kOhm, extraction, commit 5eb6fb0:
+
+| Coils | Corner | Code kept | Below, kept, above | Margin | Largest remaining error |
+|---|---|---|---|---|---|
+| -10 % | typ | 11 | 0.9091, 0.9129, 0.9059 V | 3.77 mV | 0.029 mV |
+| -10 % | slow_cold | 9 | 0.8934, 0.9004, 0.9002 V | 0.19 mV | 0.059 mV |
+| -10 % | fast_hot | 13 | 0.8966, 0.8980, 0.8968 V | 1.24 mV | 0.183 mV |
+| nominal | typ | 7 | 0.9428, 0.9465, 0.9373 V | 3.66 mV | |
+| nominal | slow_cold | 6 | 0.9363, 0.9384, 0.9318 V | 2.08 mV | |
+| nominal | fast_hot | 8 | 0.9201, 0.9248, 0.9217 V | 3.11 mV | |
+| +10 % | typ | 3 | 0.9657, 0.9731, 0.9610 V | 7.43 mV | 0.035 mV |
+| +10 % | slow_cold | 2 | 0.9608, 0.9723, 0.9721 V | 0.26 mV | 0.100 mV |
+| +10 % | fast_hot | 4 | 0.9391, 0.9395, 0.9354 V | 0.44 mV | 0.193 mV |
+
+No case misses: every kept code has a lower output on both sides, and the codes run from 2
+(slow_cold, +10 %) to 13 (fast_hot, -10 %). The bank's Q at slow_cold is 88 or more up to code
+10, so slow_cold's code 9 with the coils at -10 % keeps it. The -10 % coils cost 27 to 38 mV of
+output at -17 dBm, and the +10 % coils gain 15 to 34 mV, because the exact match lies above the
+nominal coils. Where the margin is a few tenths of a millivolt (slow_cold at both ends, fast_hot
+at +10 %), two codes are equally good, and either serves. Two searches took two calls, since the
+predicted start was one code off.
+
 Before the coils were moved, the same procedure on the fifth bank kept code 0 at typ and
 slow_cold (0: 0.9871 and 0.9939 V, 1: 0.9839 and 0.9798 V) and code 1 at fast_hot. The trim row
 then compared code 0 with its one neighbour and passed, and the search counted a code outside the
