@@ -529,6 +529,23 @@ attempts on copies of the rectifier at typ confirm it:
 The row stress_clamp therefore carries out_of_reach in signoff/lobrect.toml, with the three
 attempts recorded one a file in doc/attempts/, and follows the clamp.
 
+With the trim codes inside the range (7, 6 and 8), the bank's own devices join the record. In the
+field an on bit's switch has its gate at vout, which at -10 dBm is the clamp level, over middle
+nodes held within 10 mV of vss. An off bit's middle nodes follow their leg through the unit and
+the off tie, up to the leg's peak, while the gate of their on tie sits at 0 V. The clamp bench now
+prints the bank's worst terminal voltage (stress_bank_v) beside the whole macro's. From `make
+bench-times` on commit 93b4bf8 (clamp bench, extraction; the on switches' figures read from the
+same runs' saved code pins and middle nodes):
+
+| Corner | Output | Worst lv device, MP1 gate to drain | On bit's switch, gate to source | Bank's worst, off bit's on tie |
+|---|---|---|---|---|
+| typ | 1.711 V | 1.968 V | 1.724 V | 1.883 V |
+| slow_cold | 1.884 V | 2.124 V | 1.895 V | 2.035 V |
+| fast_hot | 1.502 V | 1.769 V | 1.509 V | 1.675 V |
+
+Each of them follows the clamp level, as MP1 does, and each stays under MP1's figure. At -15 dBm
+the bank's worst is 1.353, 1.372 and 1.246 V (function bench, same run), inside 1.5 V.
+
 ## Code pins during trim
 
 At -17 dBm and slow_cold, with the code pins following vout, the macro stalled at 0.415 V and the
