@@ -537,13 +537,13 @@ prints the bank's worst terminal voltage (stress_bank_v) beside the whole macro'
 bench-times` on commit 93b4bf8 (clamp bench, extraction; the on switches' figures read from the
 same runs' saved code pins and middle nodes):
 
-| Corner | Output | Worst lv device, MP1 gate to drain | On bit's switch, gate to source | Bank's worst, off bit's on tie |
+| Corner | Output | Worst lv device | On bit's switch, gate to source | Bank's worst, off bit's on tie |
 |---|---|---|---|---|
-| typ | 1.711 V | 1.968 V | 1.724 V | 1.883 V |
-| slow_cold | 1.884 V | 2.124 V | 1.895 V | 2.035 V |
-| fast_hot | 1.502 V | 1.769 V | 1.509 V | 1.675 V |
+| typ | 1.711 V | 1.968 V (MP1, gate to drain) | 1.724 V | 1.883 V |
+| slow_cold | 1.884 V | 2.124 V (MP1, gate to drain) | 1.895 V | 2.035 V |
+| fast_hot | 1.502 V | 1.769 V (MN2, gate to drain) | 1.509 V | 1.675 V |
 
-Each of them follows the clamp level, as MP1 does, and each stays under MP1's figure. At -15 dBm
+Each of them follows the clamp level, as the rectifier's worst does, and stays under it. At -15 dBm
 the bank's worst is 1.353, 1.372 and 1.246 V (function bench, same run), inside 1.5 V.
 
 ## Code pins during trim
