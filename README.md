@@ -81,14 +81,14 @@ worst is 1.463 V at slow_cold, MP1 from gate to drain (met at every corner). At 
 1.952 V at typ and 2.138 V at slow_cold (not met, out of reach with the clamp: doc/attempts/),
 because the output sits at the clamp level while the legs swing below vss.
 
-The trim keeps code 0 at typ and slow_cold and code 1 at fast_hot. At typ and slow_cold the
-tester's best code lies at or below code 0, because the drawn bank at code 0 (11.9 fF) and the
-rectifier's extracted Cp (12.8 fF) leave little of what the match needs for the bank. S11 holds
-at the kept codes, but the trim has no range left below them for coils or cmim at +10 % (pending:
-trim_range; doc/design_notes.md, fixed capacitance of the match, with three attempts). There the
-trim row compares code 0 with its only neighbour, code 1. The clamp misses because the limiter's
-diode stack cannot hold the clamp and the 1.0 V leakage over the corners at once (six recorded
-attempts in doc/design_notes.md); its locked row carries out_of_reach.
+The series coils are 0.4657 uH per leg, 0.83 of the exact L match (benches/coils.inc, `make
+coils`), so that the tester's best code lies inside the bank: code 7 at typ, 6 at slow_cold and 8
+at fast_hot, each beating both neighbours on transistors (benches/trim_table.inc, `make
+trim-table`). With the coils at -10 % and +10 % the tester keeps codes 11, 9 and 13 and codes 3,
+2 and 4, with no miss (`make trim-coils`, doc/design_notes.md). A code at 0 or 31 would be a miss.
+The clamp misses because the limiter's diode stack cannot hold the clamp and the 1.0 V leakage over
+the corners at once; its locked row carries out_of_reach with three records in doc/attempts/
+(six attempts in doc/design_notes.md).
 
 doc/design_notes.md (schematic and extraction) gives each row's figure from the schematic beside
 the one above.
