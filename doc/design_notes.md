@@ -169,6 +169,26 @@ Those runs started from the old table's precharge, about 45 mV above these level
 remaining errors were 0.03 to 0.27 mV. The trim table (trim codes on the extraction, below) is
 the record that counts.
 
+The centre has a price, because the coils are off the exact match and the bank's on bits now
+carry current. From the sign-off runs (clean-clone `.ci/run` of 5f0d1db with codes 0, 0 and 1
+and the coils of the exact match, against the clean-clone `.ci/run` of 29681f0 with codes 7, 6
+and 8), extraction:
+
+| Figure | Exact-match coils | Coils at 0.83 |
+|---|---|---|
+| sensitivity, typ / worst | 16.06 / 14.96 uA (fast_hot) | 15.98 / 14.87 uA (fast_hot) |
+| sensitivity_mismatch, worst of 8 | 16.00 uA | 15.90 uA |
+| peak efficiency, typ / worst | 50.5 % at -16 dBm / 47.2 % (fast_hot) | 51.2 % at -14 dBm / 48.4 % (fast_hot, -14 dBm) |
+| output on 100 kOhm at -15 dBm, typ / worst | 1.252 / 1.145 V (fast_hot) | 1.226 / 1.126 V (fast_hot) |
+| output at -17 dBm on 100 kOhm with the tester's pins, typ | 0.987 V (code 0) | 0.946 V (code 7) |
+| current into 1.0 V at -17 dBm, typ (stretch row) | 9.72 uA | 8.86 uA |
+| S11 at -17 dBm, typ / slow_cold / fast_hot | -18.7 / -21.2 / -22.2 dB | -17.3 / -17.2 / -20.1 dB |
+
+At -15 dBm and a held 1.0 V the price is 0.5 % of current. The efficiency peak moves from -16 to
+-14 dBm and rises by about a point; the sweep's 2 dB steps are coarse, and we have not traced the
+shift. At -17 dBm the output falls by 0.36 dB and the stretch row's current by 9 %, close to the
+0.35 to 0.41 dB that the L-match equations and the bank's Q predicted.
+
 An earlier cut biased the gates through long hv diodes between opposite gates (DB1, DB2) and kept
 the coupling ratio low (1.6 um caps). It gave 65.8 % at typ and 1.29 V of stress, but its Rp at
 -17 dBm was 84 kOhm, which pushed the match's load Q to 11.6 and the coils' loss with it, and it
@@ -706,26 +726,107 @@ to 11 wait for vout to turn their bits on.
 ## Run time
 
 On the extractions the macro runs at about 250 CPU seconds per simulated microsecond (the
-schematic at about 93, the first schematic cut at 38). The whole `.ci/run` in a clean clone of
-5f0d1db, with an empty HOME and a copy of the shared folder beside it, took 3,438 s of wall time
-(57 min 18 s) and 18,003 CPU seconds on 8 cores (`/usr/bin/time -v`), against an aim of 30
-minutes; it ended with exit 0. On ab69f85 it took 3,167 s and 19,784 CPU seconds. The four configurations run side by side: the rectifier's (with
-its two planted faults), the bank's and the limiter's end within a few minutes, and the macro's
-`signoff run` takes 3,432 s of spec. Its longest runs are the three trim runs (two or three codes
-of 3 us each, about 30 minutes apiece), which start only after the other benches have taken the
-cores, so the trim bench sets the wall time. Earlier, on the schematic, the whole `.ci/run` took
-551 s of wall time and 3,340 CPU seconds.
+schematic at about 93, the first schematic cut at 38). Two clean-clone runs of `.ci/run` on the
+drawn core before the cuts below (5f0d1db and 142f1cd) took 57 and 60 min of wall time and 18,003
+and 18,468 CPU seconds on 8 cores, nearly all of it the macro's configuration. The whole
+`.ci/run` is budgeted at 12,000 CPU seconds, about 9,000 of it for the benches that exist now
+and the rest for the model's characterisation and its agreement sweep, so that it ends within CI's
+time limit on a 2-core machine.
 
-The sensitivity bench at `--at pin_dbm=-17` gives 9.72 uA against 16.06 uA at the default -15 dBm
-on the extraction at typ, which shows that the parameter reaches the deck.
+We cut lengths, saves and repeated settling, and no solver setting: the decks keep gear, reltol
+1e-4 (1e-3 in the start-up deck alone, as before) and the 20 ps maximum step. At typ on the
+extraction the function bench took 479 CPU s and read 1.2518 V; at reltol 1e-3 it took 485 CPU s
+for the same figure, because the maximum step holds the step, and at a 40 ps step it took 398 CPU
+s and read 1.2307 V, 21 mV low. Each length below is set from the figure's remaining error
+(extrapolated from its last three windows), which must stay under a tenth of its row's margin,
+and every run length and saved start is a count of cycles of f0 (pulse periods in the ripple
+bench), so any bench runs at another frequency of the band. `signoff sim signoff/lobrect.toml
+sensitivity --corner typ --at f0=868e6` now runs all ten of its runs (15.14 uA at -15 dBm), where
+its fixed 0.6 us run had failed its cycle-counted windows.
+
+| Bench | Before | Now | What made the cut possible |
+|---|---|---|---|
+| function | 2 us from 1.0 V, every vector saved | 900 cycles from each corner's level, 27 lv nets saved | output precharged near its level; the stress figures need only the nets on lv devices (6.8 MB a corner instead of 248 MB) |
+| clamp | 2 us from 1.4 V, every vector saved | 900 cycles, 90-cycle windows, from each corner's clamp level | as function |
+| sensitivity, efficiency | 0.6 us a run, 90-cycle windows | 270 cycles, 45-cycle windows | the held output leaves only the gates to settle |
+| match | 2 us from 0.9 V | 540 cycles from the trimmed output (vtrim) | precharged at its own level |
+| ripple | 3 us | 12 pulse periods from each corner's level | the pulses' ripple does not wait on the output |
+| trim | 3 us a code from the chosen code's output | 1440 cycles a code, each from its own output in the trim table | per-code precharge (vtrim_below, vtrim_above) |
+| startup | 5 us | until 1 us after the first crossing of 0.9 V, 5 us at most | the post script fails a cut run whose end slope would bring it back under 0.9 V by 5 us |
+
+Before and after at typ on the extraction, one `signoff sim -j 1` each under `/usr/bin/time -v`
+(user plus system). The old decks ran from an archive of 142f1cd and the new ones before the coils
+moved, so both with the trim codes 0, 0 and 1:
+
+| Bench | CPU s before | CPU s now | Figure before | Figure now |
+|---|---|---|---|---|
+| function | 381 | 173 | 1.2518 V, error 2.04 mV | 1.2507 V, error 2.33 mV |
+| clamp | 396 | 204 | 1.6946 V, error 0.51 mV | 1.6955 V, error 2.36 mV |
+| sensitivity (10 runs) | 1,344 | 578 | 16.064 uA | 16.067 uA |
+| efficiency | 787 | 392 | 50.46 % | 50.47 % |
+| match | 368 | 117 | -18.697 dB | -18.637 dB, error 0.075 dB |
+| ripple | 555 | 218 | 18.358 mV | 18.706 mV, error 0.11 mV |
+| trim (2 codes) | 1,139 | 914 at 2160 cycles | +3.249 mV | +3.229 mV |
+| startup | 290 | 98 | 0.68207 us | 0.68207 us |
+
+CPU seconds of every bench at each corner with the centred trim codes, from `make bench-times`
+on commit 93b4bf8 (one `signoff sim -j 1` per bench and corner under `/usr/bin/time`, three at a
+time beside other sweeps, table in build/sweeps/lobrect_times.md). `signoff sim` of one corner runs every variant of
+the bench's rows there, so the sensitivity bench made ten runs at each corner, while `signoff run`
+makes the seeds and the -17 dBm run at typ alone:
+
+| Bench | typ | slow_cold | fast_hot | Runs in `signoff run` |
+|---|---|---|---|---|
+| function | 211 | 203 | 205 | 3 |
+| sensitivity | 639 (10 runs) | 646 (10 runs) | 636 (10 runs) | 12: three corners, 8 seeds and -17 dBm at typ |
+| efficiency | 402 | 421 | 455 | 3 (7 powers each) |
+| match | 122 | 123 | 119 | 3 |
+| clamp | 192 | 205 | 194 | 3 |
+| ripple | 221 | 255 | 229 | 3 |
+| leakage | 18 | 22 | 17 | 1 (typ) |
+| startup | 102 | 111 | 100 | 3 |
+| trim | 1,054 | 1,051 | 1,046 | 3 (3 codes each) |
+| limiter_loop | 4 | 4 | 4 | 3 |
+| rectifier_drive | 28 | 26 | 26 | none (no row of the macro) |
+| rectifier_z | 32 | 34 | 33 | none (no row of the macro) |
+| rectifier_leak | 3 | 2 | 3 | none (no row of the macro) |
+| bank | 2 | 2 | 2 | none (no row of the macro) |
+| limiter_dc | 3 | 8 | 3 | none (no row of the macro) |
+
+What `signoff run signoff/lobrect.toml` runs of these comes to about 7,818 CPU s. The trim
+bench is two fifths of it, three codes of 1440 cycles at each corner, and it sets the wall time,
+since each of its runs takes about 17 minutes on one core.
+
+The whole `.ci/run` in a clean clone of 29681f0, with an empty HOME and a copy of the shared
+folder beside it, took 1,845 s of wall time (30 min 45 s) and 8,339 CPU seconds (8,304.9 user
+and 33.8 system) on 8 cores under `/usr/bin/time -v`, and ended with exit 0. That is within the
+9,000 CPU s set for today's benches, and leaves about 3,660 CPU s of the 12,000 for the model's
+characterisation and agreement sweep. The macro's spec check ran for 1,837 s of the wall time. By
+difference from the table above, the other three configurations, the tests, the layouts and the
+sign-off's own steps take about 500 CPU s. On a 2-core machine the same CPU comes to about 70
+minutes of wall time at best, within CI's 120.
 
 ## Settling
 
-From the typ runs of the `.ci/run` on ab69f85 (third bank), each figure's remaining error (extrapolated from its last three
-windows) against a tenth of its margin: function 0.85 mV against 22.6 mV, sensitivity below 0.001 uA
-against 0.62 uA, S11 0.012 dB against 1.17 dB, ripple 0.001 mV against 2.2 mV, leakage below 0.001 nA
-against 8.2 nA, and trim 0.002 mV against 0.23 mV. The clamp output moves by about 2 mV from window to
-window without shrinking, so its error has no bound; it misses its limit by far more.
+From the clean-clone `.ci/run` of 29681f0, each figure's remaining error (extrapolated from its
+last three windows) at its worst corner, against a tenth of its row's margin:
+
+| Row | Remaining error | A tenth of the margin |
+|---|---|---|
+| function | 2.39 mV (slow_cold) | 12.6 mV |
+| stress_function | 7.0 mV (fast_hot) | 6.5 mV at slow_cold, where the error is 2.5 mV; 18 mV at fast_hot |
+| sensitivity | 0.0054 uA (slow_cold) | 0.49 uA |
+| efficiency_peak (current at each power) | 0.009 uA (typ, -8 dBm) | |
+| s11 | 0.030 dB (fast_hot) | 0.72 dB |
+| ripple | 0.0053 mV (slow_cold) | 2.0 mV |
+| trim | 0.106 mV (slow_cold, code 5) | 0.2 mV, each code settled |
+
+At fast_hot the function output moves by 0.1 to 0.2 mV a window without shrinking, so its
+extrapolated error has no bound. It peaks near 1.1 us and then falls slowly: a 2 us run on the
+earlier codes read 0.7 mV below the 900-cycle figure, against 12.6 mV. The stress figure there
+rises by 0.1 mV a window, which the extrapolation turns into 7 mV. The clamp moves by 0.6 to 1.5 mV
+a window (errors of 2.5 to 4.9 mV), and misses its limit at every corner; at fast_hot its 1.502 V
+lies within that error of the limit and is counted as unmet.
 
 The function, sensitivity, efficiency, match, ripple, trim and limiter_loop testbenches report that
 their operating point converged only through ngspice's transient fallback. We have not traced the
