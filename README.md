@@ -50,36 +50,38 @@ gate drive while the output is still low. The match and trim testbenches drive t
 Every figure below is from the extraction: the rectifier, the bank and the limiter as drawn and
 extracted, their floating wells beside them, the storage capacitor and the top level's wire loads
 from the schematic. They come from the `signoff run signoff/lobrect.toml` that `.ci/run` made in a
-clean clone of commit 5f0d1db, with an empty HOME; it ends SIGNOFF OPEN, every failure on the
-pending list. The sign-off table labels these rows "on the schematic" because the
-storage capacitor has no layout; each run's cells.spice holds the three extracted cells. "Typical" is
-the typ corner; "worst" is the worst of typ, slow_cold and fast_hot (the mismatch row: worst of
-eight fixed seeds at typ). Each corner runs its own trim code from benches/trim_table.inc: code 0
-at typ and slow_cold, code 1 at fast_hot. A row marked "no" is on the pending list, signoff/pending,
-with its reason.
+clean clone of commit 29681f0, with an empty HOME and a copy of the shared folder beside it; it
+ends SIGNOFF OPEN, every failure on the pending list. The sign-off table labels these rows "on the
+schematic" because the storage capacitor has no layout; each run's cells.spice holds the three
+extracted cells. "Typical" is the typ corner; "worst" is the worst of typ, slow_cold and fast_hot
+(the mismatch row: worst of eight fixed seeds at typ). Each corner runs its own trim code from
+benches/trim_table.inc: code 7 at typ, 6 at slow_cold and 8 at fast_hot. A row marked "no" is on
+the pending list, signoff/pending, with its reason.
 
 | Row | Limit | Typical | Worst (corner) | Met | Source |
 |---|---|---|---|---|---|
-| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.252 V | | yes | extraction |
-| function: the same at every corner | at least 1.0 V | 1.252 V | 1.145 V (fast_hot) | yes | extraction |
-| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 16.06 uA | 14.96 uA (fast_hot) | yes | extraction |
-| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 16.00 uA (sample 1) | yes | extraction |
-| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 50.5 % (at -16 dBm) | 47.2 % (fast_hot, at -14 dBm) | yes | extraction |
-| s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -18.70 dB | -18.70 dB (typ) | yes | extraction |
-| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.695 V | 1.879 V (slow_cold) | no | extraction |
-| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.36 mV | 20.37 mV (fast_hot) | yes | extraction |
-| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.21 nA | | yes | extraction |
-| trim: chosen code over its better neighbour | at least 0 mV | +3.25 mV | +2.28 mV (fast_hot) | yes | extraction |
+| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.226 V | | yes | extraction |
+| function: the same at every corner | at least 1.0 V | 1.226 V | 1.126 V (fast_hot) | yes | extraction |
+| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 15.98 uA | 14.87 uA (fast_hot) | yes | extraction |
+| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 15.90 uA (sample 1) | yes | extraction |
+| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 51.2 % (at -14 dBm) | 48.4 % (fast_hot, at -14 dBm) | yes | extraction |
+| s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -17.29 dB | -17.24 dB (slow_cold) | yes | extraction |
+| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.711 V | 1.884 V (slow_cold) | no | extraction |
+| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.36 mV | 20.30 mV (fast_hot) | yes | extraction |
+| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.26 nA | | yes | extraction |
+| trim: chosen code over its better neighbour | at least 0 mV | +3.76 mV | +2.17 mV (slow_cold) | yes | extraction |
 | model_agreement | at most 3 pts | not built | | no | |
 | limiter_stability: phase margin | at least 45 deg | 115.3 deg | 106.8 deg (slow_cold) | yes | extraction |
-| startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.682 us | 0.754 us (slow_cold) | yes | extraction |
+| startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.710 us | 0.815 us (slow_cold) | yes | extraction |
 | dynamic_range (stretch, model) | at least 8 dB | not built | | no | |
-| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 9.72 uA | | no | extraction |
+| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 8.86 uA | | no | extraction |
 
 Two rows of our own hold the thin-oxide devices to 1.5 V between any two terminals. At -15 dBm the
-worst is 1.463 V at slow_cold, MP1 from gate to drain (met at every corner). At -10 dBm it is
-1.952 V at typ and 2.138 V at slow_cold (not met, out of reach with the clamp: doc/attempts/),
-because the output sits at the clamp level while the legs swing below vss.
+worst is 1.435 V at slow_cold, MP1 from gate to drain (met at every corner). At -10 dBm it is
+1.968 V at typ and 2.124 V at slow_cold (not met, out of reach with the clamp: doc/attempts/),
+because the output sits at the clamp level while the legs swing beyond the rails. The bank's own
+worst at -10 dBm is 2.035 V at slow_cold, an off bit's on tie whose middle node rides to the leg's
+peak, and an on bit's switch sees the output, 1.895 V, from gate to source.
 
 The series coils are 0.4657 uH per leg, 0.83 of the exact L match (benches/coils.inc, `make
 coils`), so that the tester's best code lies inside the bank: code 7 at typ, 6 at slow_cold and 8
