@@ -695,27 +695,29 @@ Each row's worst corner on the schematic and on the extraction. The schematic co
 three [[cell]] layout entries removed, so every cell ran from its schematic, with the schematic's
 trim codes (typ 10, slow_cold 9, fast_hot 11, from the earlier schematic sweep). That copy held the
 third bank's schematic and MBP at its minimum width, and the schematic was not run again on the
-kept rectifier and fifth bank. The middle column is the extraction of that same design (`.ci/run`
-in a clean clone of ab69f85, trim code 0 at every corner) and the last column the README's
-(`.ci/run` in a clean clone of 5f0d1db, codes 0, 0 and 1).
+kept rectifier and fifth bank. The second column is the extraction of that same design (`.ci/run`
+in a clean clone of ab69f85, trim code 0 at every corner), the third the kept rectifier and fifth
+bank with the coils of the exact match (`.ci/run` in a clean clone of 5f0d1db, codes 0, 0 and 1),
+and the last the README's, with the bank of wider lower bits and the coils at 0.83 (`.ci/run` in a
+clean clone of 29681f0, codes 7, 6 and 8).
 
-| Row | Schematic, ff2f779 | Extraction, ab69f85 | Extraction, 5f0d1db (kept) |
-|---|---|---|---|
-| function | 1.114 V (fast_hot) | 1.120 V (fast_hot) | 1.145 V (fast_hot) |
-| function_typ | 1.213 V | 1.202 V | 1.252 V |
-| sensitivity | 14.23 uA (fast_hot) | 14.34 uA (fast_hot) | 14.96 uA (fast_hot) |
-| sensitivity_mismatch | 15.78 uA (seed 3) | 15.30 uA (seed 8) | 16.00 uA (sample 1) |
-| efficiency_peak | 45.7 % (fast_hot) | 45.5 % (fast_hot) | 47.2 % (fast_hot) |
-| s11 | -14.14 dB (fast_hot) | -12.60 dB (slow_cold) | -18.70 dB (typ) |
-| clamp | 1.844 V (slow_cold) | 1.829 V (slow_cold) | 1.879 V (slow_cold) |
-| ripple | 20.41 mV (fast_hot) | 20.33 mV (fast_hot) | 20.37 mV (fast_hot) |
-| leakage | 21.29 nA (typ) | 21.22 nA (typ) | 21.21 nA (typ) |
-| trim | -6.70 mV (fast_hot) | +14.7 mV (fast_hot), code 0 | +2.28 mV (fast_hot) |
-| limiter_stability | 105.9 deg (slow_cold) | 106.8 deg (slow_cold) | 106.8 deg (slow_cold) |
-| startup | 0.968 us (slow_cold) | 0.807 us (slow_cold) | 0.754 us (slow_cold) |
-| sensitivity_17 (stretch) | 9.43 uA | 9.25 uA | 9.72 uA |
-| stress_function | 1.444 V (slow_cold) | 1.449 V (typ) | 1.463 V (slow_cold) |
-| stress_clamp | 2.185 V (slow_cold) | 2.172 V (slow_cold) | 2.138 V (slow_cold) |
+| Row | Schematic, ff2f779 | Extraction, ab69f85 | Extraction, 5f0d1db | Extraction, 29681f0 (kept) |
+|---|---|---|---|---|
+| function | 1.114 V (fast_hot) | 1.120 V (fast_hot) | 1.145 V (fast_hot) | 1.126 V (fast_hot) |
+| function_typ | 1.213 V | 1.202 V | 1.252 V | 1.226 V |
+| sensitivity | 14.23 uA (fast_hot) | 14.34 uA (fast_hot) | 14.96 uA (fast_hot) | 14.87 uA (fast_hot) |
+| sensitivity_mismatch | 15.78 uA (seed 3) | 15.30 uA (seed 8) | 16.00 uA (sample 1) | 15.90 uA (sample 1) |
+| efficiency_peak | 45.7 % (fast_hot) | 45.5 % (fast_hot) | 47.2 % (fast_hot) | 48.4 % (fast_hot) |
+| s11 | -14.14 dB (fast_hot) | -12.60 dB (slow_cold) | -18.70 dB (typ) | -17.24 dB (slow_cold) |
+| clamp | 1.844 V (slow_cold) | 1.829 V (slow_cold) | 1.879 V (slow_cold) | 1.884 V (slow_cold) |
+| ripple | 20.41 mV (fast_hot) | 20.33 mV (fast_hot) | 20.37 mV (fast_hot) | 20.30 mV (fast_hot) |
+| leakage | 21.29 nA (typ) | 21.22 nA (typ) | 21.21 nA (typ) | 21.26 nA (typ) |
+| trim | -6.70 mV (fast_hot) | +14.7 mV (fast_hot), code 0 | +2.28 mV (fast_hot) | +2.17 mV (slow_cold) |
+| limiter_stability | 105.9 deg (slow_cold) | 106.8 deg (slow_cold) | 106.8 deg (slow_cold) | 106.8 deg (slow_cold) |
+| startup | 0.968 us (slow_cold) | 0.807 us (slow_cold) | 0.754 us (slow_cold) | 0.815 us (slow_cold) |
+| sensitivity_17 (stretch) | 9.43 uA | 9.25 uA | 9.72 uA | 8.86 uA |
+| stress_function | 1.444 V (slow_cold) | 1.449 V (typ) | 1.463 V (slow_cold) | 1.435 V (slow_cold) |
+| stress_clamp | 2.185 V (slow_cold) | 2.172 V (slow_cold) | 2.138 V (slow_cold) | 2.124 V (slow_cold) |
 
 On the schematic the trim row missed at all three corners (-3.1, -0.1 and -6.7 mV), because its
 codes came from a sweep of an earlier bank schematic; the schematic's table was not swept again,
