@@ -861,6 +861,10 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | limiter | a 15 uA measure past the end of the sweep kept a stale value | ngspice keeps a failed measure's old value | the bench checks the current at 1.8 V before it measures |
 | limiter | limiter_dc on the extraction at slow_cold read 48.8 nA at 1.0 V instead of 1.35 nA | swept up from 0 V, the floating wells defeat gmin and source stepping and ngspice holds a false solution | both limiter sweeps run downwards and stop at 0.9 and 1.0 V |
 | limiter | layout script rerun failed with a device drawn away from its placement point | a leftover .mag named generated subcells that were never saved | the script deletes its .mag files first |
+| bank | 15 to 16 step of 0.7 to 1.3 LSB once bits 0 to 3 were widened for Q | the lower bits' heavier off load made bit 4's 15 pairs too few, and a 6.0 um bit-4 switch cost 0.6 fF more at code 0 without curing it | bit 4 on 14 pairs with a 4.5 um switch |
+| benches | trim neighbours 0.19 mV from settled after 2160 cycles | each neighbour started from the chosen code's output, up to 14 mV away | the trim table gives each neighbour its own output as precharge; 1440 cycles a code |
+| benches | two cold-start points recorded as not reaching 0.9 V | their post failed on a parameter that the older deck did not write, and the record took any post failure as a stall | only a run that ends below the level counts as not reached; anything else has no result and fails the record |
+| benches | start-up at -15 dBm with the coils at -10 %, typ, stopped with 'timestep too small' at 0.119 us | at an off tie of the bank (xdut.xbank.x102), not traced | none yet; the startup row with the nominal coils runs at every corner |
 | limiter | phase margin 10 degrees apart between schematic and extraction | one long rppd lumps its poly capacitance on the gate node | the schematic shows the 90 legs |
 | benches | trim bench failing with '&picked: no such variable' once it checked its precharge | a vector made after the first analysis lives in that analysis's plot | the chosen code is copied before any analysis |
 | benches | trim bench reporting the lower neighbour's output for the chosen code | reset evaluates .csparam again, so the chosen code vector took the last code run | the chosen code is copied into a vector of the bench's own before the first reset |
