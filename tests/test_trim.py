@@ -248,15 +248,21 @@ def test_run_without_three_codes_fails(monkeypatch, stdout):
         trim_sweep.run("config", "slow_cold", 1.0, 9)
 
 
-def test_table_not_written_from_a_miss(tmp_path, monkeypatch, capsys):
+def search_with_table(tmp_path, monkeypatch, curves, starts):
+    """Runs the search on made-up output curves and returns the table and record paths."""
     table = tmp_path / "trim_table.inc"
-    table.write_text("kept\n")
     record = tmp_path / "record.txt"
-    curves = {"typ": peak(7), "slow_cold": peak(-2), "fast_hot": peak(8)}
     monkeypatch.setattr(trim_sweep, "run", lambda config, corner, scale, centre:
                         {code: curves[corner](code) for code in (centre - 1, centre, centre + 1)})
-    monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", "7", "5", "8", "--table", str(table),
+    monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", *map(str, starts), "--table", str(table),
                                       "--record", str(record)])
+    return table, record
+
+
+def test_table_not_written_from_a_miss(tmp_path, monkeypatch, capsys):
+    curves = {"typ": peak(7), "slow_cold": peak(-2), "fast_hot": peak(8)}
+    table, record = search_with_table(tmp_path, monkeypatch, curves, (7, 5, 8))
+    table.write_text("kept\n")
     with pytest.raises(SystemExit, match="missed"):
         trim_sweep.main()
     assert table.read_text() == "kept\n"
@@ -266,13 +272,8 @@ def test_table_not_written_from_a_miss(tmp_path, monkeypatch, capsys):
 
 
 def test_table_written_when_every_corner_met(tmp_path, monkeypatch):
-    table = tmp_path / "trim_table.inc"
-    record = tmp_path / "record.txt"
     curves = {"typ": peak(7), "slow_cold": peak(4), "fast_hot": peak(9)}
-    monkeypatch.setattr(trim_sweep, "run", lambda config, corner, scale, centre:
-                        {code: curves[corner](code) for code in (centre - 1, centre, centre + 1)})
-    monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", "7", "5", "8", "--table", str(table),
-                                      "--record", str(record)])
+    table, _ = search_with_table(tmp_path, monkeypatch, curves, (7, 5, 8))
     trim_sweep.main()
     text = table.read_text()
     assert ".param code = {corner_id == 1 ? 4 : corner_id == 2 ? 9 : 7}" in text
@@ -280,8 +281,6 @@ def test_table_written_when_every_corner_met(tmp_path, monkeypatch):
 
 
 def test_table_gives_each_neighbour_its_own_level(tmp_path, monkeypatch):
-    table = tmp_path / "trim_table.inc"
-    record = tmp_path / "record.txt"
     slopes = {"typ": (0.001, 0.004), "slow_cold": (0.002, 0.005), "fast_hot": (0.006, 0.003)}
 
     def curve(corner, best):
@@ -289,10 +288,7 @@ def test_table_gives_each_neighbour_its_own_level(tmp_path, monkeypatch):
         return lambda code: 0.94 - (rise if code < best else fall) * abs(code - best)
 
     curves = {"typ": curve("typ", 7), "slow_cold": curve("slow_cold", 5), "fast_hot": curve("fast_hot", 9)}
-    monkeypatch.setattr(trim_sweep, "run", lambda config, corner, scale, centre:
-                        {code: curves[corner](code) for code in (centre - 1, centre, centre + 1)})
-    monkeypatch.setattr(sys, "argv", ["trim_sweep.py", "--start", "7", "5", "9", "--table", str(table),
-                                      "--record", str(record)])
+    table, _ = search_with_table(tmp_path, monkeypatch, curves, (7, 5, 9))
     trim_sweep.main()
     text = table.read_text()
     assert ".param vtrim_below = {corner_id == 1 ? 0.9380 : corner_id == 2 ? 0.9340 : 0.9390}" in text
