@@ -806,7 +806,11 @@ and 33.8 system) on 8 cores under `/usr/bin/time -v`, and ended with exit 0. Tha
 characterisation and agreement sweep. The macro's spec check ran for 1,837 s of the wall time. By
 difference from the table above, the other three configurations, the tests, the layouts and the
 sign-off's own steps take about 500 CPU s. On a 2-core machine the same CPU comes to about 70
-minutes of wall time at best, within CI's 120.
+minutes of wall time at best, within CI's 120. A second clean-clone `.ci/run`, of 4d404d4 (the same design, with
+docs, a test's set-up and a pending row changed), ran alone on the machine: 1,433 s of wall time
+(23 min 53 s) and 7,353 CPU seconds (7,324.3 user and 29.1 system), exit 0, every figure in its
+values.csv equal to the first run's. The first run shared the machine with `make bench-times`
+for most of its time.
 
 ## Settling
 
