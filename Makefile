@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times pad-budget clean
 
 all: netlist layout
 
@@ -72,10 +72,40 @@ TRIM_START ?= 7 6 8
 JOBS ?= 4
 WIDTH ?= 1
 
-trim-table: netlist layout
+# MODEL
+# the production trim (model/trim_tb.sv) runs inside the model bench at each corner; its codes
+# with the nominal coils become the trim table, and a miss leaves the table as it was
+MODEL_RUNS := build/model_runs
+CORNERS := typ slow_cold fast_hot
+
+$(MODEL_RUNS)/done: netlist layout
+	@mkdir -p $(MODEL_RUNS)
+	rm -f $@
+	printf '%s\n' $(CORNERS) | xargs -P 3 -I CORNER sh -c 'signoff sim $(CONFIG) model \
+	  --corner CORNER --out $(MODEL_RUNS)/CORNER > $(MODEL_RUNS)/CORNER.txt 2>&1 \
+	  || { echo "model bench failed at CORNER, see $(MODEL_RUNS)/CORNER.txt"; exit 1; }'
+	touch $@
+
+trim-table: $(MODEL_RUNS)/done
 	@mkdir -p $(RECORD)
-	$(PYTHON) tools/trim_sweep.py --start $(TRIM_START) --jobs $(JOBS) --width $(WIDTH) \
-	  --table benches/trim_table.inc --record $(RECORD)/trim_table.txt
+	$(PYTHON) tools/trim_table.py $(MODEL_RUNS) --table benches/trim_table.inc \
+	  --record $(RECORD)/trim_procedure.txt
+
+# added capacitance on each RF pin, in 0.25 fF steps, until the trim fails at a corner
+PAD_STEP := 0.25e-15
+
+pad-budget: $(MODEL_RUNS)/done
+	@mkdir -p $(RECORD)
+	rm -f $(RECORD)/pad_budget.txt
+	for corner in $(CORNERS); do \
+	  folder=$(MODEL_RUNS)/$$corner/spec/model/$$corner; \
+	  iverilog -g2012 -o $$folder/pad.vvp model/lobrect.sv model/trim_tb.sv || exit 1; \
+	  (cd $$folder && vvp -n pad.vvp +tables=. +corner=$$corner +pad_step=$(PAD_STEP) \
+	    +lcoil=$$(sed -n 's/^\.param lcoil = //p' $(CURDIR)/benches/coils.inc)) \
+	    > $$folder/pad.txt || exit 1; \
+	  grep '^pad ' $$folder/pad.txt >> $(RECORD)/pad_budget.txt || exit 1; \
+	done
+	cat $(RECORD)/pad_budget.txt
 
 # PLOTS
 layout-png: layout
@@ -97,17 +127,15 @@ bank-sweep: netlist layout
 	signoff sim $(CONFIG) bank --corner slow_cold >> $(RECORD)/bank.txt
 	grep '^bank' $(RECORD)/bank.txt
 
-# the nominal coils are the trim table's own search, run again only when its inputs change; a
-# miss leaves the table as it was but still writes the record
-$(RECORD)/trim_table.txt: benches/coils.inc benches/parts.inc $(NETLISTS) $(LAYOUTS)
-	-$(MAKE) trim-table
-	@test -s $@ || { echo "no record from the trim table"; exit 1; }
-
-# the scaled coils' outputs lie up to 45 mV from the table's precharge, so their codes run longer
-trim-coils: netlist layout $(RECORD)/trim_table.txt
+# the transistors' own search around the start codes, nominal coils and then -10 and +10 %; the
+# scaled coils' outputs lie up to 45 mV from the table's precharge, so their codes run longer
+trim-coils: netlist layout
+	@mkdir -p $(RECORD)
+	$(PYTHON) tools/trim_sweep.py --start $(TRIM_START) --jobs $(JOBS) --width $(WIDTH) \
+	  --record $(RECORD)/trim_search.txt
 	$(PYTHON) tools/trim_sweep.py --start $(TRIM_START) --coil-scale 0.9 1.1 --jobs $(JOBS) \
 	  --width $(WIDTH) --cycles 2700 --record $(RECORD)/trim_coils_scaled.txt
-	cat $(RECORD)/trim_table.txt $(RECORD)/trim_coils_scaled.txt > $(RECORD)/trim_coils.txt
+	cat $(RECORD)/trim_search.txt $(RECORD)/trim_coils_scaled.txt > $(RECORD)/trim_coils.txt
 	cat $(RECORD)/trim_coils.txt
 
 cold-start: netlist layout

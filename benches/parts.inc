@@ -27,6 +27,12 @@ rcoil_p coil_p rfp {rcoil}
 lcoil_n sec_n coil_n {lleg}
 rcoil_n coil_n rfn {rcoil}
 
+* PADS
+* an integrator's pad on each RF pin, to ground; none unless a deck sets cpad (F per pin)
+.param cpad = 0
+cpad_p rfp 0 {cpad}
+cpad_n rfn 0 {cpad}
+
 * TRIM CODE
 * each deck drives the code pins itself, from the fuses (fuse_pins) or from the tester (tester_pins)
 .include benches/trim_table.inc
