@@ -100,6 +100,8 @@ def admittance(wave, time, f0, edge, source):
     if abs(v1) == 0:
         raise WaveformError("no drive in a window")
     y = i1 / v1
+    if y.real <= 0:
+        raise WaveformError("the load takes no power; the current's sign is wrong")
     return abs(v1), y.real, y.imag / (2 * math.pi * f0)
 
 
@@ -121,25 +123,23 @@ def rectifier_table(folder, steps):
         time = rfmeas.time_axis(wave)
         hold = rfmeas.signal(wave, "i(vhold)")
         points = []
-        for edges in step_windows(time, f0, step_cycles, steps):
+        for step, edges in enumerate(step_windows(time, f0, step_cycles, steps)):
+            if step == 0:
+                # the idle step has no swing to take an admittance from; the first driven
+                # step's stands in for it
+                points.append([0.0, None, None, rfmeas.mean(time, hold, *edges[1])])
+                continue
             figures = []
             for edge in edges:
                 amplitude, g, c = admittance(wave, time, f0, edge, "bdrive")
                 figures.append((amplitude, g, c, rfmeas.mean(time, hold, *edge)))
             (_, g1, c1, i1), last = figures
-            if last[0] < 1e-3:
-                # the idle step has no swing to take an admittance from; the first driven
-                # step's stands in for it
-                points.append([0.0, None, None, last[3]])
-                continue
             # settling is judged where the rectifier conducts
             if abs(last[3]) > 1e-6:
                 settle_g = max(settle_g, abs(last[1] - g1) / abs(last[1]))
                 settle_c = max(settle_c, abs(last[2] - c1))
             points.append(list(last))
-        for index in range(len(points) - 2, -1, -1):
-            if points[index][1] is None:
-                points[index][1:3] = points[index + 1][1:3]
+        points[0][1:3] = points[1][1:3]
         rows.append((vhold, points))
     lines = [f"{len(rows)} {steps}"]
     for vhold, points in rows:
@@ -274,6 +274,19 @@ def transistor_sweep(folder, header, netlist):
     return points, figures
 
 
+def tag(power):
+    return f"{power:+d}".replace("+", "p").replace("-", "m")
+
+
+def largest_error(transistor, model):
+    """Power and size of the largest efficiency error, in points."""
+    if sorted(transistor) != sorted(model) or not transistor:
+        raise BenchError(f"powers differ: transistors {sorted(transistor)}, model {sorted(model)}")
+    errors = [(abs(model[power] - transistor[power]), power) for power in sorted(transistor)]
+    error, power = max(errors)
+    return power, error
+
+
 def trim_codes(folder):
     path = os.path.join(folder, "trim.csv")
     try:
@@ -312,20 +325,19 @@ def main(argv):
             handle.write("\n".join(str(power) for power in sorted(points)) + "\n")
         swept, _ = run_model(folder, "model/model_tb.sv",
                              dict(common, powers="agreement_powers.txt"))
-        errors = []
-        rows = ["pin_dbm,transistor_pct,model_pct"]
+        modelled = {}
         for power in sorted(points):
-            tag = f"{power:+d}".replace("+", "p").replace("-", "m")
-            key = f"sweep_eff_pct_{tag}"
+            key = f"sweep_eff_pct_{tag(power)}"
             if key not in swept:
                 raise BenchError(f"the model printed no efficiency at {power} dBm")
-            errors.append(abs(swept[key] - points[power]))
-            figures[f"transistor_pct_{tag}"] = points[power]
-            figures[f"model_pct_{tag}"] = swept[key]
-            rows.append(f"{power},{points[power]:.4f},{swept[key]:.4f}")
+            modelled[power] = swept[key]
+            figures[f"transistor_pct_{tag(power)}"] = points[power]
+            figures[f"model_pct_{tag(power)}"] = swept[key]
+        rows = ["pin_dbm,transistor_pct,model_pct"]
+        rows += [f"{power},{points[power]:.4f},{modelled[power]:.4f}" for power in sorted(points)]
         with open(os.path.join(folder, "agreement.csv"), "w") as handle:
             handle.write("\n".join(rows) + "\n")
-        figures["error_pts"] = max(errors)
+        figures["error_at_dbm"], figures["error_pts"] = largest_error(points, modelled)
         figures.update({key: value for key, value in transistor.items()
                         if key.startswith("iout_err_ua")})
 
