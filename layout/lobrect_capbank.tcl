@@ -172,6 +172,9 @@ set strapBot [expr {min([lindex $tieVias 0]-0.82,$blk(4,bot)-0.25)}]
 # the lower dummies' tap stack must also clear the divider_low line at -6.6 um
 set dummyBot [expr {min($strapBot-2.89-$unit,-7.75)}]
 set dummyTop [expr {$blk(0,top)+3.14}]
+# outer dummy column 3.5 um from the units, well clear of TM1.b, because its TopMetal1 loads the
+# leg strap and its Metal5 the bottom plates
+set uD [expr {$uC2+$unit+3.5}]
 
 proc unitcap {u ybot {size 0}} {
     if {$size == 0} { set size $::unit }
@@ -181,19 +184,30 @@ proc unitcap {u ybot {size 0}} {
 # Dummy pair: both plates on vss through a local p-tap. Its TopMetal1 pad is kept 2.64 um from
 # the leg strap, 1 um more than TM1.b, because the thick TopMetal1 sidewall loads the leg.
 proc dummies {yb} {
-    global unit uC1 uC2
+    global unit uC1 uC2 uD
     unitcap $uC1 $yb
     unitcap $uC2 $yb
-    sR metal5 [expr {$uC1-0.6}] [expr {$yb-0.6}] [expr {$uC2+$unit+0.6}] [expr {$yb+$unit+0.6}]
+    unitcap $uD $yb
+    sR metal5 [expr {$uC1-0.6}] [expr {$yb-0.6}] [expr {$uD+$unit+0.6}] [expr {$yb+$unit+0.6}]
     # on the 5 nm grid, or the tap contact rounds below its width
     set y [g [expr {$yb+$unit/2.0}]]
     sR metal5 6.76 [expr {$y-0.31}] [expr {$uC1-0.6}] [expr {$y+0.31}]
     sR via5 6.76 [expr {$y-0.31}] 7.38 [expr {$y+0.31}]
-    sR metal6 6.44 [expr {$yb-0.25}] [expr {$uC2+$unit+0.25}] [expr {$yb+$unit+0.25}]
+    sR metal6 6.44 [expr {$yb-0.25}] [expr {$uD+$unit+0.25}] [expr {$yb+$unit+0.25}]
     S 1 5 [X 7.65] $y
     sR metal1 7.5 [expr {$y-0.15}] 8.45 [expr {$y+0.15}]
     sR psd 8.0 [expr {$y-0.25}] 8.5 [expr {$y+0.25}]
     sR psc 8.17 [expr {$y-0.08}] 8.33 [expr {$y+0.08}]
+}
+
+# Outer dummy column between the end rows, on their Metal5 plate and TopMetal1 pad
+proc dummy_column {} {
+    global unit same uD dummyBot dummyTop
+    set n [expr {int(($dummyTop-$dummyBot)/$same)}]
+    set pitch [expr {($dummyTop-$dummyBot)/$n}]
+    for {set k 1} {$k < $n} {incr k} { unitcap $uD [g [expr {$dummyBot+$k*$pitch}]] }
+    sR metal5 [expr {$uD-0.6}] [expr {$dummyBot-0.6}] [expr {$uD+$unit+0.6}] [expr {$dummyTop+$unit+0.6}]
+    sR metal6 [expr {$uD-0.25}] [expr {$dummyBot-0.25}] [expr {$uD+$unit+0.25}] [expr {$dummyTop+$unit+0.25}]
 }
 
 proc array_half {} {
@@ -234,6 +248,7 @@ proc array_half {} {
 
     dummies $dummyBot
     dummies $dummyTop
+    dummy_column
 }
 
 proc bands_half {} {

@@ -211,14 +211,23 @@ C {lab_pin.sym} 680 3100 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 3100 0 1 {name=l134 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3070 0 1 {name=l135 sig_type=std_logic lab=divider_low}
 C {lab_pin.sym} 720 3130 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {DUMMIES} 1000 2920 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 3100 0 0 {name=CDP[29:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 3070 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 3130 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1400 3100 0 0 {name=CDN[29:0] model=cap_cmim w=1.145e-6 l=1.145e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3070 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 3130 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {both plates on vss: three units at each end of a half's array and 24 in
+its outer column, 3.5 um from the units} 1140 3160 0 0 0.2 0.2 {}
 T {three equal diodes, each on its own well: tie_well sits at 2/3 of vout
 L 4 um: 2.8 nA from vout at 1.0 V typ} 140 3160 0 0 0.2 0.2 {}
 T {Switch width trades Q against the code-0 load. The trimmed codes lie between about 4 and 12, so
 only bits 0 to 3 are sized for Q, to 88 or more at slow_cold up to code 10. Bit 4 is sized for its step.
 Its switch loads its middle nodes far less than the lower bits load theirs, so each of its pairs steps
 more: with 15 pairs the 15 to 16 step was 0.7 to 1.3 LSB long, so it has 14. The extraction gives
-12.53 fF at code 0 and a 24.3 fF range at typ. Q at slow_cold is 102 at code 8, 88 at code 10,
-82 at code 11, 73 at code 12 and about 37 from code 16 up. With 0.5 um a pair on bits 0 to 3 and 15
+12.85 fF at code 0 and a 24.3 fF range at typ. Q at slow_cold is 103 at code 8, 89 at code 10,
+83 at code 11, 74 at code 12 and about 37 from code 16 up. With 0.5 um a pair on bits 0 to 3 and 15
 pairs on bit 4, code 0 read 11.88 fF and Q at slow_cold 69 at code 8.
 Each finger has one contact a side, with the rfp-side via below it and the rfn-side via above,
 so the two sides face each other over little more than the contact. Contacts over half of each
