@@ -60,7 +60,7 @@ signoff: netlist layout
 
 # GENERATED BENCH PARTS
 # coils below the exact L match, so that the bank trims both ways at every corner
-COIL_FACTOR := 0.83
+COIL_FACTOR := 0.82
 
 coils: netlist layout
 	signoff sim $(CONFIG) rectifier_z --corner typ | tee build/rectifier_z.txt
