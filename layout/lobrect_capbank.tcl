@@ -181,7 +181,7 @@ proc unitcap {u ybot {size 0}} {
     sR mimcc $u $ybot [expr {$u+$size}] [expr {$ybot+$size}]
 }
 
-# Dummy pair: both plates on vss through a local p-tap. Its TopMetal1 pad is kept 2.64 um from
+# Dummy row: both plates on vss through a local p-tap. Its TopMetal1 pad is kept 2.64 um from
 # the leg strap, 1 um more than TM1.b, because the thick TopMetal1 sidewall loads the leg.
 proc dummies {yb} {
     global unit uC1 uC2 uD
