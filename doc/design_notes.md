@@ -353,31 +353,51 @@ Trials on the legs' wiring that we dropped:
 
 Each bit is one island of units on its own Metal5 bottom plate beside its band of switches and ties.
 The rfp and rfn halves are mirrored, so each bit's two halves share one centroid in x, but the bits'
-centroids lie at different heights in one column, and dummy units stand at the two column ends
-only. Neither a full dummy ring nor a common centroid fits the match:
+centroids lie at different heights in one column.
 
-- A dummy next to a unit needs its own TopVia1 (MIM.h) and a TopMetal1 pad 1.64 um from the leg's
-  strap, so a dummy column sits 2.14 um or more from the units and loads the strap and the bottom
-  plates. An outer dummy column on vss at 2.14 um, both halves, added 1.04 fF at code 0 (typ) and
-  took S11 at slow_cold, code 0, from -12.6 to -9.37 dB (`signoff sim signoff/lobrect.toml match
-  --corner slow_cold --at code=0`). At 3.5 um it added 0.33 fF. A dummy whose top plate floats
-  breaks MIM.h and leaves a node with no DC path, which ngspice rejects.
-- Splitting a bit about the array's centre needs a second off tie and band for each half or a link
+The array of each half has dummy units on vss on three sides: a row of three units at each end and a
+column of 24 units along the outer long side, 3.5 um from the units. The column shares one Metal5
+plate and one TopMetal1 pad with the end rows, which tie both plates to vss through their p-taps.
+Every dummy has its own TopVia1, because a dummy whose top plate floats breaks MIM.h and leaves a
+node with no DC path, which ngspice rejects. The schematic lists the 60 dummies (CDP, CDN), and LVS
+drops them as shorted devices, so it does not count them.
+
+A dummy's TopMetal1 must keep 1.64 um from the leg's strap, so a dummy column sits 2.14 um or more
+from the units, where it loads the strap and the bottom plates. On the third bank an outer column at
+2.14 um added 1.04 fF at code 0 (typ) and took S11 at slow_cold, code 0, from -12.6 to -9.37 dB. At
+3.5 um it added 0.33 fF. On the kept bank the column at 3.5 um adds 0.31 fF at code 0 at every
+corner and leaves the range, the steps and Q where they were (`signoff sim signoff/lobrect.toml bank
+--corner CORNER`, extraction, b9dcc38 against the merged column):
+
+| Corner | Code 0, without / with | LSB, without / with | Worst step, without / with | Q at the trimmed code, without / with |
+|---|---|---|---|---|
+| typ | 12.53 / 12.85 fF | 0.785 / 0.784 fF | 0.35 / 0.35 LSB | 126 / 129 (code 7) |
+| slow_cold | 12.82 / 13.13 fF | 0.868 / 0.867 fF | 0.35 / 0.35 LSB | 98 / 100 (code 6) |
+| fast_hot | 12.71 / 13.02 fF | 0.687 / 0.686 fF | 0.38 / 0.38 LSB | 144 / 146 (code 8) |
+
+The cell grew from 1134.9 to 1570.9 um2, and its extracted wiring from 71.24 to 72.66 fF (`signoff
+run signoff/lobrect_capbank.toml`, SIGNOFF PASS).
+
+The inner long side faces the bands and has no dummies. Each bit's Metal5 strap to its middle-node
+bus crosses that gap, and so do the off ties' TopMetal1 fingers and via stacks on the leg, so a dummy
+there would sit on them. Its units' inner neighbours are those straps, the same for every bit.
+
+The column moves every code down by about 0.4 (0.31 fF over the LSB), so the coils went from 0.83
+to 0.82 of the exact match (0.4601 uH per leg) to bring the codes back. The trim table was then
+made again by the production trim on the model (Trim procedure, below).
+
+We do not split the bits about a common centroid:
+
+- Splitting a bit about the array's centre needs a second off tie and band for each half, or a link
   of about 30 um between the halves on each middle node. On a bank with one on tie a bit, leaving
   the off ties' TopMetal1 fingers out of the layout took 1.3 fF off code 0, so each further tie
   costs about 0.25 fF.
-- What they would buy is small. The kit's cmim mismatch is 1 % / sqrt(area in um2) per device,
+- What it would buy is small. The kit's cmim mismatch is 1 % / sqrt(area in um2) per device,
   0.87 % for a unit, so the 15 to 16 step spreads by about 0.03 LSB (one sigma). A linear gradient
   across the 25 um between the centroids of bits 0 and 4 would have to reach 25 % per mm to move
-  bit 4 by 0.1 LSB. The trim picks its code by measurement, so a static bit error moves the chosen
-  code but not the match.
-
-With the coils setting the centre, the same column would no longer cost the trim its range. It
-would move every code down by about 1.2 (1.04 fF over the 0.785 fF LSB at typ, scaled from the
-third bank's figure, not drawn), to about 6, 5 and 7, and slow_cold with the coils at +10 % towards
-code 0. A coil factor about 0.02 lower would take that back. The dummy ring and common-centroid
-bits are still not drawn, so capbank_matching stays on the pending list, now as a layout item
-whose cost the coil factor can absorb.
+  bit 4 by 0.1 LSB.
+- The trim picks its code by measurement, so a static bit error moves the chosen code but not the
+  match.
 
 ## Fixed capacitance of the match
 
