@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times pad-budget clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times pad-budget bank-swing clean
 
 all: netlist layout
 
@@ -78,7 +78,10 @@ WIDTH ?= 1
 MODEL_RUNS := build/model_runs
 CORNERS := typ slow_cold fast_hot
 
-$(MODEL_RUNS)/done: netlist layout
+MODEL_INPUTS := $(NETLISTS) $(LAYOUTS) $(wildcard model/*.sv benches/char_*.sp spice/*.spice) \
+  benches/coils.inc benches/parts.inc benches/tester_pins.inc tools/model_bench.py
+
+$(MODEL_RUNS)/done: $(MODEL_INPUTS)
 	@mkdir -p $(MODEL_RUNS)
 	rm -f $@
 	printf '%s\n' $(CORNERS) | xargs -P 3 -I CORNER sh -c 'signoff sim $(CONFIG) model \
@@ -91,21 +94,37 @@ trim-table: $(MODEL_RUNS)/done
 	$(PYTHON) tools/trim_table.py $(MODEL_RUNS) --table benches/trim_table.inc \
 	  --record $(RECORD)/trim_procedure.txt
 
-# added capacitance on each RF pin, in 0.25 fF steps, until the trim fails at a corner
+# added capacitance on each RF pin, in 0.25 fF steps, until S11 after trim misses at a corner;
+# the budget's point at its corner is then run on transistors by the match bench
 PAD_STEP := 0.25e-15
 
 pad-budget: $(MODEL_RUNS)/done
 	@mkdir -p $(RECORD)
-	rm -f $(RECORD)/pad_budget.txt
 	for corner in $(CORNERS); do \
 	  folder=$(MODEL_RUNS)/$$corner/spec/model/$$corner; \
 	  iverilog -g2012 -o $$folder/pad.vvp model/lobrect.sv model/trim_tb.sv || exit 1; \
 	  (cd $$folder && vvp -n pad.vvp +tables=. +corner=$$corner +pad_step=$(PAD_STEP) \
 	    +lcoil=$$(sed -n 's/^\.param lcoil = //p' $(CURDIR)/benches/coils.inc)) \
 	    > $$folder/pad.txt || exit 1; \
-	  grep '^pad ' $$folder/pad.txt >> $(RECORD)/pad_budget.txt || exit 1; \
 	done
+	$(PYTHON) tools/pad_budget.py $(foreach corner,$(CORNERS),--corner $(corner) \
+	  $(MODEL_RUNS)/$(corner)/spec/model/$(corner)/pad.csv) > $(RECORD)/pad_budget.txt
+	set -- $$(sed -n 's/^check: //p' $(RECORD)/pad_budget.txt); \
+	signoff sim $(CONFIG) match --corner $$1 --at $$2 --at $$3 --out build/pad_check \
+	  >> $(RECORD)/pad_budget.txt
 	cat $(RECORD)/pad_budget.txt
+
+# the bank's C and Q per code under the trim swing, beside the AC bench at the same corner
+bank-swing: $(MODEL_RUNS)/done
+	@mkdir -p $(RECORD)
+	rm -f $(RECORD)/bank_ac.txt
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) bank --corner $$corner >> $(RECORD)/bank_ac.txt || exit 1; \
+	done
+	$(PYTHON) tools/bank_swing.py --bench $(RECORD)/bank_ac.txt \
+	  $(foreach corner,$(CORNERS),--corner $(corner) $(MODEL_RUNS)/$(corner)/spec/model/$(corner)/bank_swing.csv) \
+	  > $(RECORD)/bank_swing.txt
+	cat $(RECORD)/bank_swing.txt
 
 # PLOTS
 layout-png: layout

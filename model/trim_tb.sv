@@ -43,7 +43,7 @@ module trim_tb;
   initial begin : procedure
     string corner, label;
     real scales [0:2];
-    real step, below, above, budget;
+    real step, below, above;
     int k, fd, failed;
 
     if (!$value$plusargs("lcoil=%f", l_nominal)) $fatal(1, "no +lcoil");
@@ -77,23 +77,21 @@ module trim_tb;
     $fclose(fd);
 
     // PAD BUDGET
-    // added capacitance on each RF pin, in steps, until the trim misses or S11 stays above its limit
+    // added capacitance on each RF pin, in steps, until S11 at the chosen code passes its limit;
+    // the search may reach code 0 before that, which the sweep records as a miss
     if ($value$plusargs("pad_step=%f", step)) begin
       fd = $fopen("pad.csv", "w");
       $fdisplay(fd, "corner,pad_ff,code,vout_v,s11_db,miss");
-      budget = -1.0;
       failed = 0;
       for (k = 0; k < PAD_STEPS && !failed; k++) begin
         search(1.0, k * step);
         $fdisplay(fd, "%s,%.3f,%0d,%.5f,%.3f,%s", corner, 1e15 * k * step, chosen, levels[chosen],
                   reflections[chosen], outcome(chosen));
-        if (chosen == 0 || chosen == 31 || reflections[chosen] > S11_MAX) failed = 1;
-        else budget = k * step;
+        if (reflections[chosen] > S11_MAX) failed = 1;
       end
       $fclose(fd);
-      if (!failed) $fatal(1, "pad sweep ended with trim still met");
-      $display("pad %s: largest added capacitance per RF pin with trim met: %.2f fF", corner,
-               1e15 * budget);
+      if (!failed) $fatal(1, "pad sweep ended with S11 still within its limit");
+      $display("pad %s: swept to %.2f fF per RF pin", corner, 1e15 * (k - 1) * step);
     end
     $finish;
   end

@@ -9,7 +9,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 
+import bank_swing  # noqa: E402
 import model_bench  # noqa: E402
+import pad_budget  # noqa: E402
 import trim_table  # noqa: E402
 from rfmeas import WaveformError  # noqa: E402
 
@@ -172,3 +174,80 @@ def test_model_without_tables_fails(tmp_path):
     assert "no rectifier table" in result.stdout + result.stderr
     assert "held v_leg" not in result.stdout
 
+
+
+# BANK UNDER THE SWING
+
+def bank_files(folder, garble=False, codes=32):
+    ac = ", ".join(f"c_ff_{code:02d}={12.5 + 0.8 * code}, q_{code:02d}={200 - 4 * code}"
+                   for code in range(32))
+    if garble:
+        ac = ac.replace("q_07=172", "q_07=abc")
+    (folder / "bank.txt").write_text(f"bank typ: {ac}\n")
+    rows = ["code,c_ff,q"] + [f"{code},{12.9 + 0.8 * code:.3f},{150 - 3 * code:.1f}"
+                              for code in range(codes)]
+    (folder / "swing.csv").write_text("\n".join(rows) + "\n")
+    return ["--bench", str(folder / "bank.txt"), "--corner", "typ", str(folder / "swing.csv")]
+
+
+def test_bank_swing_side_by_side(tmp_path, capsys):
+    assert bank_swing.main(bank_files(tmp_path)) == 0
+    line = [row for row in capsys.readouterr().out.splitlines() if row.strip().startswith("7 ")][0]
+    assert line.split() == ["7", "18.100", "/", "18.500", "172.0", "/", "129.0"]
+
+
+@pytest.mark.parametrize("garble, codes, message", [(True, 32, "unreadable"), (False, 31, "31 codes")])
+def test_bank_swing_bad_input_fails(tmp_path, garble, codes, message):
+    with pytest.raises(bank_swing.SwingError, match=message):
+        bank_swing.main(bank_files(tmp_path, garble, codes))
+
+
+def test_bank_swing_missing_corner_fails(tmp_path):
+    arguments = bank_files(tmp_path)
+    arguments[3] = "slow_cold"
+    with pytest.raises(bank_swing.SwingError, match="no bank figures"):
+        bank_swing.main(arguments)
+
+
+# PAD BUDGET
+
+def pad_file(folder, corner, rows):
+    path = folder / f"{corner}.csv"
+    lines = [",".join(pad_budget.HEADER)]
+    lines += [f"{corner},{pad},{code},0.95,{s11},{'none' if 0 < code < 31 else 'end of range'}"
+              for pad, code, s11 in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def sweep_rows(last_inside, last_met):
+    rows = []
+    pad = 0.0
+    while pad <= last_met + 0.5:
+        code = 7 - int(pad) if pad <= last_inside else 0
+        rows.append((pad, code, -15.0 if pad <= last_met else -9.0))
+        pad += 0.5
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pad_budget_worst_corner_either_order(tmp_path, capsys, order):
+    corners = [("typ", 6.0, 8.0), ("fast_hot", 4.5, 9.0)][::order]
+    arguments = []
+    for corner, inside, met in corners:
+        arguments += ["--corner", corner, pad_file(tmp_path, corner, sweep_rows(inside, met))]
+    assert pad_budget.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "budget: 4.50 fF per RF pin with the code inside the bank, set by fast_hot" in printed
+    assert "budget: 8.00 fF per RF pin for S11 alone, set by typ" in printed
+
+
+def test_pad_sweep_that_never_fails_is_undecided(tmp_path):
+    rows = [(pad, 7, -15.0) for pad in (0.0, 0.5, 1.0)]
+    with pytest.raises(pad_budget.PadError, match="still met"):
+        pad_budget.main(["--corner", "typ", pad_file(tmp_path, "typ", rows)])
+
+
+def test_pad_sweep_missing_fails(tmp_path):
+    with pytest.raises(pad_budget.PadError, match="no pad sweep"):
+        pad_budget.main(["--corner", "typ", str(tmp_path / "none.csv")])
