@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times pad-budget clean
+.PHONY: all deps netlist layout layout-png layout-rules typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times pad-budget clean
 
 all: netlist layout
 
@@ -110,6 +110,15 @@ pad-budget: $(MODEL_RUNS)/done
 # PLOTS
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png 400; done
+
+# LAYOUT RULES
+# LU.b and the wide-line spaces measured on the drawn cells, for the layout record
+LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+layout-rules: layout
+	@mkdir -p $(RECORD)
+	$(KLAYOUT_PYTHON) tools/layout_rules.py --layer-map $(LAYER_MAP) $(LAYOUTS) > $(RECORD)/layout_rules.txt
+	cat $(RECORD)/layout_rules.txt
 
 # RECORDED SWEEPS
 limiter-sweep: netlist layout
