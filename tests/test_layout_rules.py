@@ -84,6 +84,13 @@ def test_tie_distance_takes_the_farther_area(tmp_path, far_side):
     assert row[4].startswith(f"N+ at ({far_side * 25.5:.3f}")
 
 
+def test_tie_distance_between_two_ties(tmp_path):
+    shapes = merge(tie(-1, 0), tie(29.03, 0), {ACTIV: [(0.2, 0, 28.83, 1)]})
+    row = tie_row(write_gds(tmp_path / "cell.gds", shapes))
+    assert value(row) == pytest.approx(14.515, abs=0.01)
+    assert row[4].startswith("N+ at (14.5")
+
+
 def test_tie_outside_well_and_contacted(tmp_path):
     ndiff = {ACTIV: [(24, 0, 25, 1)]}
     well_tap = merge(tie(20, 0), {NWELL: [(19, -1, 22, 2)]})

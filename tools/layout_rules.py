@@ -20,7 +20,8 @@ LAYER_NAMES = ("Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing", "PW
 
 # LU.b of the SG13G2 Layout Rules (section 7.2.2)
 TIE_DISTANCE = 20.0
-SAMPLE_PITCH = 0.05
+COARSE_PITCH = 0.05
+FINE_PITCH = 0.005
 
 # wide-line spacing of the SG13G2 Layout Rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR): layer, width above,
 # parallel run above, space
@@ -160,21 +161,32 @@ def tie_distance(cell):
     if ties.is_empty():
         return [label, "-", limit, "missed, no substrate tie", ""]
 
-    points = sample_points(ndiff, SAMPLE_PITCH / cell.dbu)
     edges = np.array([(edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y) for edge in ties.edges().each()], dtype=float)
+    coarse = COARSE_PITCH / cell.dbu
+    points = sample_points(ndiff, coarse)
     distance, closest = nearest_on_edges(points, edges)
+
+    # Every N+ point lies within two pitches of a sample, so the farthest point lies near a sample at
+    # most two pitches short of the coarse maximum. Those neighbourhoods are sampled again, finer.
+    reach = int(round(2 * coarse))
+    near_top = points[distance >= distance.max() - 2 * coarse]
+    windows = db.Region([db.Box(int(x) - reach, int(y) - reach, int(x) + reach, int(y) + reach) for x, y in near_top])
+    fine_points = sample_points((windows.merged() & ndiff).merged(), FINE_PITCH / cell.dbu)
+    fine_distance, fine_closest = nearest_on_edges(fine_points, edges)
+    points = np.concatenate([points, fine_points])
+    distance = np.concatenate([distance, fine_distance])
+    closest = np.concatenate([closest, fine_closest])
     worst = int(distance.argmax())
     value = distance[worst] * cell.dbu
 
-    # Every N+ point lies within two pitches of a sample, so a figure that close below the limit is undecided.
     if value > TIE_DISTANCE:
         result = "missed"
-    elif value + 2 * SAMPLE_PITCH <= TIE_DISTANCE:
+    elif value + 2 * FINE_PITCH <= TIE_DISTANCE:
         result = "met"
     else:
         result = "undecided"
     where = (f"N+ at {point_text(*points[worst] * cell.dbu)}, tie at {point_text(*closest[worst] * cell.dbu)}, "
-             f"sampled every {SAMPLE_PITCH:g} um")
+             f"sampled to {2 * FINE_PITCH:g} um")
     return [label, f"{value:.3f} um", limit, result, where]
 
 
