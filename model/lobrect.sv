@@ -26,7 +26,7 @@ module lobrect_model (
   localparam real VOUT_MAX = 2.6;
   localparam real SWING_MAX = 6.0;  // V, far beyond the legs' breakdown
   localparam real TOLERANCE = 1e-6; // V, both bisections
-  localparam int  SIZE = 4096;
+  localparam int  SIZE = 8192;
   localparam int  SOLVE_STEPS = 40;
 
   // TABLES
@@ -35,6 +35,7 @@ module lobrect_model (
   int  rect_levels, rect_points, bank_points, limit_points;
   int  rect_base, bank_base, limit_base;
   real rect_vout [0:15];
+  real fixed_c;                     // F, the macro's own shunt capacitance at the trim condition over the tables'
   bit  loaded = 0;
 
   initial begin : load
@@ -67,7 +68,7 @@ module lobrect_model (
     if (fd == 0) $fatal(1, "no bank table in %s", folder);
     r = $fscanf(fd, "%d", bank_points);
     bank_base = fill;
-    for (k = 0; k < 12; k++)
+    for (k = 0; k < 64; k++)
       for (j = 0; j < bank_points; j++) begin
         r = $fscanf(fd, "%f %f %f", a, g, c);
         if (r != 3) $fatal(1, "bank table ends early");
@@ -76,7 +77,7 @@ module lobrect_model (
         data[bank_at(k, 2) + j] = c;
       end
     $fclose(fd);
-    fill = bank_base + 3 * 12 * bank_points;
+    fill = bank_base + 3 * 64 * bank_points;
 
     fd = $fopen({folder, "/limiter.txt"}, "r");
     if (fd == 0) $fatal(1, "no limiter table in %s", folder);
@@ -91,6 +92,12 @@ module lobrect_model (
     $fclose(fd);
     fill = limit_base + 2 * limit_points;
     if (fill > SIZE) $fatal(1, "tables overflow the store");
+
+    fd = $fopen({folder, "/fixed.txt"}, "r");
+    if (fd == 0) $fatal(1, "no fixed capacitance in %s", folder);
+    r = $fscanf(fd, "%f", fixed_c);
+    if (r != 1) $fatal(1, "fixed capacitance unreadable");
+    $fclose(fd);
     loaded = 1;
   end
 
@@ -98,9 +105,9 @@ module lobrect_model (
     return rect_base + (4 * level + series) * rect_points;
   endfunction
 
-  // bank runs: 0 to 5 for code 0 and bits 0 to 4 under the tester, 6 to 11 under the fuses
-  function automatic int bank_at(int run, int series);
-    return bank_base + (3 * run + series) * bank_points;
+  // bank codes: 0 to 31 under the tester, 32 to 63 under the fuses, each against the swing
+  function automatic int bank_at(int entry, int series);
+    return bank_base + (3 * entry + series) * bank_points;
   endfunction
 
   // INTERPOLATION
@@ -156,27 +163,17 @@ module lobrect_model (
   endfunction
 
   // BANK
-  // each set bit adds its own step in admittance to code 0's, which the rectifier side holds
-  function automatic real bank(int series, real amplitude, logic [4:0] bits, logic from_tester);
-    int first, b;
-    real sum, zero;
-    first = from_tester ? 0 : 6;
-    sum = 0.0;
-    zero = curve(bank_at(first, 0), bank_at(first, series), bank_points, amplitude);
-    for (b = 0; b < 5; b++)
-      if (bits[b])
-        sum += curve(bank_at(first + b + 1, 0), bank_at(first + b + 1, series), bank_points,
-                     amplitude) - zero;
-    return sum;
-  endfunction
-
-  // whole bank, code 0 included, for its C and Q per code
+  // the code's step in admittance over code 0, which the rectifier side already holds
   function automatic real bank_total(int series, real amplitude, logic [4:0] bits,
                                      logic from_tester);
-    int first;
-    first = from_tester ? 0 : 6;
-    return curve(bank_at(first, 0), bank_at(first, series), bank_points, amplitude)
-         + bank(series, amplitude, bits, from_tester);
+    int entry;
+    entry = (from_tester ? 0 : 32) + bits;
+    return curve(bank_at(entry, 0), bank_at(entry, series), bank_points, amplitude);
+  endfunction
+
+  function automatic real bank(int series, real amplitude, logic [4:0] bits, logic from_tester);
+    return bank_total(series, amplitude, bits, from_tester)
+         - bank_total(series, amplitude, 5'd0, from_tester);
   endfunction
 
   function automatic real limiter(real level);
@@ -193,7 +190,8 @@ module lobrect_model (
   endfunction
 
   function automatic real load_b(real amplitude, real level);
-    return omega * (rectifier(2, amplitude, level) + bank(2, amplitude, code, tester) + c_pad / 2.0);
+    return omega * (rectifier(2, amplitude, level) + bank(2, amplitude, code, tester) + fixed_c
+                    + c_pad / 2.0);
   endfunction
 
   // |1 + Z Y| with Z the source and coils, Y the shunt

@@ -51,6 +51,15 @@ module model_tb;
     i_load = 0.0;
     wait (dut.loaded);
 
+    // PROBE
+    // the tables' own capacitance at the macro's trim point, before the fixed term is known
+    if ($value$plusargs("probe_swing=%f", swing)) begin
+      if (!$value$plusargs("probe_vout=%f", power)) $fatal(1, "no +probe_vout");
+      $display("probe_c = %.9e", dut.rectifier(2, swing, power)
+               + dut.bank(2, swing, table_code[4:0], 1'b1));
+      $finish;
+    end
+
     // AGREEMENT POWERS
     if ($value$plusargs("powers=%s", powers_file)) begin
       fd = $fopen(powers_file, "r");

@@ -43,8 +43,9 @@ def test_admittance_of_known_load(g, c):
 
 def test_admittance_swapped_sign_fails():
     time, wave = driven_wave(1 / 40e3, 27e-15, sign=-1.0)
+    points = [model_bench.admittance(wave, time, F0, (10 / F0, 20 / F0), "bdrive")]
     with pytest.raises(WaveformError, match="sign"):
-        model_bench.admittance(wave, time, F0, (10 / F0, 20 / F0), "bdrive")
+        model_bench.check_sign(points, "a resistor")
 
 
 def test_step_windows_end_each_step():
@@ -140,7 +141,7 @@ def expected_match():
     omega = 2 * math.pi * F0
     coil = 2 * math.pi * F0 * 0.5e-6 / 40 + 1j * omega * 0.5e-6
     series = 800 + 2 * coil
-    admittance = (20e-6 + 2 * 1e-8) + 1j * omega * (30e-15 + 2 * 1e-15 + 1e-15)
+    admittance = (20e-6 + 2 * 1e-8) + 1j * omega * (30e-15 + 2 * 1e-15 + 0.5e-15 + 1e-15)
     swing = voc / abs(1 + series * admittance)
     zin = 2 * coil + 1 / admittance
     s11 = 20 * math.log10(abs((zin - 800) / (zin + 800))) - 1.0

@@ -23,7 +23,6 @@ from rfmeas import WaveformError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = ["model/lobrect.sv"]
-BANK_STATES = [0, 1, 2, 4, 8, 16]
 WINDOW_CYCLES = 10
 AGREEMENT_POWERS = (-20, -10, 1)
 
@@ -100,9 +99,15 @@ def admittance(wave, time, f0, edge, source):
     if abs(v1) == 0:
         raise WaveformError("no drive in a window")
     y = i1 / v1
-    if y.real <= 0:
-        raise WaveformError("the load takes no power; the current's sign is wrong")
     return abs(v1), y.real, y.imag / (2 * math.pi * f0)
+
+
+def check_sign(points, what):
+    """A load takes power at its largest swing; a small swing may read a conductance near zero
+    of either sign while a gate node still moves."""
+    if points[-1][1] <= 0:
+        raise WaveformError(f"{what} takes no power at its largest swing; the current's sign is wrong")
+    return points
 
 
 # CHARACTERISATION
@@ -140,7 +145,7 @@ def rectifier_table(folder, steps):
                 settle_c = max(settle_c, abs(last[2] - c1))
             points.append(list(last))
         points[0][1:3] = points[1][1:3]
-        rows.append((vhold, points))
+        rows.append((vhold, check_sign(points, f"the rectifier side at {vhold} V")))
     lines = [f"{len(rows)} {steps}"]
     for vhold, points in rows:
         lines.append(f"{vhold:.6g}")
@@ -150,28 +155,38 @@ def rectifier_table(folder, steps):
     return rows, {"settle_g_pct": 100 * settle_g, "settle_c_ff": settle_c * 1e15}
 
 
-def bank_table(folder, steps):
+def bank_table(folder):
     runs = read_runs(os.path.join(folder, "bank_runs.txt"))
     f0 = float(runs[0][1])
     step_cycles = float(runs[1][1])
     drives = {"1": "tester", "0": "fuse"}
-    found = {(drives[row[1]], int(row[2])): int(row[0].split("_")[1]) for row in runs[2:]}
-    lines = [f"{steps}"]
+    swings = {}
+    for row in runs[2:]:
+        swings.setdefault(drives[row[1]], []).append((float(row[2]), int(row[0].split("_")[1])))
+    counts = {len(found) for found in swings.values()}
+    if sorted(swings) != ["fuse", "tester"] or len(counts) != 1:
+        raise BenchError("the bank deck did not run the same swings under both drives")
     table = {}
+    settle_c = 0.0
     for drive in ("tester", "fuse"):
-        for state in BANK_STATES:
-            if (drive, state) not in found:
-                raise BenchError(f"the bank deck did not run {drive} drive, code {state}")
-            index = found[(drive, state)]
+        for swing, index in sorted(swings[drive]):
             wave = rfmeas.read_raw(os.path.join(folder, f"bank_{index}.raw"))
             time = rfmeas.time_axis(wave)
-            points = [admittance(wave, time, f0, edges[1], "bdrive_p")
-                      for edges in step_windows(time, f0, step_cycles, steps)]
-            table[(drive, state)] = points
-            lines += [f"{a:.9e} {g:.9e} {c:.9e}" for a, g, c in points]
+            points = []
+            for edges in step_windows(time, f0, step_cycles, 32):
+                first, last = (admittance(wave, time, f0, edge, "bdrive_p") for edge in edges)
+                settle_c = max(settle_c, abs(last[2] - first[2]))
+                points.append(last)
+            table[(drive, swing)] = check_sign(points, f"the bank at a swing of {swing} V")
+    lines = [f"{counts.pop()}"]
+    for drive in ("tester", "fuse"):
+        for code in range(32):
+            for swing, _ in sorted(swings[drive]):
+                a, g, c = table[(drive, swing)][code]
+                lines.append(f"{a:.9e} {g:.9e} {c:.9e}")
     with open(os.path.join(folder, "bank.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    return table
+    return table, {"bank_settle_c_ff": settle_c * 1e15}
 
 
 def limiter_table(folder):
@@ -201,13 +216,49 @@ def characterise(folder, header, netlist):
     run_deck("benches/char_limiter.sp", folder, header, netlist)
     limiter_table(folder)
     run_deck("benches/char_bank.sp", folder, header, netlist)
-    bank = bank_table(folder, int(deck_param("benches/char_bank.sp", "steps")))
+    bank, settle = bank_table(folder)
+    figures.update(settle)
     run_deck("benches/char_rectifier.sp", folder, header, netlist)
     rows, settle = rectifier_table(folder, int(deck_param("benches/char_rectifier.sp", "steps")))
     figures.update(settle)
-
-    # bank C and Q per code at the trim swing, from the large-signal steps
+    run_deck("benches/char_fixed.sp", folder, header, netlist)
     return figures, bank, rows
+
+
+def macro_point(folder):
+    """Swing, output and leg capacitance of the whole macro at the trim condition."""
+    runs = {row[0]: float(row[1]) for row in read_runs(os.path.join(folder, "fixed_runs.txt"))}
+    f0, cycles = runs["f0"], int(runs["window_cycles"])
+    wave = rfmeas.read_raw(os.path.join(folder, "fixed.raw"))
+    time = rfmeas.time_axis(wave)
+    voltage = rfmeas.signal(wave, "v(rfp)") - rfmeas.signal(wave, "v(rfn)")
+    current = (rfmeas.signal(wave, "i(lcoil_p)") - rfmeas.signal(wave, "i(lcoil_n)")) / 2
+    values = []
+    for edge in rfmeas.last_windows(time, 1.0 / f0, cycles, 2):
+        v1 = rfmeas.phasor(time, voltage, f0, *edge)
+        y = rfmeas.phasor(time, current, f0, *edge) / v1
+        if y.real <= 0:
+            raise WaveformError("the macro's legs take no power; the current's sign is wrong")
+        values.append((abs(v1), rfmeas.mean(time, rfmeas.signal(wave, "v(vout)"), *edge),
+                       y.imag / (2 * math.pi * f0)))
+    return values[-1], abs(values[-1][2] - values[0][2])
+
+
+def fixed_capacitance(folder, code, lcoil):
+    """The macro's leg capacitance at the trim point over what the tables give there."""
+    (swing, level, measured), settle = macro_point(folder)
+    with open(os.path.join(folder, "fixed.txt"), "w") as handle:
+        handle.write("0\n")
+    probe, _ = run_model(folder, "model/model_tb.sv",
+                         {"tables": folder, "code": code, "lcoil": f"{lcoil:.6e}",
+                          "probe_swing": f"{swing:.6f}", "probe_vout": f"{level:.6f}"})
+    if "probe_c" not in probe:
+        raise BenchError("the model printed no capacitance at the macro's trim point")
+    delta = measured - probe["probe_c"]
+    with open(os.path.join(folder, "fixed.txt"), "w") as handle:
+        handle.write(f"{delta:.6e}\n")
+    return {"fixed_swing_v": swing, "fixed_vout_v": level, "fixed_c_ff": measured * 1e15,
+            "fixed_delta_c_ff": delta * 1e15, "fixed_settle_c_ff": settle * 1e15}
 
 
 # COMMITTED SETTINGS
@@ -309,6 +360,7 @@ def main(argv):
     code, lcoil = committed(corner_id)
 
     figures, _, _ = characterise(folder, header, netlist)
+    figures.update(fixed_capacitance(folder, code, lcoil))
     common = {"tables": folder, "code": code, "lcoil": f"{lcoil:.6e}"}
     model, _ = run_model(folder, "model/model_tb.sv", common)
     figures.update(model)
