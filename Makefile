@@ -119,13 +119,12 @@ pad-budget: $(MODEL_RUNS)/done
 # the bank's C and Q per code under the trim swing, beside the AC bench at the same corner
 bank-swing: $(MODEL_RUNS)/done
 	@mkdir -p $(RECORD)
-	rm -f $(RECORD)/bank_ac.txt
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) bank --corner $$corner >> $(RECORD)/bank_ac.txt || exit 1; \
+	  signoff sim $(CONFIG) bank --corner $$corner --out build/bank_ac/$$corner > /dev/null || exit 1; \
 	done
-	$(PYTHON) tools/bank_swing.py --bench $(RECORD)/bank_ac.txt \
-	  $(foreach corner,$(CORNERS),--corner $(corner) $(MODEL_RUNS)/$(corner)/spec/model/$(corner)/bank_swing.csv) \
-	  > $(RECORD)/bank_swing.txt
+	$(PYTHON) tools/bank_swing.py $(foreach corner,$(CORNERS),--corner $(corner) \
+	  build/bank_ac/$(corner)/spec/bank/$(corner)/run.log \
+	  $(MODEL_RUNS)/$(corner)/spec/model/$(corner)/bank_swing.csv) > $(RECORD)/bank_swing.txt
 	cat $(RECORD)/bank_swing.txt
 
 # PLOTS

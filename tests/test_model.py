@@ -180,15 +180,15 @@ def test_model_without_tables_fails(tmp_path):
 # BANK UNDER THE SWING
 
 def bank_files(folder, garble=False, codes=32):
-    ac = ", ".join(f"c_ff_{code:02d}={12.5 + 0.8 * code}, q_{code:02d}={200 - 4 * code}"
-                   for code in range(32))
+    log = "".join(f"c_ff_{code:02d} = {12.5 + 0.8 * code}\nq_{code:02d} = {200 - 4 * code}\n"
+                  for code in range(32))
     if garble:
-        ac = ac.replace("q_07=172", "q_07=abc")
-    (folder / "bank.txt").write_text(f"bank typ: {ac}\n")
+        log = log.replace("q_07 = 172", "q_07 = 1.7.2")
+    (folder / "run.log").write_text(log)
     rows = ["code,c_ff,q"] + [f"{code},{12.9 + 0.8 * code:.3f},{150 - 3 * code:.1f}"
                               for code in range(codes)]
     (folder / "swing.csv").write_text("\n".join(rows) + "\n")
-    return ["--bench", str(folder / "bank.txt"), "--corner", "typ", str(folder / "swing.csv")]
+    return ["--corner", "typ", str(folder / "run.log"), str(folder / "swing.csv")]
 
 
 def test_bank_swing_side_by_side(tmp_path, capsys):
@@ -203,10 +203,10 @@ def test_bank_swing_bad_input_fails(tmp_path, garble, codes, message):
         bank_swing.main(bank_files(tmp_path, garble, codes))
 
 
-def test_bank_swing_missing_corner_fails(tmp_path):
+def test_bank_swing_missing_log_fails(tmp_path):
     arguments = bank_files(tmp_path)
-    arguments[3] = "slow_cold"
-    with pytest.raises(bank_swing.SwingError, match="no bank figures"):
+    arguments[2] = str(tmp_path / "none.log")
+    with pytest.raises(bank_swing.SwingError, match="no bank bench log"):
         bank_swing.main(arguments)
 
 

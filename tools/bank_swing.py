@@ -11,22 +11,18 @@ class SwingError(Exception):
     pass
 
 
-def bench_figures(path, corner):
-    """Figures of the bank bench's summary line for a corner, as `signoff sim` prints it."""
+def bench_figures(path):
+    """C and Q per code as the bank deck prints them in its run log."""
     try:
         text = open(path).read()
     except OSError:
-        raise SwingError(f"{path}: no bank bench output") from None
-    found = re.search(rf"(?m)^bank {corner}: (.*)$", text)
-    if not found:
-        raise SwingError(f"{path}: no bank figures at {corner}")
+        raise SwingError(f"{path}: no bank bench log") from None
     figures = {}
-    for pair in found.group(1).split(", "):
-        name, _, value = pair.partition("=")
+    for found in re.finditer(r"(?m)^((?:c_ff|q)_\d\d) = (\S+)\s*$", text):
         try:
-            figures[name] = float(value)
+            figures[found.group(1)] = float(found.group(2))
         except ValueError:
-            raise SwingError(f"{path}: unreadable figure '{pair}'") from None
+            raise SwingError(f"{path}: unreadable figure '{found.group(0)}'") from None
     return figures
 
 
@@ -42,19 +38,19 @@ def swing_rows(path):
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--bench", required=True, help="bank bench output of signoff sim")
-    parser.add_argument("--corner", action="append", nargs=2, metavar=("NAME", "CSV"),
-                        required=True, help="a corner and the model bench's bank_swing.csv")
+    parser.add_argument("--corner", action="append", nargs=3, metavar=("NAME", "LOG", "CSV"),
+                        required=True,
+                        help="a corner, the bank bench's run log and the model bench's bank_swing.csv")
     args = parser.parse_args(argv)
     lines = []
-    for corner, path in args.corner:
-        ac = bench_figures(args.bench, corner)
+    for corner, log, path in args.corner:
+        ac = bench_figures(log)
         swing = swing_rows(path)
         lines.append(f"{corner}: code, C ac / swing (fF), Q ac / swing")
         for code in range(32):
             key = f"{code:02d}"
             if f"c_ff_{key}" not in ac or f"q_{key}" not in ac:
-                raise SwingError(f"{args.bench}: no C or Q of code {code} at {corner}")
+                raise SwingError(f"{log}: no C or Q of code {code} at {corner}")
             c_swing, q_swing = swing[code]
             lines.append(f"  {code:2d}  {ac[f'c_ff_{key}']:7.3f} / {c_swing:7.3f}   "
                          f"{ac[f'q_{key}']:7.1f} / {q_swing:7.1f}")
