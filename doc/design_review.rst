@@ -106,8 +106,8 @@ or run that covers it. "Recorded" means a run whose figures are in design_notes.
      - startup row; start-up with the pins held low run once (recorded)
 
 The first cut on transistors was read again as at a design review, with short runs on a copy where
-a figure is given. R13 to R17 are fixed in the layout work; R18 and R19 belong to the model's
-characterisation and are still open.
+a figure is given. R13 to R17 are fixed in the layout work; R18 to R20 in the model's
+characterisation and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,19 @@ characterisation and are still open.
      - The off-bit hv ties have their source on the leg and their gate at 0 V, so they conduct
        near each leg's peak, and the bank's C and Q under the RF swing differ from the AC bench.
      - degrades the model's trim
-     - Bank C and Q per code from a large-signal run, which the model takes.
-     - not run yet
+     - Bank C and Q at every code from a large-signal run at three swings, under the tester's and
+       the fuses' drive, which the model takes (benches/char_bank.sp). At the trim swing the bank
+       reads 0.2 to 0.6 fF more than the AC bench and Q 115 against 129 at typ's code 7.
+     - model bench at every corner; ``make bank-swing`` (recorded)
+   * - R20
+     - No bench counts a pad on rfp and rfn. The kit's analog I/O pad with its ESD loads each leg
+       with about 242 fF, and the whole match needs about 29 fF differential, of which about
+       18 fF is fixed, so even a bare 80 um pad (about 30 fF per leg) leaves no trim range.
+     - blocks integration
+     - The largest added capacitance per RF pin at which trim still reaches S11 of -10 dB at every
+       corner with nominal coils, found on the model and run once on transistors at that point,
+       is an integration rule of the datasheet with the kind of pad that meets it.
+     - ``make pad-budget`` (recorded); datasheet, application
 
 The drawn and extracted core was read again as at a design review: the clean-clone ``.ci/run`` of
 142f1cd, its extractions, the typ waveforms, the design notes and the pending list, with hand

@@ -100,7 +100,7 @@ the one above.
 | Cell | Area | Extracted wiring | Matching |
 |---|---|---|---|
 | lobrect_rectifier | 143.0 um2 | 23.2 fF | MN1/MN2 and MP1/MP2 as cross-quads with end dummies, halves mirrored about the centre |
-| lobrect_capbank | 1134.9 um2 | 71.2 fF | rfp and rfn halves mirrored, one island of units per bit, dummy units at the column ends |
+| lobrect_capbank | 1570.9 um2 | 72.7 fF | rfp and rfn halves mirrored, one island of units per bit, dummy units at both column ends and along the outer side |
 | lobrect_limiter | 8229.6 um2 | 839.2 fF | the rppd as 90 straight legs of 80 um; 792 fF of the wiring sits on the legs' floating body nets |
 
 Area and wiring come from `signoff run` on each cell's own configuration (signoff/lobrect_rectifier.toml,
@@ -139,7 +139,8 @@ start-up at -17 dBm, and the CPU time of every bench at each corner among them).
 | layout | the Magic scripts of the three drawn cells, and the EXTBlock pass for the limiter's GDS |
 | spice | the top level, wiring the cells with estimated wire loads, and the floating-well junctions |
 | benches | ngspice testbenches and their shared parts |
-| tools | measurement code called after each testbench, and the generators of bench parts |
+| tools | measurement code called after each testbench, the model's characterisation bench, and the generators of bench parts, plots and the datasheet |
 | tests | tests of the measurement code, with their cases, and the planted faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes, the records of out-of-reach attempts (doc/attempts) and the layout plots |
+| model | the real-number model of the macro and its two Icarus testbenches (model figures, production trim) |
+| doc | datasheet, design review, design notes, the records of out-of-reach attempts (doc/attempts) and the plots |

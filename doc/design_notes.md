@@ -149,7 +149,8 @@ wiring to supply. On the extraction of the kept cell (Rp 63.43 kOhm, Cp 12.84 fF
 uH, load Q 9.89 and 27.59 fF in all, of which the bank and the wiring must supply 14.75 fF. With MBP
 at its minimum width the extraction gave 0.5551 uH and 15.71 fF. That is the exact L match.
 
-The coils we use are 0.83 of the exact match, 0.4657 uH per leg (`make coils`, which passes
+The coils we use are 0.82 of the exact match, 0.4601 uH per leg, since the bank's dummy column
+(cap bank, dummy units and centroids); before it they were 0.83, 0.4657 uH (`make coils`, which passes
 COIL_FACTOR from the Makefile to tools/match.py and states it in the header of benches/coils.inc).
 With the exact match the tester's best code was code 0 at typ and slow_cold, an end of the range
 (fixed capacitance of the match, below). Smaller coils need more shunt capacitance to resonate, so
@@ -614,13 +615,14 @@ coils' loss and the rectifier's Rp there make the match broad.
 
 ## Trim codes at the corners, extraction
 
-On the extracted rectifier, bank and limiter, with the coils at 0.83 of the exact match, `make
-trim-table` ran the tester's procedure from the predicted codes 7, 6 and 8 (TRIM_START in the
+On the extracted rectifier, bank and limiter before the bank's dummy column, with the coils at
+0.83 of the exact match, the transistors' own search (then `make trim-table`, now `make
+trim-coils`) ran the tester's procedure from the predicted codes 7, 6 and 8 (TRIM_START in the
 Makefile). Each call of the trim bench settles a code and both neighbours, and the search stops
 when the best code found has a lower output on each side. A best code at 0 or 31 has no neighbour
-on one side and is a miss, in the search and in the trim row. benches/trim_table.inc holds the
-result, with each neighbour's output as its precharge in the trim bench
-(build/sweeps/trim_table.txt is the record):
+on one side and is a miss, in the search and in the trim row. benches/trim_table.inc held the
+result, with each neighbour's output as its precharge in the trim bench, until the production
+trim on the model took over (Trim procedure on the model, below):
 
 | Corner | Code kept | Outputs of the codes run | Margin |
 |---|---|---|---|
@@ -707,6 +709,80 @@ an operating point instead of uic stopped at the same time. With reltol at 1e-3 
 sign-off's 1e-4 every point ran to 5 us, and at -15 dBm, typ, the time to 0.9 V read 0.694892 us
 against 0.694898 us at 1e-4 (code 1, copies of the same run folder). The start-up deck now sets
 reltol to 1e-3 for itself, because it measures a crossing time and not a settled level.
+
+## Model
+
+model/lobrect.sv is a real-number SystemVerilog model of the macro. Its inputs are the source's
+available power, the frequency, the code, whether the tester or the fuses drive the code pins, the
+load (a resistance, a current, or an output held at a voltage), the coils' inductance and Q, and
+any pad capacitance on the RF pins. Its outputs are vout, the output current, the efficiency (DC
+output power over available power), S11 at the source and the leg swing.
+
+The match is written out. The source's open-circuit peak behind the 1:4 balun is
+4 * 10^(-0.5/20) * sqrt(8 * 50 * Pav) in 800 Ohm, the two coils add 2 (wL/Q at 900 MHz + jwL),
+and the legs carry the shunt admittance of the rectifier side, the bank's step for the code, the
+fixed term and half of each pad. The leg swing is found by bisection on A |1 + Z Y(A)| = voc, and
+on a resistive load the output by a second bisection on the rectifier's current against the
+load's, each stopped at 1 uV or 40 steps. S11 is the reflection at the balun's secondary, less
+the balun's 0.5 dB twice.
+
+The tables come from the corner's own characterisation, on the same netlists as the sign-off (the
+model bench and the agreement bench, `signoff sim signoff/lobrect.toml model --corner CORNER`):
+
+- benches/char_rectifier.sp: rectifier with its wells, the leg wires and the bank at code 0, with
+  the pins at 0 V as the tester leaves them, driven by a floating sinusoid at the legs and vout
+  held at 0.5 to 2.4 V (10 levels). The swing steps from 0.75 to 2.3 times vout (14 steps of 30
+  cycles, the first with no RF for the idle current), and each step gives G, C and the output
+  current from its last 10 cycles. At the trim condition the last two windows differ by less than
+  0.01 fF.
+- benches/char_bank.sp: the bank alone, the code stepping through 0 to 31 in one run (30 cycles a
+  code) at swings of 1.0, 1.3 and 1.8 V, under the tester's drive (0.8 V through 10 kOhm, vout
+  0.95 V) and the fuses' (vout through 100 kOhm, vout 1.0 V).
+- benches/char_limiter.sp: the limiter's current from 0 to 2.6 V.
+- benches/char_fixed.sp: the whole macro at the trim condition (-17 dBm, 100 kOhm, the table's
+  code, tester's drive), 180 cycles from the table's precharge. The legs' capacitance there, less
+  what the tables give at the same swing and output, is the model's fixed term.
+
+The tables are read by monotone cubic interpolation along the swing, and linearly between output
+levels at the same swing over vout, because the rectifier's conduction threshold moves with vout.
+
+Two choices came from checks against the transistors at typ, on the extraction of b9dcc38 (before
+the bank's dummy column), where the transistors' trim search gave 6: 0.9428, 7: 0.9465 and 8:
+0.9373 V (vertex of the parabola at code 6.79):
+
+- The bank's bits do not add. The AC bank bench gives code 7 at 18.51 fF, and code 0 plus the
+  steps of bits 0, 1 and 2 alone gives 18.84 fF (codes 15 and 31: 0.54 and 0.74 fF short),
+  because the coupling between neighbouring middle nodes counts only while one of them floats. The
+  first model took the bits alone and put typ's vertex at 7.11. The bank is now run at every code.
+- The tables alone leave the trim condition's capacitance 0.23 fF short: the macro's legs read
+  32.254 fF at a swing of 1.275 V, the tables 32.024 fF. With the ideal drive the rectifier has no
+  harmonic voltage on its legs, which the macro's shunt capacitance does not short completely. With
+  the fixed term the model reads 6: 0.9474, 7: 0.9523 and 8: 0.9446 V, vertex 6.89 and curvature
+  -12.6 mV against the transistors' -12.9 mV.
+
+At the same point the tables' conductance and output current are both about 12 % above the
+macro's, for the same reason, and the two errors largely cancel in the output: the model reads
+the trim outputs 3 to 6 mV high. We did not correct them, because at a held 1.0 V the same tables
+agree with the transistors within 2 points (model_agreement), and a correction taken at the trim
+point would move those.
+
+On the final extraction the fixed term is 0.228, 0.242 and 0.164 fF at typ, slow_cold and
+fast_hot (`make trim-table`, which runs the model bench at the three corners; build/model_runs).
+The model bench's own figures there:
+
+| Figure (model) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| peak efficiency at a held 1.0 V | 51.4 % at -14 dBm | 51.4 % at -14 dBm | 48.7 % at -13.5 dBm |
+| range above 80 % of the peak (dr_db) | 9.18 dB (-17.6 to -8.4 dBm) | 9.15 dB | 9.13 dB |
+| current into 1.0 V at -15 dBm | 16.02 uA | 16.02 uA | 14.90 uA |
+| current into 1.0 V at -17 dBm | 8.87 uA | 8.88 uA | 7.74 uA |
+| output on 100 kOhm at -15 dBm | 1.226 V | 1.234 V | 1.127 V |
+| output on 100 kOhm at -10 dBm | 1.709 V | 1.886 V | 1.505 V |
+| S11 at -17 dBm, table code, tester's pins | -16.30 dB | -16.35 dB | -18.83 dB |
+
+The characterisation simulates 11.3 us of RF a corner (rectifier 4.7 us, bank 6.4 us, macro
+0.2 us) and the agreement bench adds 3.3 us of the whole macro; the model itself runs in Icarus in
+about 15 s a corner.
 
 ## Schematic and extraction
 
