@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start crossings limiter-sweep bank-sweep leakage-fast-hot bench-times clean
 
 all: netlist layout
 
@@ -114,6 +114,12 @@ cold-start: netlist layout
 	@mkdir -p $(RECORD)
 	$(PYTHON) tools/cold_start.py --power -17 --coil-scale 1 0.9 --jobs $(JOBS) \
 	  --record $(RECORD)/cold_start.txt
+
+# sensitivity, match and start-up at the crossings, kept out of signoff/ so that CI does not run them
+crossings: JOBS = 3
+crossings: netlist layout
+	@mkdir -p $(RECORD)
+	$(PYTHON) tools/crossings.py --config sweeps/crossings.toml --jobs $(JOBS) --record $(RECORD)/crossings.txt
 
 leakage-fast-hot: netlist layout
 	signoff sim $(CONFIG) leakage --corner fast_hot
