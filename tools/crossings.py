@@ -217,7 +217,7 @@ def main():
     except SetupError as error:
         sys.exit(f"crossings.py: {error}")
 
-    # the match runs first at the neighbour codes, then at the table's own code
+    # runs, the match at three codes
     runs = []
     for corner in crossings:
         code = codes.get(corner["params"]["corner_id"])
