@@ -168,29 +168,59 @@ def test_corner_without_a_main_corner_fails(tmp_path):
 def test_best_codes_in_either_order(order):
     s11 = {5: -14.0, 6: -16.5, 7: -15.0}
     vout = {5: 0.931, 6: 0.935, 7: 0.937}
-    match = {code: ({"s11_db": s11[code], "vout_v": vout[code]}, {}) for code in order}
+    match = {code: {"s11_db": s11[code], "vout_v": vout[code]} for code in order}
+    assert crossings.best(match) == (6, 7)
     text = crossings.best_codes(match)
     assert text.startswith("Best S11 at code 6 (-16.50 dB), best output at code 7 (0.9370 V).")
     assert "Code 7 is an end of the codes run" in text
+    assert "Code 6 is an end" not in text
+    assert crossings.beyond(match) == [8]
 
 
 def test_best_code_needs_every_run():
-    match = {5: ({"s11_db": -14.0, "vout_v": 0.93}, {}), 6: (None, {}), 7: ({"s11_db": -15.0, "vout_v": 0.94}, {})}
+    match = {5: {"s11_db": -14.0, "vout_v": 0.93}, 6: None, 7: {"s11_db": -15.0, "vout_v": 0.94}}
     assert crossings.best_codes(match) == "Best code not found: no match result at code 6."
+    assert crossings.beyond(match) == []
+
+
+@pytest.mark.parametrize("codes, s11_at, vout_at, outward", [
+    ((5, 6, 7), 5, 7, [4, 8]),
+    ((5, 6, 7), 6, 6, []),
+    ((0, 1, 2), 0, 1, []),
+    ((29, 30, 31), 30, 31, []),
+])
+def test_beyond_walks_out_of_an_end(codes, s11_at, vout_at, outward):
+    match = {code: {"s11_db": -20.0 if code == s11_at else -15.0, "vout_v": 0.95 if code == vout_at else 0.93}
+             for code in codes}
+    assert crossings.beyond(match) == outward
+
+
+def test_end_of_the_bank_is_named():
+    match = {code: {"s11_db": -15.0 - code, "vout_v": 0.9 + code / 1000} for code in (29, 30, 31)}
+    assert crossings.best_codes(match).endswith("Code 31 is an end of the bank.")
 
 
 # RECORD
 
-def fake_runs(monkeypatch, missing):
+def fake_runs(monkeypatch, missing, peaks=None):
+    """Match figures peaked at each corner's trim code, or at the code given in peaks."""
+    codes = crossings.trim_codes(os.path.join(ROOT, "benches", "trim_table.inc"))
+    own = {"slow_hot": codes[1], "fast_cold": codes[2], "slow_fast_rc": codes[1], "fast_slow_rc": codes[2]}
+    own.update(peaks or {})
+    calls = []
+
     def run(config, corner, bench, code, variant, out):
+        calls.append((corner, bench, code, variant))
         if (corner, bench, code) in missing:
             return {}, {}, missing[(corner, bench, code)]
         key = crossings.variant_key(variant or "")
+        distance = (code - own[corner]) ** 2
         values = {"sensitivity": {"iout_ua": 15.0, "iout_err_ua": 0.001},
-                  "match": {"s11_db": -15.0 - code, "vout_v": 0.9 + code / 1000, "s11_err_db": 0.01},
+                  "match": {"s11_db": -20.0 + distance, "vout_v": 0.94 - 0.001 * distance, "s11_err_db": 0.01},
                   "startup": {"t_us": 0.7, "vout_end_v": 1.2}}[bench]
         return {key: values}, {key: [f"{bench}: met on the schematic (limit)"]}, None
     monkeypatch.setattr(crossings, "run", run)
+    return calls
 
 
 def record(tmp_path, monkeypatch):
@@ -201,14 +231,37 @@ def record(tmp_path, monkeypatch):
 
 
 def test_record_of_every_run(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, {})
+    calls = fake_runs(monkeypatch, {})
     path = record(tmp_path, monkeypatch)
     crossings.main()
     text = path.read_text()
+    assert len(calls) == 20
     assert text.count("| sensitivity |") == 4
     assert text.count("| match |") == 12
     assert text.count("| startup |") == 4
     assert text.count("Best S11 at code") == 4
+    assert "is an end" not in text
+
+
+def test_match_walks_to_the_peak(tmp_path, monkeypatch):
+    codes = crossings.trim_codes(os.path.join(ROOT, "benches", "trim_table.inc"))
+    calls = fake_runs(monkeypatch, {}, {"slow_fast_rc": codes[1] + 2})
+    path = record(tmp_path, monkeypatch)
+    crossings.main()
+    extra = [call for call in calls if call[0] == "slow_fast_rc" and call[1] == "match"]
+    assert [call[2] for call in extra] == [codes[1] - 1, codes[1], codes[1] + 1, codes[1] + 2, codes[1] + 3]
+    assert f"Best S11 at code {codes[1] + 2} (-20.00 dB), best output at code {codes[1] + 2}" in path.read_text()
+
+
+def test_match_walk_stops_after_its_rounds(tmp_path, monkeypatch):
+    codes = crossings.trim_codes(os.path.join(ROOT, "benches", "trim_table.inc"))
+    calls = fake_runs(monkeypatch, {}, {"fast_slow_rc": codes[2] - 10})
+    path = record(tmp_path, monkeypatch)
+    crossings.main()
+    walked = sorted(call[2] for call in calls if call[0] == "fast_slow_rc" and call[1] == "match")
+    assert walked == list(range(codes[2] - 1 - crossings.REACH, codes[2] + 2))
+    lowest = codes[2] - 1 - crossings.REACH
+    assert f"Code {lowest} is an end of the codes run, so the best may lie beyond it." in path.read_text()
 
 
 def test_run_without_result_is_recorded_and_fails(tmp_path, monkeypatch):

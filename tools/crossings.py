@@ -13,6 +13,10 @@ import tomllib
 CONFIG = "sweeps/crossings.toml"
 TABLE = "benches/trim_table.inc"
 OUT = "build/sweeps/crossings"
+TOP = 31
+
+# rounds of one more code outward while a best code lies at an end of the codes run
+REACH = 3
 
 # main figures, then settling figures, as the post script prints them
 FIGURES = {
@@ -173,20 +177,42 @@ def table_rows(bench, code, figures, rows, reason, variant):
     return lines
 
 
+def best(match):
+    """Codes of the best S11 and the best output among one corner's match runs, or None while any run lacks figures."""
+    if not match or any(figures is None for figures in match.values()):
+        return None
+    s11 = min(match, key=lambda code: match[code]["s11_db"])
+    vout = max(match, key=lambda code: match[code]["vout_v"])
+    return s11, vout
+
+
+def beyond(match):
+    """Codes one step outside the codes run where a best code lies at its end, inside the bank."""
+    found = best(match)
+    if found is None:
+        return []
+    codes = set()
+    for code in found:
+        if code == min(match) and code > 0:
+            codes.add(code - 1)
+        if code == max(match) and code < TOP:
+            codes.add(code + 1)
+    return sorted(codes)
+
+
 def best_codes(match):
     """Best S11 and best output among the match runs of one corner, or why there is none."""
-    missing = [code for code, (figures, _) in match.items() if figures is None]
+    missing = [code for code, figures in sorted(match.items()) if figures is None]
     if missing:
         return f"Best code not found: no match result at code {', '.join(map(str, missing))}."
-    s11 = {code: figures["s11_db"] for code, (figures, _) in match.items()}
-    vout = {code: figures["vout_v"] for code, (figures, _) in match.items()}
-    best_s11 = min(s11, key=s11.get)
-    best_vout = max(vout, key=vout.get)
-    text = (f"Best S11 at code {best_s11} ({s11[best_s11]:.2f} dB), "
-            f"best output at code {best_vout} ({vout[best_vout]:.4f} V).")
-    ends = [code for code in (best_s11, best_vout) if code in (min(match), max(match))]
-    if ends:
-        text += f" Code {ends[-1]} is an end of the codes run, so the best may lie beyond it."
+    s11, vout = best(match)
+    text = (f"Best S11 at code {s11} ({match[s11]['s11_db']:.2f} dB), "
+            f"best output at code {vout} ({match[vout]['vout_v']:.4f} V).")
+    for code in sorted({s11, vout}):
+        if code in (0, TOP):
+            text += f" Code {code} is an end of the bank."
+        elif code in (min(match), max(match)):
+            text += f" Code {code} is an end of the codes run, so the best may lie beyond it."
     return text
 
 
@@ -217,7 +243,7 @@ def main():
     except SetupError as error:
         sys.exit(f"crossings.py: {error}")
 
-    # runs, the match at three codes
+    made = revision()
     runs = []
     for corner in crossings:
         code = codes.get(corner["params"]["corner_id"])
@@ -225,26 +251,42 @@ def main():
             sys.exit(f"crossings.py: the trim table has no code for {corner['name']}")
         runs.append((corner["name"], "sensitivity", code, None))
         for neighbour in (code - 1, code, code + 1):
-            if 0 <= neighbour <= 31:
+            if 0 <= neighbour <= TOP:
                 runs.append((corner["name"], "match", neighbour, None if neighbour == code else f"code={neighbour}"))
         runs.append((corner["name"], "startup", code, None))
 
+    def start(batch):
+        return [pool.submit(run, options.config, name, bench, code, variant, options.out)
+                for name, bench, code, variant in batch]
+
+    def matches(name):
+        return {code: (results[(corner, bench, code, variant)][0].get(variant_key(variant or ""))
+                       if results[(corner, bench, code, variant)][2] is None else None)
+                for corner, bench, code, variant in results if corner == name and bench == "match"}
+
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
-        jobs = [pool.submit(run, options.config, name, bench, code, variant, options.out)
-                for name, bench, code, variant in runs]
-        results = [job.result() for job in jobs]
+        results = dict(zip(runs, [job.result() for job in start(runs)]))
+        for _ in range(REACH):
+            extra = [(corner["name"], "match", code, f"code={code}")
+                     for corner in crossings for code in beyond(matches(corner["name"]))]
+            if not extra:
+                break
+            results.update(zip(extra, [job.result() for job in start(extra)]))
 
     lines = [
         "# Crossings",
         "",
-        f"From `tools/crossings.py --config {options.config}` on {revision()}, one `signoff sim` a run. "
+        f"From `tools/crossings.py --config {options.config}` on {made}, one `signoff sim` a run. "
         "The rectifier, bank and limiter run from their extraction and the storage capacitor from its "
         "schematic, which is why signoff's verdicts say 'on the schematic'. Sensitivity is at -15 dBm into "
         "a held 1.0 V, match at -17 dBm on 100 kOhm with the code pins driven by the tester, and "
         "start-up from 0 V to 0.9 V at -15 dBm on 100 kOhm with the code pins fed from the output. "
         "signoff sim also runs the sensitivity bench at -17 dBm for the stretch row sensitivity_17, "
-        "which gates nothing.",
+        "which gates nothing. The match runs at the trim code and both its neighbours, and one code "
+        f"further out, up to {REACH} times, while the best S11 or the best output lies at an end of the "
+        "codes run.",
     ]
+    order = {"sensitivity": 0, "match": 1, "startup": 2}
     failed = 0
     for corner in crossings:
         name = corner["name"]
@@ -252,16 +294,14 @@ def main():
         lines += ["", f"## {name}: {describe(corner)}", "",
                   f"Trim code {codes[identity]}, {main_corners[identity]}'s.", "",
                   "| Bench | Code | Figures | Settling | Rows |", "|---|---|---|---|---|"]
-        match = {}
-        for (corner_name, bench, code, variant), (figures, rows, reason) in zip(runs, results):
-            if corner_name != name:
-                continue
+        own = sorted((key for key in results if key[0] == name), key=lambda key: (order[key[1]], key[2]))
+        for key in own:
+            _, bench, code, variant = key
+            figures, rows, reason = results[key]
             lines += table_rows(bench, code, figures, rows, reason, variant)
             if reason is not None and not (bench == "startup" and "output ends at" in reason):
                 failed += 1
-            if bench == "match":
-                match[code] = (figures.get(variant_key(variant or "")) if reason is None else None, rows)
-        lines += ["", best_codes(match)]
+        lines += ["", best_codes(matches(name))]
 
     with open(options.record, "w") as handle:
         handle.write("\n".join(lines) + "\n")
