@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The bank's C and Q per code under the trim swing (model bench) beside the AC bank bench."""
-
 import argparse
 import csv
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""CPU time of every bench of a sign-off configuration at each of its corners."""
-
 import argparse
 import os
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Time to 0.9 V from a discharged output, or the level reached, for each corner and coil scale."""
-
 import argparse
 import concurrent.futures
 import glob

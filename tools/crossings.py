@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Sensitivity, match and start-up at the crossing corners, with the match also at both neighbour codes."""
-
 import argparse
 import concurrent.futures
 import glob

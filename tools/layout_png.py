@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""PNG of a built layout, in the kit's layer colours: layout_png.py CELL.gds OUT.png [WIDTH]."""
-
 import os
 import sys
 

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Series coils of the bench's L match, from the rectifier's large-signal input impedance.
-
-Reads the output of `signoff sim signoff/lobrect.toml rectifier_z --corner typ` on stdin
-and writes benches/coils.inc."""
-
 import argparse
 import math
 import re

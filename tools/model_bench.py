@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Characterisation of the drawn blocks at one corner, and the real-number model run on it.
-
-Run by signoff as a command bench: `model` characterises and prints the model's own figures,
-`agreement` also sweeps the whole macro on transistors and compares the model with it.
-"""
-
 import argparse
 import csv
 import math

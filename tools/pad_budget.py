@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Pad budget from the model's pad sweeps: the largest added capacitance per RF pin at which the
-trim still keeps a code inside the bank and reaches the S11 limit, at every corner."""
-
 import argparse
 import csv
 import sys

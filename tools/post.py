@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the lobrect transient benches, from the waveforms a deck leaves in its run folder."""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Port, output and device-stress measurements on lobrect transient runs."""
-
 import math
 import re
 import struct

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Tester's choice of trim code from transistor runs at each corner, for one or more coil scales.
-
-The tester applies -17 dBm on 100 kOhm, drives the code pins, steps the code and keeps the one
-with the highest output. Each call of the trim bench settles one code and its two neighbours, so
-the search moves three codes at a time from a predicted start until the best code found has a
-lower output on each side. A best code at 0 or 31 has no code on one side and is a miss."""
-
 import argparse
 import concurrent.futures
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Trim table from the production trim procedure on the model, one model bench run a corner."""
-
 import argparse
 import csv
 import os

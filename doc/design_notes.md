@@ -784,6 +784,37 @@ The characterisation simulates 11.3 us of RF a corner (rectifier 4.7 us, bank 6.
 0.2 us) and the agreement bench adds 3.3 us of the whole macro; the model itself runs in Icarus in
 about 15 s a corner.
 
+## Trim procedure on the model
+
+model/trim_tb.sv is the tester's procedure on the model: -17 dBm at 900 MHz, 100 kOhm on the
+output, the code pins driven by the tester, every code from 0 to 31, and the code with the highest
+output kept. It runs inside the model bench at each corner with the coils at -10 %, 0 and +10 %,
+prints each kept code with its neighbours' outputs, and calls a code at 0 or 31 a miss.
+`make trim-table` runs the model bench at the three corners (build/model_runs) and writes
+benches/trim_table.inc from the nominal coils' codes, with the model's outputs as the trim bench's
+precharge levels; a miss leaves the table as it was. The record, build/sweeps/trim_procedure.txt,
+on the final extraction (run on 326c169; afecfc2 commits the table it wrote):
+
+| Coils | Corner | Code | Below, kept, above (model) | S11 (model) |
+|---|---|---|---|---|
+| -10 % | typ | 11 | 0.9119, 0.9169, 0.9121 V | -12.80 dB |
+| -10 % | slow_cold | 10 | 0.9051, 0.9062, 0.9007 V | -13.08 dB |
+| -10 % | fast_hot | 13 | 0.8980, 0.9013, 0.9010 V | -14.23 dB |
+| nominal | typ | 7 | 0.9442, 0.9492, 0.9431 V | -16.30 dB |
+| nominal | slow_cold | 6 | 0.9401, 0.9433, 0.9391 V | -16.35 dB |
+| nominal | fast_hot | 8 | 0.9209, 0.9269, 0.9263 V | -18.82 dB |
+| +10 % | typ | 3 | 0.9660, 0.9756, 0.9674 V | -17.95 dB |
+| +10 % | slow_cold | 3 | 0.9758, 0.9781, 0.9538 V | -21.70 dB |
+| +10 % | fast_hot | 4 | 0.9382, 0.9415, 0.9403 V | -25.14 dB |
+
+No case misses, and every coil case keeps a code between 3 and 13. The transistors' own search
+(`make trim-coils`, before the bank's dummy column, coils at 0.83, commit 5eb6fb0) kept the same
+codes except at slow_cold, where it kept 9 with the coils at -10 % and 2 at +10 %, one below the
+model's 10 and 3; its margins there were 0.19 and 0.26 mV, so both codes of each pair are within
+a quarter of a millivolt on transistors. The model puts the fast_hot pair 8 and 9 within 0.6 mV.
+
+TRIM_CHECK
+
 ## Schematic and extraction
 
 Each row's worst corner on the schematic and on the extraction. The schematic column comes from
