@@ -813,7 +813,60 @@ codes except at slow_cold, where it kept 9 with the coils at -10 % and 2 at +10 
 model's 10 and 3; its margins there were 0.19 and 0.26 mV, so both codes of each pair are within
 a quarter of a millivolt on transistors. The model puts the fast_hot pair 8 and 9 within 0.6 mV.
 
-TRIM_CHECK
+The trim row then runs the table's codes and their neighbours on transistors (`signoff sim
+signoff/lobrect.toml trim --corner CORNER`, extraction, 6d93d80):
+
+| Corner | Below, kept, above (transistors) | Margin | Vertex | Model's outputs, above the transistors' by |
+|---|---|---|---|---|
+| typ | 6: 0.9394, 7: 0.9436, 8: 0.9357 V | 4.27 mV | 6.85 | 4.8 to 7.4 mV |
+| slow_cold | 5: 0.9330, 6: 0.9357, 7: 0.9297 V | 2.71 mV | 5.81 | 7.1 to 9.4 mV |
+| fast_hot | 7: 0.9174, 8: 0.9228, 9: 0.9202 V | 2.57 mV | 8.18 | 3.5 to 6.1 mV |
+
+The model's code is the transistors' best at every corner, so the table has no model miss. Its
+outputs lie 3.5 to 9.4 mV above the transistors' (the conductance and current error of the model
+section), and the trim bench starts each code there. The remaining errors are 0.08 to 0.24 mV at
+typ and 0.20 to 0.30 mV at slow_cold, where the three codes fall together from their common
+offset, so the margin moves far less than each output. At fast_hot the windows already agree
+within 0.02 mV, and two of them move by a few microvolts in opposite directions, for which the
+extrapolation gives no bound.
+
+## Bank under the swing
+
+`make bank-swing` prints the bank's C and Q at every code under the trim swing (the model's
+tables at the leg swing of its table code, -17 dBm, tester's drive) beside the AC bank bench
+(build/sweeps/bank_swing.txt, 6d93d80). The off-bit ties conduct near each leg's peak, so the
+swing adds capacitance and takes Q:
+
+| Corner (swing) | Code 0, AC / swing | Table code, AC / swing | Q at the table code, AC / swing |
+|---|---|---|---|
+| typ (1.26 V) | 12.85 / 13.50 fF | 7: 18.51 / 18.72 fF | 128.6 / 115.4 |
+| slow_cold (1.28 V) | 13.13 / 13.66 fF | 6: 18.49 / 18.80 fF | 100.1 / 89.3 |
+| fast_hot (1.23 V) | 13.02 / 13.36 fF | 8: 18.73 / 19.16 fF | 146.4 / 101.7 |
+
+The model takes the large-signal figures. At slow_cold the bank's Q under the swing is 89.3 at the
+table code and falls below 80 from code 11 up (78.1), and the MSB's codes read about 35 against
+the AC bench's 37; the bank's own row (Q of 80 at the trimmed code, AC) does not see the swing.
+
+## Pad budget
+
+No testbench puts a pad on rfp and rfn. `make pad-budget` adds the same capacitance to ground on
+each RF pin in the model (0.25 fF steps), runs the production trim at each step with the nominal
+coils, and stops once S11 at the kept code passes -10 dB; the budget's point at its corner then
+runs on transistors (match bench, `--at cpad=... --at code=...`). Record
+build/sweeps/pad_budget.txt, model runs of 326c169:
+
+| Corner | Code inside the bank up to | S11 at -10 dB or lower up to |
+|---|---|---|
+| typ | 10.00 fF (code 1) | 18.25 fF (code 0, -10.18 dB) |
+| slow_cold | 9.00 fF (code 1) | 17.50 fF (code 0, -10.02 dB) |
+| fast_hot | 11.00 fF (code 1) | 19.50 fF (code 0, -10.04 dB) |
+
+Beyond the first column the tester keeps code 0, the bank's end, and the match detunes as the pad
+grows. We take 9.0 fF per RF pin as the budget, set by slow_cold with the code still inside the
+bank. On transistors at that point (slow_cold, 9 fF on each pin, code 1) S11 is -16.31 dB and the
+output 0.9493 V, against the model's -16.23 dB and 0.9610 V. The kit's analog I/O pad with its ESD
+(about 242 fF a leg) is more than twenty times the budget, and so is a bare 80 um pad (about
+30 fF); the datasheet states the rule.
 
 ## Schematic and extraction
 
