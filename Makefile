@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start limiter-sweep bank-sweep leakage-fast-hot bench-times abs-max datasheet clean
 
 all: netlist layout
 
@@ -81,7 +81,29 @@ trim-table: netlist layout
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png 400; done
 
+# DATASHEET
+# sign-off run that the tables and plots come from; add --model to PLOT_FLAGS once the model
+# bench writes its curves, and fill the {model_*} placeholders through DATASHEET_FLAGS
+RUN ?= build/signoff/lobrect
+PLOT_FLAGS ?=
+DATASHEET_FLAGS ?=
+
+datasheet:
+	$(PYTHON) tools/symbol_png.py doc/lobrect_symbol.png
+	$(PYTHON) tools/plots.py $(RUN) --out doc $(PLOT_FLAGS)
+	$(PYTHON) tools/datasheet.py $(RUN) --abs-max $(RECORD)/abs_max.txt $(DATASHEET_FLAGS)
+
 # RECORDED SWEEPS
+# |Vgs| rating of the lv devices, SG13G2 Process Specification Rev. 1.2, section 2
+LV_RATING := 1.65
+ABS_MAX_POWERS ?= -14 -12 -10 -5 0
+ABS_MAX_JOBS ?= 3
+
+abs-max: netlist layout
+	@mkdir -p $(RECORD)
+	$(PYTHON) tools/abs_max.py --power $(ABS_MAX_POWERS) --rating $(LV_RATING) --jobs $(ABS_MAX_JOBS) \
+	  --out build/abs_max --record $(RECORD)/abs_max.txt
+
 limiter-sweep: netlist layout
 	@mkdir -p $(RECORD)
 	signoff sim $(CONFIG) limiter_dc --corner typ > $(RECORD)/limiter_dc.txt

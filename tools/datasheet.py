@@ -40,28 +40,36 @@ def run_name(folder):
     return f"{folder} at commit {commit}{' with uncommitted changes' if changed else ''}"
 
 
-def png_source(path):
-    """The 'Source' text that tools/plots.py writes into each PNG."""
+def png_text(path):
+    """The text chunks of a PNG, where tools/plots.py leaves each plot's title and run."""
     try:
         blob = open(path, "rb").read()
     except OSError:
         raise DatasheetError(f"{path}: no such plot") from None
     if blob[:8] != b"\x89PNG\r\n\x1a\n":
         raise DatasheetError(f"{path}: not a PNG")
+    texts = {}
     position = 8
     while position + 8 <= len(blob):
         length, kind = struct.unpack(">I4s", blob[position:position + 8])
         data = blob[position + 8:position + 8 + length]
         if kind == b"tEXt":
             key, _, text = data.partition(b"\0")
-            if key == b"Source":
-                return text.decode("latin-1")
+            texts[key.decode("latin-1")] = text.decode("latin-1")
         elif kind == b"zTXt":
             key, _, rest = data.partition(b"\0")
-            if key == b"Source":
-                return zlib.decompress(rest[1:]).decode("latin-1")
+            texts[key.decode("latin-1")] = zlib.decompress(rest[1:]).decode("latin-1")
         position += 12 + length
-    raise DatasheetError(f"{path}: the plot names no run (no Source text)")
+    return texts
+
+
+def figure(path):
+    """Image link and caption naming the run that made the plot."""
+    texts = png_text(path)
+    if "Source" not in texts or "Title" not in texts:
+        raise DatasheetError(f"{path}: the plot names no title or run")
+    name = os.path.basename(path)
+    return f"![{texts['Title']}]({name})\n\n*{texts['Title']}. From the {texts['Source']}.*"
 
 
 # SPECIFICATION ROWS
@@ -144,8 +152,7 @@ def read_values(path, corners):
 
 
 def number(value):
-    text = f"{value:.4g}"
-    return text.replace("-", "\u2212") if text.startswith("-") else text
+    return f"{value:.4g}"
 
 
 def row_keys(name, spec, entries, corners):
@@ -164,9 +171,9 @@ def row_keys(name, spec, entries, corners):
     typical = [value for value, where in picked if where.split()[0] == "typ" and "sample" not in where]
     limit = []
     if "min" in spec:
-        limit.append(f"\u2265 {number(spec['min'])}")
+        limit.append(f"at least {number(spec['min'])}")
     if "max" in spec:
-        limit.append(f"\u2264 {number(spec['max'])}")
+        limit.append(f"at most {number(spec['max'])}")
     worst = high if "max" in spec else low
     keys = {
         "min": number(low[0]),
@@ -215,6 +222,7 @@ def read_abs_max(path):
         table.append(f"| {number(float(power))} dBm | {corner} | {vout} V | {stress} V | {device} | {bank} V | {settled} |")
         keys[f"abs_max.{corner}_{power}.vout"] = vout
         keys[f"abs_max.{corner}_{power}.stress"] = stress
+        keys[f"abs_max.{corner}_{power}.bank"] = bank
     keys["abs_max.table"] = "\n".join(table)
     return keys
 
@@ -241,18 +249,18 @@ def fill(template, keys, provisional=None):
 
 
 def figure_keys(folder, template):
-    """Caption source of every plot the template names as {figure:NAME}, and of any model plot present."""
+    """Every plot the template names as {figure:NAME}, and each model plot that exists."""
     keys = {}
     for name in set(re.findall(r"\{figure:([A-Za-z0-9_]+)\}", template)):
-        keys[f"figure:{name}"] = png_source(os.path.join(folder, f"{name}.png"))
+        keys[f"figure:{name}"] = figure(os.path.join(folder, f"{name}.png"))
     for name in set(re.findall(r"\{(model_figure_[A-Za-z0-9_]+)\}", template)):
         path = os.path.join(folder, f"lobrect_{name[len('model_figure_'):]}.png")
         if os.path.exists(path):
-            keys[name] = png_source(path)
+            keys[name] = figure(path)
     return keys
 
 
-def build(run, template_path, config, abs_max, out, settings, provisional=None):
+def build(run, template_path, config, abs_max, out, settings, provisional=None, figures=None):
     rows, corners = config_rows(config)
     values = read_values(os.path.join(run, "spec", "values.csv"), corners)
     try:
@@ -271,7 +279,7 @@ def build(run, template_path, config, abs_max, out, settings, provisional=None):
         raise DatasheetError(f"the template names rows that the configuration lacks: {', '.join(unknown)}")
     if "abs_max" in used:
         keys.update(read_abs_max(abs_max))
-    keys.update(figure_keys(os.path.dirname(os.path.abspath(out)), template))
+    keys.update(figure_keys(figures or os.path.dirname(os.path.abspath(out)), template))
     for setting in settings:
         key, _, text = setting.partition("=")
         if not key.startswith("model_") or not text:
@@ -293,13 +301,14 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/lobrect.toml")
     parser.add_argument("--abs-max", default="build/sweeps/abs_max.txt")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--figures", help="folder of the plots (default: the output's folder)")
     parser.add_argument("--set", action="append", default=[], metavar="model_NAME=TEXT")
     parser.add_argument("--provisional", metavar="TEXT",
                         help="fill every model placeholder still open with TEXT")
     options = parser.parse_args(argv)
     try:
         run = build(options.run, options.template, options.config, options.abs_max, options.out,
-                    options.set, options.provisional)
+                    options.set, options.provisional, options.figures)
     except DatasheetError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

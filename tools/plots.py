@@ -143,8 +143,10 @@ def read_table(path, header):
 # PLOTS
 
 def save(figure, path, source):
+    """The PNG carries its title and run, which the datasheet's caption repeats."""
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Source": source})
+    title = figure.axes[0].get_title()
+    figure.savefig(path, dpi=DPI, metadata={"Title": title, "Source": source})
     plt.close(figure)
     print(f"plots.py: {path}")
 
