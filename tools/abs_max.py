@@ -47,7 +47,8 @@ def read_post(folder):
 
 
 def simulate(config, corner, power, precharge, folder, reuse):
-    if not reuse:
+    """One clamp run, or with reuse the run already in its folder."""
+    if not (reuse and glob.glob(os.path.join(folder, "spec", "clamp", "*", "post.log"))):
         command = ["signoff", "sim", config, "clamp", "-j", "1", "--corner", corner,
                    "--at", f"pin_dbm={power:g}", "--out", folder]
         if precharge is not None:
@@ -71,21 +72,20 @@ def projected(figures):
 
 
 def point(options, corner, power):
-    """One corner and power: the first run from the deck's own precharge, and a second one from
-    the projected output when the first has not settled."""
+    """One corner and power: the first run from the deck's own precharge, then runs from the
+    projected output until one settles or the passes run out."""
     base = os.path.join(options.out, f"{corner}_{power:g}dBm")
     runs = []
-    result, why = simulate(options.config, corner, power, None, base, options.reuse)
-    if result is None:
-        return runs, why
-    runs.append(result)
-    if settled(result[0], options.tolerance_mv):
-        return runs, ""
-    precharge = min(max(projected(result[0]), 0.5), 2.5)
-    result, why = simulate(options.config, corner, power, precharge, base + "_again", options.reuse)
-    if result is None:
-        return runs, why
-    runs.append(result)
+    precharge = None
+    for count in range(1, options.passes + 1):
+        suffix = "" if count == 1 else "_again" if count == 2 else f"_again{count}"
+        result, why = simulate(options.config, corner, power, precharge, base + suffix, options.reuse)
+        if result is None:
+            return runs, why
+        runs.append(result)
+        if settled(result[0], options.tolerance_mv):
+            break
+        precharge = min(max(projected(result[0]), 0.5), 2.5)
     return runs, ""
 
 
@@ -95,11 +95,12 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
     parser.add_argument("--rating", type=float, required=True, help="lv terminal voltage rating in V")
     parser.add_argument("--tolerance-mv", type=float, default=5.0)
+    parser.add_argument("--passes", type=int, default=3, help="runs at most for one point")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/abs_max")
     parser.add_argument("--record", required=True)
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--reuse", action="store_true", help="read the run folders of an earlier sweep")
+    parser.add_argument("--reuse", action="store_true", help="keep the runs that an earlier sweep left in --out, and simulate only the rest")
     options = parser.parse_args()
     os.makedirs(options.out, exist_ok=True)
 
