@@ -46,11 +46,11 @@ def read_post(folder):
     return (figures, labels), ""
 
 
-def simulate(config, corner, power, precharge, folder, reuse):
+def simulate(config, corner, power, precharge, cycles, folder, reuse):
     """One clamp run, or with reuse the run already in its folder."""
     if not (reuse and glob.glob(os.path.join(folder, "spec", "clamp", "*", "post.log"))):
         command = ["signoff", "sim", config, "clamp", "-j", "1", "--corner", corner,
-                   "--at", f"pin_dbm={power:g}", "--out", folder]
+                   "--at", f"pin_dbm={power:g}", "--at", f"run_cycles={cycles}", "--out", folder]
         if precharge is not None:
             command += ["--at", f"vstart={precharge:.4f}"]
         with open(folder + ".log", "w") as log:
@@ -63,7 +63,7 @@ def settled(figures, tolerance_mv):
 
 
 def projected(figures):
-    """Output level that the last three windows tend to, for a second precharge."""
+    """Output level that the last three windows tend to."""
     w1, w2, w3 = (figures[f"vout_w{k}"] for k in (1, 2, 3))
     d1, d2 = w2 - w1, w3 - w2
     if d1 != 0 and 0 < d2 / d1 < 1:
@@ -71,21 +71,56 @@ def projected(figures):
     return w3
 
 
+def next_precharge(runs):
+    """Precharge for the next run of a point.
+
+    The limiter's gate starts at its level for the precharge and relaxes over microseconds, so
+    the output first jumps toward the level that this gate allows and then drifts toward its
+    final value. The final value is the precharge that the output would keep, so the last two
+    runs' end levels against their precharges give it by the secant rule. A run that ends rising
+    puts it above its last window (and below its precharge when it started higher), a falling
+    run the other way round, and the secant's answer is held inside those bounds."""
+    low, high = 0.5, 2.5
+    for figures, _ in runs:
+        start, last = figures["precharge_v"], figures["vout_w3"]
+        if last >= figures["vout_w2"]:
+            low = max(low, last)
+            if start > last:
+                high = min(high, start)
+        else:
+            high = min(high, last)
+            if start < last:
+                low = max(low, start)
+    guess = projected(runs[-1][0])
+    if len(runs) >= 2:
+        (first, _), (second, _) = runs[-2:]
+        step = second["precharge_v"] - first["precharge_v"]
+        if abs(step) > 1e-4:
+            slope = (second["vout_w3"] - first["vout_w3"]) / step
+            if slope < 1:
+                guess = (second["vout_w3"] - slope * second["precharge_v"]) / (1 - slope)
+    if low >= high:
+        return min(max(guess, 0.5), 2.5)
+    return min(max(guess, low), high)
+
+
 def point(options, corner, power):
-    """One corner and power: the first run from the deck's own precharge, then runs from the
-    projected output until one settles or the passes run out."""
+    """One corner and power: the first run from the deck's own precharge, then longer runs from
+    a narrowing precharge until one settles or the passes run out."""
     base = os.path.join(options.out, f"{corner}_{power:g}dBm")
     runs = []
     precharge = None
     for count in range(1, options.passes + 1):
         suffix = "" if count == 1 else "_again" if count == 2 else f"_again{count}"
-        result, why = simulate(options.config, corner, power, precharge, base + suffix, options.reuse)
+        cycles = options.first_cycles if count == 1 else options.later_cycles
+        result, why = simulate(options.config, corner, power, precharge, cycles, base + suffix,
+                               options.reuse)
         if result is None:
             return runs, why
         runs.append(result)
         if settled(result[0], options.tolerance_mv):
             break
-        precharge = min(max(projected(result[0]), 0.5), 2.5)
+        precharge = next_precharge(runs)
     return runs, ""
 
 
@@ -96,6 +131,8 @@ def main():
     parser.add_argument("--rating", type=float, required=True, help="lv terminal voltage rating in V")
     parser.add_argument("--tolerance-mv", type=float, default=5.0)
     parser.add_argument("--passes", type=int, default=3, help="runs at most for one point")
+    parser.add_argument("--first-cycles", type=int, default=900, help="RF cycles of the first run")
+    parser.add_argument("--later-cycles", type=int, default=1800, help="RF cycles of each later run")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/abs_max")
     parser.add_argument("--record", required=True)
