@@ -216,10 +216,11 @@ def read_abs_max(path):
     if not rows:
         raise DatasheetError(f"{path}: no results in the table")
     keys = {"abs_max.dbm": number(float(verdict.group(1))), "abs_max.rating_v": rating.group(1)}
-    table = ["| Input power | Corner | Output | Worst lv terminal voltage | Device | Bank worst | Settled |",
-             "|---|---|---|---|---|---|---|"]
-    for power, corner, _, vout, _, stress, _, device, bank, settled, _ in rows:
-        table.append(f"| {number(float(power))} dBm | {corner} | {vout} V | {stress} V | {device} | {bank} V | {settled} |")
+    table = ["| Input power | Corner | Output | Worst lv terminal voltage | Bank's worst | Settled |",
+             "|---|---|---|---|---|---|"]
+    for power, corner, _, vout, _, stress, _, _, bank, settled, _ in rows:
+        vout, stress, bank = (number(float(text)) for text in (vout, stress, bank))
+        table.append(f"| {number(float(power))} dBm | {corner} | {vout} V | {stress} V | {bank} V | {settled} |")
         keys[f"abs_max.{corner}_{power}.vout"] = vout
         keys[f"abs_max.{corner}_{power}.stress"] = stress
         keys[f"abs_max.{corner}_{power}.bank"] = bank
