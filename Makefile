@@ -96,13 +96,15 @@ datasheet:
 # RECORDED SWEEPS
 # |Vgs| rating of the lv devices, SG13G2 Process Specification Rev. 1.2, section 2
 LV_RATING := 1.65
-ABS_MAX_POWERS ?= -14 -12 -10 -5 0
+ABS_MAX_POWERS ?= -14 -13 -12 -10 -5 0
 ABS_MAX_JOBS ?= 3
+# --reuse keeps the runs already in build/abs_max
+ABS_MAX_FLAGS ?=
 
 abs-max: netlist layout
 	@mkdir -p $(RECORD)
 	$(PYTHON) tools/abs_max.py --power $(ABS_MAX_POWERS) --rating $(LV_RATING) --jobs $(ABS_MAX_JOBS) \
-	  --out build/abs_max --record $(RECORD)/abs_max.txt
+	  --out build/abs_max --record $(RECORD)/abs_max.txt $(ABS_MAX_FLAGS)
 
 limiter-sweep: netlist layout
 	@mkdir -p $(RECORD)

@@ -12,8 +12,8 @@ import sys
 CONFIG = "signoff/lobrect.toml"
 CORNERS = ("typ", "slow_cold", "fast_hot")
 FIGURES = ("vout_v", "vout_w1", "vout_w2", "vout_w3", "vout_err_mv", "stress_v", "stress_w1",
-           "stress_w2", "stress_w3", "stress_err_mv", "stress_bank_v")
-LABELS = ("stress_at", "stress_bank_at", "stress_gs_at", "stress_gd_at", "stress_ds_at")
+           "stress_w2", "stress_w3", "stress_err_mv", "stress_bank_v", "stress_vgs_v", "stress_vgd_v",
+           "stress_vds_v")
 
 
 def read_post(folder):
@@ -56,6 +56,12 @@ def simulate(config, corner, power, precharge, cycles, folder, reuse):
         with open(folder + ".log", "w") as log:
             subprocess.call(command, stdout=log, stderr=subprocess.STDOUT)
     return read_post(folder)
+
+
+def worst_device(figures, labels):
+    """Extracted instance and terminal pair of the worst lv terminal voltage."""
+    pair = max(("vgs", "vgd", "vds"), key=lambda name: figures[f"stress_{name}_v"])
+    return f"{labels.get(f'stress_{pair}_at', '?')} ({pair[1:]})"
 
 
 def settled(figures, tolerance_mv):
@@ -165,7 +171,7 @@ def main():
             lines.append(
                 f"| {power:g} | {corner} | {figures['precharge_v']:.3f} | {figures['vout_v']:.4f} | "
                 f"{figures['vout_err_mv']:.3g} | {figures['stress_v']:.4f} | {figures['stress_err_mv']:.3g} | "
-                f"{labels.get('stress_at', '?')} | {figures['stress_bank_v']:.4f} | "
+                f"{worst_device(figures, labels)} | {figures['stress_bank_v']:.4f} | "
                 f"{'yes' if ok else 'no'}{'' if final else ' (superseded)'} | {'yes' if inside else 'no'} |")
         if why:
             failed.append(f"{corner} {power:g} dBm: {why}")
