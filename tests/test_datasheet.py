@@ -67,9 +67,10 @@ def test_banner_names_generator_and_run(tmp_path, monkeypatch):
 
 def test_abs_max_takes_settled_runs(tmp_path, monkeypatch):
     text = generate(tmp_path, monkeypatch, settings=["model_error=1.5 pts"])
-    assert "Rating 1.65 V up to -14 dBm, 1.97 V at -10 dBm." in text
-    assert "| -14 dBm | typ | 1.32 V | 1.52 V |" in text
-    assert "1.3 V" not in text
+    assert "Rating 1.65 V up to -14 dBm, 1.970 V at -10 dBm." in text
+    assert "| -14 dBm | typ | 1.320 V | 1.520 V |" in text
+    assert "1.300 V" not in text
+    assert "Worst at the rating 1.520 V at typ." in text
 
 
 def test_abs_max_missing_record_fails(tmp_path, monkeypatch):

@@ -219,11 +219,17 @@ def read_abs_max(path):
     table = ["| Input power | Corner | Output | Worst lv terminal voltage | Bank's worst | Settled |",
              "|---|---|---|---|---|---|"]
     for power, corner, _, vout, _, stress, _, _, bank, settled, _ in rows:
-        vout, stress, bank = (number(float(text)) for text in (vout, stress, bank))
+        vout, stress, bank = (f"{float(text):.3f}" for text in (vout, stress, bank))
         table.append(f"| {number(float(power))} dBm | {corner} | {vout} V | {stress} V | {bank} V | {settled} |")
         keys[f"abs_max.{corner}_{power}.vout"] = vout
         keys[f"abs_max.{corner}_{power}.stress"] = stress
         keys[f"abs_max.{corner}_{power}.bank"] = bank
+    at_rating = [(float(cells[5]), cells[1]) for cells in rows if float(cells[0]) == float(verdict.group(1))]
+    if not at_rating:
+        raise DatasheetError(f"{path}: no run at the rated power")
+    worst = max(at_rating)
+    keys["abs_max.rated.stress"] = f"{worst[0]:.3f}"
+    keys["abs_max.rated.stress_at"] = worst[1]
     keys["abs_max.table"] = "\n".join(table)
     return keys
 

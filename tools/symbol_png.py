@@ -42,7 +42,7 @@ def main():
     if not os.path.isfile(svg) or "lobrect" not in open(svg).read():
         sys.exit(f"symbol_png.py: xschem wrote no drawing of lobrect to {svg}")
     subprocess.run(["convert", "-font", "DejaVu-Sans", "-density", "60", svg, "-trim", "+repage",
-                    "-bordercolor", "white", "-border", "12", "-resize", f"{options.width}x", "-depth", "8", options.png],
+                    "-bordercolor", "white", "-border", "12", "-resize", f"{options.width}x", "-depth", "8", "-strip", options.png],
                    check=True, timeout=120)
     print(f"symbol_png.py: {options.png} from xschem/lobrect.sym")
 
