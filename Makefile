@@ -82,8 +82,8 @@ layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png 400; done
 
 # DATASHEET
-# sign-off run that the tables and plots come from; add --model to PLOT_FLAGS once the model
-# bench writes its curves, and fill the {model_*} placeholders through DATASHEET_FLAGS
+# sign-off run that the tables and plots come from; PLOT_FLAGS=--model makes the model bench's
+# curves a must, and DATASHEET_FLAGS fills the {model_*} placeholders (--set model_NAME=TEXT)
 RUN ?= build/signoff/lobrect
 PLOT_FLAGS ?=
 DATASHEET_FLAGS ?=

@@ -245,20 +245,21 @@ def main(argv=None):
     parser.add_argument("run", help="sign-off run folder (build/signoff/lobrect)")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--model", action="store_true",
-                        help="also plot spec/model/CORNER/curves.csv and code.csv, which must exist")
+                        help="require the model bench's curves, which are plotted whenever spec/model exists")
     options = parser.parse_args(argv)
 
     source = f"sign-off run {run_name(options.run)}"
     print(f"plots.py: run {run_name(options.run)}")
+    model = options.model or os.path.isdir(os.path.join(options.run, "spec", "model"))
     try:
         ripple(options.run, options.out, source)
         startup(options.run, options.out, source)
-        efficiency(options.run, options.out, source, options.model)
-        if options.model:
+        efficiency(options.run, options.out, source, model)
+        if model:
             output_power(options.run, options.out, source)
             code_sweep(options.run, options.out, source)
         else:
-            print("plots.py: no model plots (without --model)")
+            print(f"plots.py: no model plots, {os.path.join(options.run, 'spec', 'model')} does not exist")
     except (PlotError, rfmeas.WaveformError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
