@@ -12,7 +12,7 @@ CORNER ?= typ
 RECORD := build/sweeps
 
 
-.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start crossings limiter-sweep bank-sweep leakage-fast-hot bench-times pad-budget bank-swing layout-rules clean
+.PHONY: all deps netlist layout layout-png typ test signoff coils trim-table trim-coils cold-start crossings limiter-sweep bank-sweep leakage-fast-hot bench-times pad-budget bank-swing layout-rules abs-max datasheet clean
 
 all: netlist layout
 
@@ -140,7 +140,31 @@ layout-rules: layout
 	$(KLAYOUT_PYTHON) tools/layout_rules.py --layer-map $(LAYER_MAP) $(LAYOUTS) > $(RECORD)/layout_rules.txt
 	cat $(RECORD)/layout_rules.txt
 
+# DATASHEET
+# sign-off run that the tables and plots come from; PLOT_FLAGS=--model makes the model bench's
+# curves a must, and DATASHEET_FLAGS fills the {model_*} placeholders (--set model_NAME=TEXT)
+RUN ?= build/signoff/lobrect
+PLOT_FLAGS ?=
+DATASHEET_FLAGS ?=
+
+datasheet:
+	$(PYTHON) tools/symbol_png.py doc/lobrect_symbol.png
+	$(PYTHON) tools/plots.py $(RUN) --out doc $(PLOT_FLAGS)
+	$(PYTHON) tools/datasheet.py $(RUN) --abs-max $(RECORD)/abs_max.txt $(DATASHEET_FLAGS)
+
 # RECORDED SWEEPS
+# |Vgs| rating of the lv devices, SG13G2 Process Specification Rev. 1.2, section 2
+LV_RATING := 1.65
+ABS_MAX_POWERS ?= -14 -13 -12 -10 -5 0
+ABS_MAX_JOBS ?= 3
+# --reuse keeps the runs already in build/abs_max
+ABS_MAX_FLAGS ?=
+
+abs-max: netlist layout
+	@mkdir -p $(RECORD)
+	$(PYTHON) tools/abs_max.py --power $(ABS_MAX_POWERS) --rating $(LV_RATING) --jobs $(ABS_MAX_JOBS) \
+	  --out build/abs_max --record $(RECORD)/abs_max.txt $(ABS_MAX_FLAGS)
+
 limiter-sweep: netlist layout
 	@mkdir -p $(RECORD)
 	signoff sim $(CONFIG) limiter_dc --corner typ > $(RECORD)/limiter_dc.txt
