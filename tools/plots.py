@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run folder, and from the model bench's curves when asked."""
-
 import argparse
 import csv
 import os
@@ -25,6 +23,7 @@ DPI = 100
 
 CURVES_HEADER = ["pin_dbm", "eff_pct", "vout_held_v", "vout_100k_v", "s11_db"]
 CODE_HEADER = ["code", "vout_v", "s11_db"]
+AGREEMENT_HEADER = ["pin_dbm", "transistor_pct", "model_pct"]
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -240,6 +239,20 @@ def code_sweep(run, out, source):
     save(figure, os.path.join(out, "lobrect_code.png"), f"{source}, model bench")
 
 
+def agreement(run, out, source):
+    table = read_table(os.path.join(run, "spec", "model_agreement", "typ", "agreement.csv"),
+                       AGREEMENT_HEADER)
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(table[:, 0], table[:, 1], "o", color=COLOURS["typ"], label="transistors, extraction")
+    axis.plot(table[:, 0], table[:, 2], "-", color=COLOURS["typ"], label="model")
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("efficiency at a held 1.0 V (%)")
+    axis.set_title("Model against transistors, typ")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize="small")
+    save(figure, os.path.join(out, "lobrect_agreement.png"), f"{source}, model_agreement bench")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="sign-off run folder (build/signoff/lobrect)")
@@ -258,6 +271,7 @@ def main(argv=None):
         if model:
             output_power(options.run, options.out, source)
             code_sweep(options.run, options.out, source)
+            agreement(options.run, options.out, source)
         else:
             print(f"plots.py: no model plots, {os.path.join(options.run, 'spec', 'model')} does not exist")
     except (PlotError, rfmeas.WaveformError) as error:
