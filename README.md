@@ -11,7 +11,10 @@ five-bit switched cap_cmim bank forms the on-chip shunt capacitor of the L match
 series coils, a shunt limiter holds the top of the output range, and 10 pF of cap_cmim store the
 output.
 The rectifier, the bank and the limiter are drawn in Magic and every row below is simulated on their
-extractions; the storage capacitor and the top level stay schematic.
+extractions; the storage capacitor and the top level stay schematic. A real-number SystemVerilog
+model of the whole macro (model/lobrect.sv) takes its tables from those extractions at each corner,
+and the production trim runs on it. The integrator's document is the datasheet,
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
         off chip (testbench)                              |  lobrect
@@ -112,35 +115,53 @@ doc/lobrect_capbank.png and doc/lobrect_limiter.png (`make layout-png`).
 ## Use
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
-ngspice, xschem, Magic and the IHP SG13G2 PDK under `PDK_ROOT`. Only a `signoff run` whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+ngspice, xschem, Magic, Icarus Verilog and the IHP SG13G2 PDK under `PDK_ROOT`. Only a `signoff
+run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
+pending list, signoff/pending.
 
 Run the macro at the typical corner (netlists the schematics, draws the layouts, then runs the
 function testbench on the extractions):
 
     make typ
 
-Pass the tests (installs the Python packages it needs, netlists, and runs the measurement tests):
+Pass the tests (installs the Python packages it needs, netlists, and runs the tests of the
+measurement code, the model's equations and the generators):
 
     make test
 
-Other targets: `make layout` draws the three cells into build/layout, `make signoff` runs every check
-of the macro, `make coils` and `make trim-table` regenerate benches/coils.inc and
-benches/trim_table.inc, and `make trim-coils`, `make cold-start`, `make bench-times`, `make
-limiter-sweep`, `make bank-sweep` and `make leakage-fast-hot` make the recorded sweeps of
-doc/design_notes.md in build/sweeps (the tester's choice with the coils at -10, 0 and +10 %, the
-start-up at -17 dBm, and the CPU time of every bench at each corner among them).
+`make signoff` runs every check of the macro. The macro has no logic on chip: the code reaches the
+bank on pins from the MCU's fuses, and the only SystemVerilog is the model and its testbenches. So
+the logic checks of the sign-off (a reset test in Icarus, the OpenROAD flow with its slack, and a
+planted logic fault) do not apply to it.
+
+Generated parts and recorded sweeps, each writing its record to build/sweeps:
+
+| Target | What it does |
+|---|---|
+| `make coils` | series coils from the rectifier_z bench, benches/coils.inc |
+| `make trim-table` | model bench at the three corners, the production trim on it, benches/trim_table.inc |
+| `make pad-budget` | largest pad capacitance on the RF pins with trim met, on the model, checked on transistors |
+| `make bank-swing` | the bank's C and Q per code under the trim swing beside the AC bench |
+| `make crossings` | sensitivity, match and start-up at the four process and passive crossings |
+| `make abs-max` | the clamp bench against input power, for the absolute maximum rating |
+| `make trim-coils`, `make cold-start` | the transistors' trim search with the coils at -10, 0 and +10 %, start-up at -17 dBm |
+| `make layout-rules` | LU.b and the wide-line spaces measured on the drawn cells by our own script |
+| `make bench-times` | the CPU time of every bench at each corner |
+| `make limiter-sweep`, `make bank-sweep`, `make leakage-fast-hot` | block sweeps |
+| `make datasheet RUN=folder` | the plots and doc/datasheet.md from a sign-off run's folder |
+| `make layout-png` | the layout plots |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem | the four leaf cells |
+| xschem | the four leaf cells and the macro's symbol |
 | layout | the Magic scripts of the three drawn cells, and the EXTBlock pass for the limiter's GDS |
 | spice | the top level, wiring the cells with estimated wire loads, and the floating-well junctions |
 | benches | ngspice testbenches and their shared parts |
 | tools | measurement code called after each testbench, the model's characterisation bench, and the generators of bench parts, plots and the datasheet |
 | tests | tests of the measurement code, with their cases, and the planted faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
+| sweeps | the configuration of the crossing corners, outside signoff/ so that CI does not run it |
 | model | the real-number model of the macro and its two Icarus testbenches (model figures, production trim) |
 | doc | datasheet, design review, design notes, the records of out-of-reach attempts (doc/attempts) and the plots |

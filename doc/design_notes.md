@@ -868,6 +868,54 @@ output 0.9493 V, against the model's -16.23 dB and 0.9610 V. The kit's analog I/
 (about 242 fF a leg) is more than twenty times the budget, and so is a bare 80 um pad (about
 30 fF); the datasheet states the rule.
 
+## Absolute maximum input power
+
+`make abs-max` runs the clamp bench against input power at the three corners (tools/abs_max.py,
+record build/sweeps/abs_max.txt, extraction before the bank's outer dummy column, commit d64084d
+of that work). The limiter's gate relaxes over microseconds from its precharge, so a point that is
+not settled to 5 mV runs again for 2 us from a secant estimate of its level, up to three passes.
+Output / worst lv terminal voltage / bank's worst, in V:
+
+| dBm | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| -14 | 1.367 / 1.565 / 1.492 | 1.385 / 1.585 / 1.515 | 1.213 / 1.416 / 1.340 |
+| -13 | 1.482 / 1.690 / 1.613 | 1.550 / 1.757 / 1.681 | 1.290 / 1.506 / 1.426 |
+| -12 | 1.569 / 1.789 / 1.709 | 1.713 / 1.920 / 1.837 | 1.365 / 1.596 / 1.511 |
+| -10 | 1.709 / 1.963 / 1.878 | 1.882 / 2.120 / 2.031 | 1.502 / 1.768 / 1.675 |
+| -5 | 1.995 / 2.360 / 2.264 | 2.157 / 2.515 / 2.420 | 1.821 / 2.193 / 2.077 |
+| 0 | 2.291 / 2.808 / 2.702 | 2.398 / 2.904 / 2.798 | 2.172 / 2.690 / 2.552 |
+
+The kit rates its lv MOS for |Vgs| of 1.65 V at 125 C (SG13G2 Process Specification, Rev. 1.2,
+section 2, Process Control Parameters), and we apply that to |Vgd| and |Vds| as well. Every lv
+device stays within it up to -14 dBm at every corner, which the datasheet gives as the absolute
+maximum input power; at -14 dBm the worst is 1.585 V (slow_cold), above our own 1.5 V budget of
+the stress rows. The -10 dBm figures of the first pass equal the clamp rows of the clean-clone run
+of 29681f0.
+
+## Crossings
+
+`make crossings` runs the sensitivity, match and start-up testbenches on the extraction at four
+corners that the specification's ranges allow and the sign-off leaves out, from
+sweeps/crossings.toml, which includes signoff/lobrect.toml and adds only the corners (record
+build/sweeps/crossings.txt). Each crossing takes the trim code of the main corner with the same
+process, and a passive crossing runs at that corner's temperature. The match also runs at the
+codes around it, walking outward while the best output or S11 lies at an end, so the code that the
+tester would keep at each crossing shows.
+
+CROSSINGS_TABLE
+
+## Layout rules, our own measurement
+
+We measure two of the kit's layout rules on the drawn cells with our own script (`make
+layout-rules`, tools/layout_rules.py, record build/sweeps/layout_rules.txt), for the layout record;
+sign-off stays with the kit's DRC. For LU.b we take the largest distance from any point of N+
+outside the n-well to a contacted p+ substrate tap. The worst figure is 2.83 um, in the rectifier,
+where a single tap strip runs below the NMOS rows. The bank gives 2.62 um and the limiter 1.55 um,
+all against 20 um. For the space beside a wide line, only Metal5 in the rectifier (1.50 um) and the
+bank (0.60 um) and Metal1 in the limiter (2.12 um) have a wide line with a facing run above 1 um,
+all well above 0.24 and 0.22 um. No cell draws a line wider than 10 um, and none uses TopMetal2.
+The layers come by name from the kit's KLayout layer properties (sg13g2.lyp).
+
 ## Schematic and extraction
 
 Each row's worst corner on the schematic and on the extraction. The schematic column comes from
