@@ -1106,5 +1106,12 @@ node. The likely cause is the bank's off-state ties, which reach hundreds of GOh
 | benches | the start-up bench at fast_hot and -19 or -21 dBm stops with 'timestep too small' (extraction) | the step control at reltol 1e-4, not traced to one device | the start-up deck runs at reltol 1e-3, which moves the -15 dBm time by less than 0.1 ns |
 | bank | a bank 2.1 fF lighter at code 0 took the lv stress at -15 dBm to 1.517 V at slow_cold | the better match swings the legs further, and MP1's gate rises about 0.12 V above vout while its drain dips below vss | MBP1 and MBP2 at 0.8 um hold the gate's peak closer to vout |
 | bank | bit 1's off-tie branch Q read 35 at fast_hot against the rule's 40 (fourth bank) | its middle node is about as heavy as its unit, like bit 0's, but its ties had the 0.45 um gate | bit 1's off ties take bit 0's 0.9 um gate |
+| model | every model run returned the source's open-circuit voltage as the leg swing, and 0.1 % efficiency | the bisection on the swing searched up to voc, but the tuned network steps the swing up several times | the search runs up to 6 V |
+| model | Icarus rejected the model's operating-point block | its block was named solve, a SystemVerilog keyword | renamed |
+| model | model's vertex of the trim outputs at code 7.11 against the transistors' 6.79 (typ) | the bank was taken as code 0 plus each bit alone, but the AC bench reads code 7 0.33 fF below that sum, since neighbouring middle nodes couple only while one floats | the bank is characterised at every code, stepping the code in one run |
+| model | vertex still 0.3 code high after that | with a pure sinusoid on the legs the tables' capacitance at the trim point is 0.23 fF short of the whole macro's | fixed term from a 180-cycle run of the whole macro at the trim condition |
+| model | the model bench stopped on a conductance of -1.9e-7 S | the first driven step at vout 0.5 V reads an unsettled, near-zero conductance | the sign is checked at each run's largest swing, where the load must take power |
+| model | the first agreement run ended in 'bank table ends early' after its 25-minute transistor sweep | the model source changed under the running bench, which compiled it only at the end | none needed; runs are made from committed sources |
+| model | `make trim-table` called a corner failed whose run was sound | the stale table fails the bench's row model_trim_code, and signoff sim then exits non-zero | the target fails only on a bench that gave no value |
 | bank | with bit 4's switch at 0.3 um a pair, the 15 to 16 step grew past half an LSB with 16 pairs | a lighter middle node makes each pair's step larger (Cu^2 / (Cu + x)) | bit 4 drawn with 15 pairs |
 | rectifier | DF3 and DF4 moved into the vout well gave 1.24 fF of the match's budget but took their bulk off the leg | the lv diodes' self body bias is part of the circuit | their own wells on the legs kept |
