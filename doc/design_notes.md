@@ -902,7 +902,31 @@ process, and a passive crossing runs at that corner's temperature. The match als
 codes around it, walking outward while the best output or S11 lies at an end, so the code that the
 tester would keep at each crossing shows.
 
-CROSSINGS_TABLE
+On the final extraction (commit 9c5a851, `make crossings JOBS=3`, 22 min wall and 3,200 CPU s
+on a shared machine):
+
+| Crossing | Code (borrowed) | Sensitivity | S11 / output at that code | Start-up | Tester's code (best output): S11 there |
+|---|---|---|---|---|---|
+| slow_hot: ss, 85 C, passives wcs | 6 | 15.56 uA | -18.10 dB / 0.9352 V | 0.784 us | 5 (0.9357 V): -16.92 dB |
+| fast_cold: ff, -25 C, passives bcs | 8 | 15.97 uA | -15.93 dB / 0.9404 V | 0.639 us | 9 (0.9409 V): -17.45 dB |
+| slow_fast_rc: ss, -25 C, passives bcs | 6 | 14.47 uA | -9.10 dB / 0.8854 V (missed) | 0.767 us | 9 (0.9177 V): -14.97 dB |
+| fast_slow_rc: ff, 85 C, passives wcs | 8 | 12.85 uA | -12.94 dB / 0.8877 V | 0.756 us | 5 (0.9199 V): -22.19 dB |
+
+Sensitivity (at least 10 uA) and start-up (at most 5 us) hold at every crossing, the lowest
+current being 12.85 uA at ff, 85 C with the passives at wcs, on fast_hot's code. S11 misses at ss,
+-25 C with the passives at bcs on slow_cold's code 6 (-9.10 dB), and the codes around it show why:
+the cmim corner moves the capacitance that the match needs by about a fifth between wcs and bcs,
+which moves the best code by three to four (9 there, 5 at its mirror), while temperature moves it
+by about one. A die is trimmed at its own process and passives, so it gets the code that the
+tester keeps there, and at that code S11 is -14.97 dB or better at every crossing. The miss is the
+cost of borrowing another cap corner's code, which no die does, so it is recorded here and not as
+a row; it shows that the trim must run on every die. The codes one either side of the tester's own
+also pass at every crossing (-13.23 dB or better), which covers a code drifting by one between the
+tester's temperature and the field's. The stretch row's current at -17 dBm misses at every
+crossing (8.54, 8.72, 7.06 and 5.87 uA), as it does at typ.
+
+Before the bank's outer dummy column and the coils at 0.82 (commit a14f265 of that work), the same
+target gave the same picture: -9.32 dB at slow_fast_rc on code 6 and -15.61 dB at its own best S11.
 
 ## Layout rules, our own measurement
 
