@@ -166,8 +166,11 @@ characterisation and the datasheet.
      - Sensitivity, match and start-up never ran at the crossings (ss at 85 C, ff at -25 C, the
        passives crossed against the transistors).
      - unknown margins
-     - To run once on the final extraction with the model's characterisation.
-     - not run yet
+     - Run once on the final extraction at the four crossings, the match at the codes around the
+       borrowed one. Sensitivity (12.85 uA or more) and start-up hold everywhere; S11 misses only
+       on a code borrowed from the other cap corner (-9.10 dB), and the code that the tester keeps
+       on that die reads -14.97 dB. The trim runs on every die.
+     - ``make crossings`` (recorded)
    * - R19
      - The off-bit hv ties have their source on the leg and their gate at 0 V, so they conduct
        near each leg's peak, and the bank's C and Q under the RF swing differ from the AC bench.
