@@ -940,6 +940,21 @@ bank (0.60 um) and Metal1 in the limiter (2.12 um) have a wide line with a facin
 all well above 0.24 and 0.22 um. No cell draws a line wider than 10 um, and none uses TopMetal2.
 The layers come by name from the kit's KLayout layer properties (sg13g2.lyp).
 
+## Release run
+
+`signoff run signoff/lobrect.toml --release` ran once, in the working tree at 3a02fb6 (33 min
+wall, 9,880 CPU s on 8 cores). Its last line:
+
+    SIGNOFF OPEN lobrect (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+It lists two items open, both in spec and both recorded as out of reach with three attempts each:
+clamp (1.885 V at slow_cold against 1.5 V) and stress_clamp (2.125 V at slow_cold against 1.5 V).
+The 14 other items of spec passed, among them model_agreement (0.869 points at typ, at -19 dBm) and
+model_trim_code. lock and faults passed; the fault of bit 2 a unit pair short failed
+model_trim_code as planted. The stretch rows printed dynamic_range, met at 9.13 to 9.18 dB, and
+sensitivity_17, missed at 8.77 uA. logic, liberty, arcs and reference do not apply to a macro with
+no logic and no Liberty, and no [[rebuilt]] view or [[goal]] bound is listed.
+
 ## Schematic and extraction
 
 Each row's worst corner on the schematic and on the extraction. The schematic column comes from
