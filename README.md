@@ -50,50 +50,56 @@ gate drive while the output is still low. The match and trim testbenches drive t
 
 ## Results
 
-Every figure below is from the extraction: the rectifier, the bank and the limiter as drawn and
-extracted, their floating wells beside them, the storage capacitor and the top level's wire loads
-from the schematic. They come from the `signoff run signoff/lobrect.toml` that `.ci/run` made in a
-clean clone of commit 29681f0, with an empty HOME and a copy of the shared folder beside it; it
-ends SIGNOFF OPEN, every failure on the pending list. The sign-off table labels these rows "on the
-schematic" because the storage capacitor has no layout; each run's cells.spice holds the three
-extracted cells. "Typical" is the typ corner; "worst" is the worst of typ, slow_cold and fast_hot
-(the mismatch row: worst of eight fixed seeds at typ). Each corner runs its own trim code from
-benches/trim_table.inc: code 7 at typ, 6 at slow_cold and 8 at fast_hot. A row marked "no" is on
-the pending list, signoff/pending, with its reason.
+The figures below come from the `signoff run signoff/lobrect.toml` that `.ci/run` made in a clean
+clone of commit 61e0cd3, with an empty HOME and a copy of the shared folder beside it (run "CI
+61e0cd3" below); it ends SIGNOFF OPEN, with both failures on the pending list and out of reach.
+"Extraction" means the rectifier, the bank and the limiter as drawn and extracted, their floating
+wells beside them, and the storage capacitor and the top level's wire loads from the schematic. The
+sign-off table labels these rows "on the schematic" because the storage capacitor has no layout;
+each run's cells.spice holds the three extracted cells. "Model" means the real-number model on
+tables that the same run characterised from those extractions. "Typical" is the typ corner; "worst"
+is the worst of typ, slow_cold and fast_hot (the mismatch row: worst of eight fixed seeds at typ).
+Each corner runs the code that the production trim on the model chose for it (benches/trim_table.inc):
+7 at typ, 6 at slow_cold and 8 at fast_hot. A row marked "no" is on the pending list,
+signoff/pending, with its reason. The datasheet, [doc/datasheet.md](doc/datasheet.md), is made from
+the same run.
 
-| Row | Limit | Typical | Worst (corner) | Met | Source |
-|---|---|---|---|---|---|
-| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.226 V | | yes | extraction |
-| function: the same at every corner | at least 1.0 V | 1.226 V | 1.126 V (fast_hot) | yes | extraction |
-| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 15.98 uA | 14.87 uA (fast_hot) | yes | extraction |
-| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 15.90 uA (sample 1) | yes | extraction |
-| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 51.2 % (at -14 dBm) | 48.4 % (fast_hot, at -14 dBm) | yes | extraction |
-| s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -17.29 dB | -17.24 dB (slow_cold) | yes | extraction |
-| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.711 V | 1.884 V (slow_cold) | no | extraction |
-| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.36 mV | 20.30 mV (fast_hot) | yes | extraction |
-| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.26 nA | | yes | extraction |
-| trim: chosen code over its better neighbour | at least 0 mV | +3.76 mV | +2.17 mV (slow_cold) | yes | extraction |
-| model_agreement | at most 3 pts | not built | | no | |
-| limiter_stability: phase margin | at least 45 deg | 115.3 deg | 106.8 deg (slow_cold) | yes | extraction |
-| startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.710 us | 0.815 us (slow_cold) | yes | extraction |
-| dynamic_range (stretch, model) | at least 8 dB | not built | | no | |
-| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 8.86 uA | | no | extraction |
+| Row | Limit | Typical | Worst (corner) | Met | Source | Run |
+|---|---|---|---|---|---|---|
+| function_typ: output on 100 kOhm at -15 dBm | at least 1.0 V | 1.224 V | | yes | extraction | CI 61e0cd3 |
+| function: the same at every corner | at least 1.0 V | 1.224 V | 1.125 V (fast_hot) | yes | extraction | CI 61e0cd3 |
+| sensitivity: current into a held 1.0 V at -15 dBm | at least 10 uA | 15.96 uA | 14.86 uA (fast_hot) | yes | extraction | CI 61e0cd3 |
+| sensitivity_mismatch: the same, 8 seeds | at least 10 uA | | 15.87 uA (sample 1) | yes | extraction | CI 61e0cd3 |
+| efficiency_peak: at a held 1.0 V, -20 to -8 dBm | at least 35 % | 51.3 % (at -14 dBm) | 48.4 % (fast_hot, at -14 dBm) | yes | extraction | CI 61e0cd3 |
+| s11: at -17 dBm on 100 kOhm, tester's pins | at most -10 dB | -16.53 dB | -16.46 dB (slow_cold) | yes | extraction | CI 61e0cd3 |
+| clamp: output on 100 kOhm at -10 dBm | at most 1.5 V | 1.712 V | 1.885 V (slow_cold) | no | extraction | CI 61e0cd3 |
+| ripple: -15 dBm, 100 kOhm and 20 uA pulses | at most 40 mV | 18.34 mV | 20.30 mV (fast_hot) | yes | extraction | CI 61e0cd3 |
+| leakage: held 1.0 V, no RF, typ only | at most 100 nA | 21.26 nA | | yes | extraction | CI 61e0cd3 |
+| trim: chosen code over its better neighbour | at least 0 mV | +4.27 mV | +2.57 mV (fast_hot) | yes | extraction | CI 61e0cd3 |
+| model_agreement: efficiency, -20 to -10 dBm, held 1.0 V, typ | at most 3 pts | 0.87 pts (at -19 dBm) | | yes | model against extraction | CI 61e0cd3 |
+| limiter_stability: phase margin | at least 45 deg | 115.3 deg | 106.8 deg (slow_cold) | yes | extraction, limiter alone | CI 61e0cd3 |
+| startup: 0 V to 0.9 V at -15 dBm, fuse-fed pins | at most 5 us | 0.708 us | 0.813 us (slow_cold) | yes | extraction | CI 61e0cd3 |
+| dynamic_range (stretch): efficiency above 80 % of its peak | at least 8 dB | 9.18 dB | 9.13 dB (fast_hot) | yes | model | CI 61e0cd3 |
+| sensitivity_17 (stretch): held 1.0 V at -17 dBm | at least 10 uA | 8.77 uA | | no | extraction | CI 61e0cd3 |
+| model_trim_code (ours): model's code against the table, typ | at most 0 codes | 0 | | yes | model | CI 61e0cd3 |
+| stress_function (ours): worst lv terminal voltage at -15 dBm | at most 1.5 V | 1.419 V | 1.433 V (slow_cold) | yes | extraction | CI 61e0cd3 |
+| stress_clamp (ours): the same at -10 dBm | at most 1.5 V | 1.969 V | 2.125 V (slow_cold) | no | extraction | CI 61e0cd3 |
 
-Two rows of our own hold the thin-oxide devices to 1.5 V between any two terminals. At -15 dBm the
-worst is 1.435 V at slow_cold, MP1 from gate to drain (met at every corner). At -10 dBm it is
-1.968 V at typ and 2.124 V at slow_cold (not met, out of reach with the clamp: doc/attempts/),
-because the output sits at the clamp level while the legs swing beyond the rails. The bank's own
-worst at -10 dBm is 2.035 V at slow_cold, an off bit's on tie whose middle node rides to the leg's
-peak, and an on bit's switch sees the output, 1.895 V, from gate to source.
+The two stress rows hold the thin-oxide devices to 1.5 V between any two terminals, below the kit's
+1.65 V rating. At -15 dBm the worst is MP1 from gate to drain. At -10 dBm the output sits at the
+clamp level while the legs swing beyond the rails, so the row is out of reach with the clamp
+(doc/attempts/); the bank's own worst there is 2.036 V at slow_cold, an off bit's on tie whose
+middle node rides to the leg's peak. The clamp misses because the limiter's diode stack cannot
+hold the clamp and the 1.0 V leakage over the corners at once; its locked row carries out_of_reach
+with three records in doc/attempts/ (six attempts in doc/design_notes.md).
 
-The series coils are 0.4657 uH per leg, 0.83 of the exact L match (benches/coils.inc, `make
-coils`), so that the tester's best code lies inside the bank: code 7 at typ, 6 at slow_cold and 8
-at fast_hot, each beating both neighbours on transistors (benches/trim_table.inc, `make
-trim-table`). With the coils at -10 % and +10 % the tester keeps codes 11, 9 and 13 and codes 3,
-2 and 4, with no miss (`make trim-coils`, doc/design_notes.md). A code at 0 or 31 would be a miss.
-The clamp misses because the limiter's diode stack cannot hold the clamp and the 1.0 V leakage over
-the corners at once; its locked row carries out_of_reach with three records in doc/attempts/
-(six attempts in doc/design_notes.md).
+The series coils are 0.4601 uH per leg, 0.82 of the exact L match (benches/coils.inc, `make
+coils`), so that the tester's best code lies inside the bank. The production trim on the model
+(`make trim-table`) keeps codes 7, 6 and 8 with the nominal coils, 11, 10 and 13 with both coils
+at -10 % and 3, 3 and 4 at +10 %, with no miss, and the trim row shows each nominal code beating
+both neighbours on transistors. The RF pins take at most 9.0 fF each of added capacitance with
+the trim still met (`make pad-budget`), so the macro is bonded without the kit's ESD pad; the
+datasheet states the rule.
 
 doc/design_notes.md (schematic and extraction) gives each row's figure from the schematic beside
 the one above.
