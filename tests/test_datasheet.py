@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import sys
@@ -133,3 +134,15 @@ def test_plot_caption_names_its_run(tmp_path):
         "![A test plot](lobrect_test.png)\n\n*A test plot. From the sign-off run X.*")
     with pytest.raises(datasheet.DatasheetError, match="no such plot"):
         datasheet.figure(str(tmp_path / "lobrect_none.png"))
+
+
+@pytest.mark.parametrize("steps, expected", [((0.00002, 0.00001), True), ((0.0004, 0.0004), False)])
+def test_abs_max_unbounded_but_still(steps, expected):
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+    import abs_max
+    figures = {"vout_err_mv": math.inf, "stress_err_mv": math.inf}
+    for name in ("vout", "stress"):
+        figures[f"{name}_w1"] = 1.36
+        figures[f"{name}_w2"] = 1.36 - steps[0]
+        figures[f"{name}_w3"] = 1.36 - steps[0] - steps[1]
+    assert abs_max.settled(figures, 5.0) is expected

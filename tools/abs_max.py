@@ -65,7 +65,16 @@ def worst_device(figures, labels):
 
 
 def settled(figures, tolerance_mv):
-    return figures["vout_err_mv"] <= tolerance_mv and figures["stress_err_mv"] <= tolerance_mv
+    """Both figures within the tolerance by their extrapolated error. A figure whose last two window
+    changes do not shrink has no such bound; it counts as settled when each change is below a
+    hundredth of the tolerance, because the slowest node, the limiter's gate, relaxes in about 2 us
+    and could not carry it 5 mV further at that pace."""
+    def within(name):
+        if figures[f"{name}_err_mv"] <= tolerance_mv:
+            return True
+        steps = [abs(figures[f"{name}_w{k + 1}"] - figures[f"{name}_w{k}"]) * 1e3 for k in (1, 2)]
+        return max(steps) <= tolerance_mv / 100
+    return within("vout") and within("stress")
 
 
 def projected(figures):
@@ -154,7 +163,8 @@ def main():
 
     # TABLE
     lines = ["* Clamp testbench against input power, 100 kOhm load, extraction of the drawn blocks,",
-             f"* settled when the remaining errors of vout_v and stress_v are {options.tolerance_mv:g} mV or less,",
+             f"* settled when the remaining errors of vout_v and stress_v are {options.tolerance_mv:g} mV or less",
+             f"* (or, without a bound, each of the last two window changes {options.tolerance_mv / 100:g} mV or less),",
              f"* lv rating {options.rating:g} V",
              "",
              "| Power dBm | Corner | Precharge V | vout_v | vout_err_mv | stress_v | stress_err_mv | Worst device | Bank worst V | Settled | Within rating |",

@@ -37,7 +37,10 @@ def run_name(folder):
     except (OSError, subprocess.CalledProcessError):
         return folder
     changed = subprocess.run(["git", "-C", folder, "diff", "--quiet", "HEAD"]).returncode != 0
-    return f"{folder} at commit {commit}{' with uncommitted changes' if changed else ''}"
+    top = subprocess.run(["git", "-C", folder, "rev-parse", "--show-toplevel"],
+                         capture_output=True, text=True).stdout.strip()
+    where = os.path.relpath(folder, top) if top else folder
+    return f"{where} of commit {commit}{' with uncommitted changes' if changed else ''}"
 
 
 def png_text(path):

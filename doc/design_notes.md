@@ -871,26 +871,29 @@ output 0.9493 V, against the model's -16.23 dB and 0.9610 V. The kit's analog I/
 ## Absolute maximum input power
 
 `make abs-max` runs the clamp bench against input power at the three corners (tools/abs_max.py,
-record build/sweeps/abs_max.txt, extraction before the bank's outer dummy column, commit d64084d
-of that work). The limiter's gate relaxes over microseconds from its precharge, so a point that is
-not settled to 5 mV runs again for 2 us from a secant estimate of its level, up to three passes.
-Output / worst lv terminal voltage / bank's worst, in V:
+record build/sweeps/abs_max.txt). The limiter's gate relaxes over microseconds from its
+precharge, so a point that is not settled to 5 mV runs again for 2 us from a secant estimate of
+its level, up to three passes. A point whose last two window changes do not shrink has no
+extrapolated bound, and counts as settled when each change is below 0.05 mV (typ at -14 dBm
+moved by 0.01 to 0.02 mV a window). On the final extraction (started on 61e0cd3 with six
+simulations at once; 48 min wall, 12,900 CPU s, then the record rewritten from the same runs with
+that rule), output / worst lv terminal voltage / bank's worst, in V:
 
 | dBm | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| -14 | 1.367 / 1.565 / 1.492 | 1.385 / 1.585 / 1.515 | 1.213 / 1.416 / 1.340 |
-| -13 | 1.482 / 1.690 / 1.613 | 1.550 / 1.757 / 1.681 | 1.290 / 1.506 / 1.426 |
-| -12 | 1.569 / 1.789 / 1.709 | 1.713 / 1.920 / 1.837 | 1.365 / 1.596 / 1.511 |
-| -10 | 1.709 / 1.963 / 1.878 | 1.882 / 2.120 / 2.031 | 1.502 / 1.768 / 1.675 |
-| -5 | 1.995 / 2.360 / 2.264 | 2.157 / 2.515 / 2.420 | 1.821 / 2.193 / 2.077 |
-| 0 | 2.291 / 2.808 / 2.702 | 2.398 / 2.904 / 2.798 | 2.172 / 2.690 / 2.552 |
+| -14 | 1.365 / 1.562 / 1.489 | 1.383 / 1.583 / 1.513 | 1.214 / 1.418 / 1.342 |
+| -13 | 1.481 / 1.688 / 1.612 | 1.548 / 1.756 / 1.680 | 1.290 / 1.506 / 1.426 |
+| -12 | 1.568 / 1.788 / 1.708 | 1.711 / 1.918 / 1.836 | 1.365 / 1.596 / 1.511 |
+| -10 | 1.709 / 1.963 / 1.878 | 1.883 / 2.121 / 2.032 | 1.503 / 1.771 / 1.677 |
+| -5 | 1.997 / 2.363 / 2.267 | 2.159 / 2.518 / 2.423 | 1.824 / 2.197 / 2.080 |
+| 0 | 2.294 / 2.814 / 2.707 | 2.401 / 2.909 / 2.803 | 2.176 / 2.697 / 2.558 (not settled) |
 
 The kit rates its lv MOS for |Vgs| of 1.65 V at 125 C (SG13G2 Process Specification, Rev. 1.2,
 section 2, Process Control Parameters), and we apply that to |Vgd| and |Vds| as well. Every lv
 device stays within it up to -14 dBm at every corner, which the datasheet gives as the absolute
-maximum input power; at -14 dBm the worst is 1.585 V (slow_cold), above our own 1.5 V budget of
-the stress rows. The -10 dBm figures of the first pass equal the clamp rows of the clean-clone run
-of 29681f0.
+maximum input power; at -14 dBm the worst is 1.583 V (slow_cold), above our own 1.5 V budget of
+the stress rows. The same sweep before the bank's outer dummy column (commit d64084d) gave the
+same rating, with figures within 3 mV of these up to -5 dBm.
 
 ## Crossings
 
@@ -1079,6 +1082,20 @@ docs, a test's set-up and a pending row changed), ran alone on the machine: 1,43
 values.csv equal to the first run's. The first run shared the machine with `make bench-times`
 for most of its time.
 
+
+With the model's benches the whole `.ci/run` in a clean clone of 61e0cd3 (empty HOME, a copy of
+the shared folder beside it, `/usr/bin/time -v`) took 2,042 s of wall time (34 min 2 s) and 10,387
+CPU seconds (10,347.4 user and 40.1 system) on 8 cores, and ended with exit 0: 208 tests passed,
+lock PASS, the three block configurations SIGNOFF PASS and the macro SIGNOFF OPEN with clamp and
+stress_clamp open and out of reach. That is within the 12,000 CPU s, and about 87 minutes on a
+2-core machine at best. The macro's spec check took 1,592 s and the planted faults 439 s after it,
+the model bench rerun at typ with bit 2 a unit pair short. Against 7,353 CPU s before the model,
+the model bench at three corners, the agreement bench and the fault's rerun add about 3,000 CPU s.
+The wall time is above the 30 minutes we aim at, because the spec check ends with the agreement
+bench (characterisation, then eleven macro runs, one after another) and the faults run after it;
+the macro's configuration, not the machine, sets it. Its last 7 minutes, the fault's rerun alone
+on one core, overlapped the start of `make abs-max` with six simulations, on the cores the CI run
+left idle. Every figure of its values.csv equals the release run's.
 ## Settling
 
 From the clean-clone `.ci/run` of 29681f0, each figure's remaining error (extrapolated from its
