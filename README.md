@@ -2,7 +2,8 @@
 
 lobrect is a 900 MHz differential RF-to-DC harvester macro in IHP SG13G2. It turns the
 differential output of an antenna balun into a 1.0 to 1.5 V supply for a battery-free
-microcontroller tag, and is specified for 10 uA into 1.0 V from -15 dBm of available power.
+microcontroller tag, and is specified for 10 uA into 1.0 V from -15 dBm of available power. The
+integrator's document is the datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 The rectifier is a cross-coupled differential stage whose lv switch gates are AC coupled to the
 opposite leg and DC restored by thick-oxide PMOS diodes from vout and vss. Four lv PMOS diodes with
@@ -13,8 +14,7 @@ output.
 The rectifier, the bank and the limiter are drawn in Magic and every row below is simulated on their
 extractions; the storage capacitor and the top level stay schematic. A real-number SystemVerilog
 model of the whole macro (model/lobrect.sv) takes its tables from those extractions at each corner,
-and the production trim runs on it. The integrator's document is the datasheet,
-[doc/datasheet.md](doc/datasheet.md).
+and the production trim runs on it.
 
 ```
         off chip (testbench)                              |  lobrect
