@@ -1095,7 +1095,10 @@ The wall time is above the 30 minutes we aim at, because the spec check ends wit
 bench (characterisation, then eleven macro runs, one after another) and the faults run after it;
 the macro's configuration, not the machine, sets it. Its last 7 minutes, the fault's rerun alone
 on one core, overlapped the start of `make abs-max` with six simulations, on the cores the CI run
-left idle. Every figure of its values.csv equals the release run's.
+left idle. Every figure of its values.csv equals the release run's. A last clean-clone `.ci/run`,
+of 9bc88ac (the same design, with the datasheet, its plots and generators, and the README
+finished), ran alone: 2,073 s of wall time (34 min 33 s) and 10,300 CPU seconds (10,261.1 user and
+38.8 system), exit 0, 210 tests passed, the same verdicts, and a values.csv equal to 61e0cd3's.
 ## Settling
 
 From the clean-clone `.ci/run` of 29681f0, each figure's remaining error (extrapolated from its
