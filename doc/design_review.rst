@@ -256,3 +256,22 @@ trim with the coils and by cutting the sign-off's CPU time.
      - The clamp bench prints the bank's worst lv terminal voltage beside the macro's, and the
        stress record lists it beside MP1's.
      - clamp bench (stress_bank_v beside stress_v) at every corner; design notes, device stress
+
+A run of the trim on the extraction at the model's pad budget gave R27, which is fixed in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The model's 9.0 fF pad budget fails on the extraction, where a slow die with 9 fF on each
+       RF pin keeps code 0.
+     - misleads integration
+     - The datasheet asks for less than 9.0 fF a pin.
+     - datasheet, application

@@ -97,9 +97,10 @@ The series coils are 0.4601 uH per leg, 0.82 of the exact L match (benches/coils
 coils`), so that the tester's best code lies inside the bank. The production trim on the model
 (`make trim-table`) keeps codes 7, 6 and 8 with the nominal coils, 11, 10 and 13 with both coils
 at -10 % and 3, 3 and 4 at +10 %, with no miss, and the trim row shows each nominal code beating
-both neighbours on transistors. The RF pins take at most 9.0 fF each of added capacitance with
-the trim still met (`make pad-budget`), so the macro is bonded without the kit's ESD pad; the
-datasheet states the rule.
+both neighbours on transistors. The model gives a budget of 9.0 fF of added capacitance on each
+RF pin with the trim met (`make pad-budget`), but on the extraction a slow die with 9 fF on each
+pin keeps code 0 and fails the trim, so the pins must take less than 9.0 fF each. The macro is
+therefore bonded without the kit's ESD pad, and the datasheet states the rule.
 
 doc/design_notes.md (schematic and extraction) gives each row's figure from the schematic beside
 the one above.
@@ -146,7 +147,7 @@ Generated parts and recorded sweeps, each writing its record to build/sweeps:
 |---|---|
 | `make coils` | series coils from the rectifier_z bench, benches/coils.inc |
 | `make trim-table` | model bench at the three corners, the production trim on it, benches/trim_table.inc |
-| `make pad-budget` | largest pad capacitance on the RF pins with trim met, on the model, checked on transistors |
+| `make pad-budget` | largest pad capacitance on the RF pins with trim met, on the model, and S11 at that point on transistors |
 | `make bank-swing` | the bank's C and Q per code under the trim swing beside the AC bench |
 | `make crossings` | sensitivity, match and start-up at the four process and passive crossings |
 | `make abs-max` | the clamp bench against input power, for the absolute maximum rating |

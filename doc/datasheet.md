@@ -220,14 +220,16 @@ effective inductance near self-resonance must stay within +-10 % together, which
 the trim covers. A self-resonance of 4.5 GHz or more (five times the carrier) adds at most about
 4 %, which leaves +-5 % for the coils' own tolerance.
 
-Each RF pin admits at most 9.0 fF of added capacitance to ground (pad, bond and routing together)
-with the nominal coils. Up to that value the trim keeps a code inside the bank at every corner;
-slow_cold sets the limit (`make pad-budget`, model, record build/sweeps/pad_budget.txt, checked on
-the extraction at slow_cold with 9 fF on each pin and code 1: S11 -16.3 dB). A pad that meets the
-rule is a bare top-metal pad of about 40 um by 40 um or less with no ESD structure (about
-4.7 aF/um2 to the substrate, scaled from the 30 fF of a bare 80 um pad), or a flip-chip bump of
-similar area. The kit's analog I/O pad with its ESD (about 242 fF a
-leg) and a bare 80 um pad (about 30 fF) do not meet it and cannot be tuned out by the bank.
+The added capacitance from each RF pin to ground (pad, bond and routing together) must stay below
+9.0 fF with the nominal coils. The model's budget is 9.0 fF a pin, the largest value at which its
+trim keeps a code inside the bank at every corner, with slow_cold setting the limit
+(`make pad-budget`, model, record build/sweeps/pad_budget.txt). That budget does not hold on the
+extraction. A slow die (ss, passives wcs) with 9 fF on each pin keeps code 0 and fails the trim,
+whether it is trimmed at -25 C or at 27 C. A pad that meets the rule is a bare top-metal pad
+smaller than about 40 um by 40 um with no ESD structure (about 4.7 aF/um2 to the substrate, scaled
+from the 30 fF of a bare 80 um pad), or a flip-chip bump of similar area. The kit's analog I/O pad
+with its ESD (about 242 fF a leg) and a bare 80 um pad (about 30 fF) do not meet it and cannot be
+tuned out by the bank.
 
 Cold start from a discharged store, with the code pins fed from vout through 100 kOhm and a 100 kOhm
 load (`make cold-start`, extraction of commit 3340ce8, before the bank's outer dummy column and with
@@ -270,8 +272,8 @@ the antenna's distance from the reader.
   (doc/attempts/stress_clamp_1.md to stress_clamp_3.md).
 - The stretch row of 10 uA into 1.0 V at -17 dBm is missed at 8.77 uA, because the
   coils sit below the exact match to centre the trim.
-- The RF pins take no ESD protection within the macro, and the pad budget (9.0 fF a pin) rules out
-  the kit's protected I/O pad.
+- The RF pins take no ESD protection within the macro, and the pad budget (below 9.0 fF a pin)
+  rules out the kit's protected I/O pad.
 - A code taken from another capacitor corner can miss S11. At ss, -25 C with the passives at bcs,
   slow_cold's code reads -9.1 dB, while the code that the tester keeps on that die reads -15.0 dB
   (design notes, crossings). The trim must therefore run on every die, not once per lot.

@@ -862,11 +862,12 @@ build/sweeps/pad_budget.txt, model runs of 326c169:
 | fast_hot | 11.00 fF (code 1) | 19.50 fF (code 0, -10.04 dB) |
 
 Beyond the first column the tester keeps code 0, the bank's end, and the match detunes as the pad
-grows. We take 9.0 fF per RF pin as the budget, set by slow_cold with the code still inside the
+grows. The model's budget is 9.0 fF per RF pin, set by slow_cold with the code still inside the
 bank. On transistors at that point (slow_cold, 9 fF on each pin, code 1) S11 is -16.31 dB and the
-output 0.9493 V, against the model's -16.23 dB and 0.9610 V. The kit's analog I/O pad with its ESD
-(about 242 fF a leg) is more than twenty times the budget, and so is a bare 80 um pad (about
-30 fF); the datasheet states the rule.
+output 0.9493 V, against the model's -16.23 dB and 0.9610 V. On the extraction at slow_cold with
+9 fF a pin the trim keeps code 0, so the model's budget does not hold there. The kit's analog I/O
+pad with its ESD (about 242 fF a leg) is more than twenty times the budget, and so is a bare 80 um
+pad (about 30 fF); the datasheet states the rule.
 
 ## Absolute maximum input power
 
