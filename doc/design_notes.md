@@ -1100,6 +1100,19 @@ left idle. Every figure of its values.csv equals the release run's. A last clean
 of 9bc88ac (the same design, with the datasheet, its plots and generators, and the README
 finished), ran alone: 2,073 s of wall time (34 min 33 s) and 10,300 CPU seconds (10,261.1 user and
 38.8 system), exit 0, 210 tests passed, the same verdicts, and a values.csv equal to 61e0cd3's.
+
+A clean-clone `.ci/run` of de3ea18 (the same design and decks, documents changed) ran alone on a
+later machine of the same kind (8 cores): 3,163 s of wall time (52 min 43 s) and 16,391 CPU
+seconds (16,326.4 user and 65.1 system), exit 0, 210 tests passed and the same verdicts. The rows
+compared with the datasheet's run of 61e0cd3 (s11, clamp, stress_clamp, trim, model_agreement and
+sensitivity_17) read the same to every printed digit; the other rows were not compared. The
+macro's spec check took 2,543 s and the faults 597 s. This machine needs more CPU seconds for the
+same simulation. `signoff sim signoff/lobrect.toml match --corner typ -j 1` alone took 167 CPU s,
+against 122 in the bench-times table above (commit 93b4bf8, before the bank's outer dummy column).
+The run is therefore above the 12,000 CPU s budget, and on a 2-core machine of this speed it would
+take about 137 minutes, above CI's 120. Nothing was cut for it, and the budget stands missed on
+this machine.
+
 ## Settling
 
 From the clean-clone `.ci/run` of 29681f0, each figure's remaining error (extrapolated from its
