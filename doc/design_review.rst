@@ -275,3 +275,22 @@ datasheet.
      - misleads integration
      - The datasheet asks for less than 9.0 fF a pin.
      - datasheet, application
+
+Our layout-rules measurement, with a facing line taken over its whole run, gave R28 in the limiter,
+which is fixed in its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - A 1.4 um wide Metal1 strap from the shunt's guard ring to vss made the ring's lower side a
+       wide line 0.21 um from the shunt's lower gate strip over 1.4 um, against M1.e's 0.22 um.
+     - breaks a kit rule
+     - The strap joins the ring under the shunt's source strap, where nothing faces it.
+     - ``make layout-rules``, Metal1 row of the limiter

@@ -90,7 +90,9 @@ rect m1 [expr {[lindex $top_last 0] - 0.23}] [expr {[lindex $top_last 1] - 0.08}
     [expr {[lindex $top_last 0] + 0.23}] [expr {$ring_top - 0.3}]
 
 # shunt guard ring down to the resistor guard ring
-rect m1 [expr {$x4 + 1.0}] [expr {$ring_top - 0.5}] [expr {$x4 + 2.4}] [expr {$y4 + 0.08}]
+# The strap joins the ring under the source strap. Below the gate strip it would widen the ring's
+# lower side, which lies 0.185 um from that strip, and break M1.e.
+rect m1 [expr {$x4 + 2.76}] [expr {$ring_top - 0.5}] [expr {$x4 + 3.48}] [expr {$y4 + 0.08}]
 
 # first leg: a Metal1 landing within the ring, then a via to the gate route
 set gx [lindex $top_first 0]
@@ -125,7 +127,7 @@ proc port_label {name layer x y order} {
 }
 
 port_label vout m2 [expr {$x2 + 8.0}] $y_vout 1
-port_label vss m1 [expr {$x4 + 1.7}] [expr {$ring_top - 0.2}] 2
+port_label vss m1 [expr {$x4 + 3.12}] [expr {$ring_top - 0.2}] 2
 port_label stack2 m2 [expr {$x3 + 20.0}] $y_pins 3
 port_label gate m2 [expr {$x3 - 2.0}] $y_pins 4
 

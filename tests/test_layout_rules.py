@@ -152,6 +152,15 @@ def test_shielded_run_does_not_count(tmp_path):
     assert row[3].startswith("no line faces a wide one")
 
 
+def test_notched_facing_line_counts_over_its_whole_run(tmp_path):
+    # a 1.4 um wide line faced by a thin line 0.21 um away whose middle 0.43 um steps to 0.185 um
+    shapes = {METAL1: [(0, 0, 1.4, 2.86), (-0.24, 3.07, 1.64, 3.23), (0.485, 3.045, 0.915, 3.255)]}
+    row = space_row(write_gds(tmp_path / "cell.gds", shapes), "Metal1", 0.3, 1)
+    assert value(row) == pytest.approx(0.21, abs=1e-6)
+    assert row[3] == "missed"
+    assert "run 1.400 um" in row[4]
+
+
 def test_very_wide_lines(tmp_path):
     path = write_gds(tmp_path / "cell.gds", lines(METAL2, 12.0, 0.5, 12.0))
     very_wide = space_row(path, "Metal2", 10, 10)

@@ -192,21 +192,40 @@ def tie_distance(cell):
 
 # WIDE-LINE SPACE
 
-def free_run(metal, start, direction, normal, low, high, space):
-    """Longest stretch of [low, high] along direction over which no metal lies inside the gap."""
-    corners = [start + direction * low, start + direction * high,
-               start + direction * high + normal * space, start + direction * low + normal * space]
-    gap = db.Region(db.Polygon([db.Point(int(round(x)), int(round(y))) for x, y in corners]))
-    shields = []
-    for polygon in (gap & metal).each():
-        along = [(point.x - start[0]) * direction[0] + (point.y - start[1]) * direction[1]
-                 for point in polygon.each_point_hull()]
-        shields.append((max(low, min(along)), min(high, max(along))))
-    longest, edge = 0.0, low
-    for first, last in sorted(shields):
-        longest = max(longest, first - edge)
-        edge = max(edge, last)
-    return max(longest, high - edge)
+def band_run(facing, others, start, direction, normal, length, depth):
+    """Longest stretch of [0, length] along direction over which the facing metal reaches within depth
+    of the edge and no other metal lies between."""
+    corners = [start, start + direction * length, start + direction * length + normal * depth, start + normal * depth]
+    band = db.Region(db.Polygon([db.Point(int(round(x)), int(round(y))) for x, y in corners]))
+
+    def stretches(region):
+        found = []
+        for polygon in (band & region).each():
+            along = [(point.x - start[0]) * direction[0] + (point.y - start[1]) * direction[1]
+                     for point in polygon.each_point_hull()]
+            found.append((max(0.0, min(along)), min(length, max(along))))
+        return sorted(found)
+
+    # the facing metal's stretches joined where they meet, then cut where other metal shields them
+    joined = []
+    for first, last in stretches(facing):
+        if joined and first <= joined[-1][1]:
+            joined[-1][1] = max(joined[-1][1], last)
+        else:
+            joined.append([first, last])
+    shields = stretches(others)
+    longest, centre = 0.0, 0.0
+    for first, last in joined:
+        edge = first
+        for low, high in shields:
+            if high <= edge or low >= last:
+                continue
+            if low - edge > longest:
+                longest, centre = low - edge, 0.5 * (edge + low)
+            edge = max(edge, high)
+        if last - edge > longest:
+            longest, centre = last - edge, 0.5 * (edge + last)
+    return longest, centre
 
 
 def wide_space(cell, layer, width, run, limit):
@@ -221,16 +240,22 @@ def wide_space(cell, layer, width, run, limit):
     if wide.is_empty():
         return [label, "-", limit_text, f"no line wider than {width:g} um", ""]
 
-    # KLayout keeps hulls clockwise and holes counterclockwise, so the outside of a metal edge lies to its left
-    outline = metal.edges()
-    partners = np.array([(edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y) for edge in outline.each()], dtype=float)
-    partner_start = partners[:, 0:2]
+    # KLayout keeps hulls clockwise and holes counterclockwise, so the outside of a metal edge lies to its left.
+    # Each edge keeps the merged polygon it bounds, because a line whose edge steps still faces as one line.
+    polygons = list(metal.each())
+    owners, partners = [], []
+    for number, polygon in enumerate(polygons):
+        for edge in polygon.each_edge():
+            owners.append(number)
+            partners.append((edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y))
+    owners = np.array(owners)
+    partners = np.array(partners, dtype=float)
     partner_direction = partners[:, 2:4] - partners[:, 0:2]
     partner_direction /= np.hypot(partner_direction[:, 0], partner_direction[:, 1])[:, None]
     run_dbu = run / cell.dbu
 
     best = None
-    for edge in (wide.edges() & outline).each():
+    for edge in (wide.edges() & metal.edges()).each():
         start = np.array([edge.p1.x, edge.p1.y], dtype=float)
         direction = np.array([edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y], dtype=float)
         length = np.hypot(*direction)
@@ -239,7 +264,8 @@ def wide_space(cell, layer, width, run, limit):
         direction /= length
         normal = np.array([-direction[1], direction[0]])
 
-        # facing edges run the other way, parallel, in front of this one
+        # Facing edges run the other way, parallel, in front of this one. The band reaches one grid step
+        # past the tried depth, so an edge lying at that depth falls inside it.
         opposite = np.abs(partner_direction @ direction + 1.0) < 1e-9
         offset = partners[:, 0:2] - start
         space = offset @ normal
@@ -247,15 +273,21 @@ def wide_space(cell, layer, width, run, limit):
         along_end = (partners[:, 2:4] - start) @ direction
         low = np.maximum(0.0, np.minimum(along_start, along_end))
         high = np.minimum(length, np.maximum(along_start, along_end))
-        candidates = np.nonzero(opposite & (space > 0) & (high - low > run_dbu))[0]
+        candidates = np.nonzero(opposite & (space > 0) & (high > low))[0]
 
-        for index in candidates[np.argsort(space[candidates])]:
+        tried = set()
+        for index in candidates[np.argsort(space[candidates], kind="stable")]:
             if best is not None and space[index] >= best[0]:
                 break
-            facing = free_run(metal, start, direction, normal, low[index], high[index], space[index])
-            if facing > run_dbu:
-                centre = start + direction * 0.5 * (low[index] + high[index]) + normal * 0.5 * space[index]
-                best = (space[index], centre, facing)
+            key = (space[index], owners[index])
+            if key in tried:
+                continue
+            tried.add(key)
+            facing = db.Region(polygons[owners[index]])
+            facing_run, middle = band_run(facing, metal - facing, start, direction, normal, length, space[index] + 1)
+            if facing_run > run_dbu:
+                centre = start + direction * middle + normal * 0.5 * space[index]
+                best = (space[index], centre, facing_run)
                 break
 
     if best is None:

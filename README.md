@@ -111,7 +111,7 @@ the one above.
 |---|---|---|---|
 | lobrect_rectifier | 143.0 um2 | 23.2 fF | MN1/MN2 and MP1/MP2 as cross-quads with end dummies, halves mirrored about the centre |
 | lobrect_capbank | 1570.9 um2 | 72.7 fF | rfp and rfn halves mirrored, one island of units per bit, dummy units at both column ends and along the outer side |
-| lobrect_limiter | 8229.6 um2 | 839.2 fF | the rppd as 90 straight legs of 80 um; 792 fF of the wiring sits on the legs' floating body nets |
+| lobrect_limiter | 8229.6 um2 | 839.1 fF | the rppd as 90 straight legs of 80 um; 792 fF of the wiring sits on the legs' floating body nets |
 
 Area and wiring come from `signoff run` on each cell's own configuration (signoff/lobrect_rectifier.toml,
 signoff/lobrect_capbank.toml, signoff/lobrect_limiter.toml), each of which ends SIGNOFF PASS: zero

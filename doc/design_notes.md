@@ -508,7 +508,7 @@ schematic's came from the earlier sweep up from 0 V, which at slow_cold needed n
 operating point (0.5 degrees lower there on the extraction).
 
 The cell is 8,230 um2. Its extracted wiring is 839 fF, of which 792 fF sits on the 90 resistor
-body nets, which float and load nothing; the real nets carry 47.5 fF.
+body nets, which float and load nothing; the real nets carry 47.4 fF.
 
 The clamp cannot be held by this topology together with the 1.0 V rows. With the output held and
 the limiter removed, the rectifier pushes 32.0, 30.2 and 31.3 uA into 1.5 V at -10 dBm (typ,
@@ -942,7 +942,13 @@ where a single tap strip runs below the NMOS rows. The bank gives 2.62 um and th
 all against 20 um. For the space beside a wide line, only Metal5 in the rectifier (1.50 um) and the
 bank (0.60 um) and Metal1 in the limiter (2.12 um) have a wide line with a facing run above 1 um,
 all well above 0.24 and 0.22 um. No cell draws a line wider than 10 um, and none uses TopMetal2.
-The layers come by name from the kit's KLayout layer properties (sg13g2.lyp).
+A line faces a wide one over the longest stretch where it lies within the space, as one merged
+shape even where its edge steps, and cut where other metal lies between. The kit's M1.e check as
+sign-off runs it pairs single edges, so a facing line whose edge steps inside the run passes it;
+this measurement flags that case (tests/test_layout_rules.py, the notched facing line). The
+limiter's strap from the shunt's guard ring to vss joins the ring under the shunt's source strap,
+where nothing faces it, because the ring's lower side lies 0.185 um from the shunt's lower gate
+strip. The layers come by name from the kit's KLayout layer properties (sg13g2.lyp).
 
 ## Release run
 
