@@ -944,11 +944,9 @@ bank (0.60 um) and Metal1 in the limiter (2.12 um) have a wide line with a facin
 all well above 0.24 and 0.22 um. No cell draws a line wider than 10 um, and none uses TopMetal2.
 A line faces a wide one over the longest stretch where it lies within the space, as one merged
 shape even where its edge steps, and cut where other metal lies between. The kit's M1.e check as
-sign-off runs it pairs single edges, so a facing line whose edge steps inside the run passes it;
-this measurement flags that case (tests/test_layout_rules.py, the notched facing line). The
-limiter's strap from the shunt's guard ring to vss joins the ring under the shunt's source strap,
-where nothing faces it, because the ring's lower side lies 0.185 um from the shunt's lower gate
-strip. The layers come by name from the kit's KLayout layer properties (sg13g2.lyp).
+sign-off runs it pairs single edges, so it passes a facing line whose edge steps inside the run.
+This measurement flags that case (tests/test_layout_rules.py, the notched facing line). The
+layers come by name from the kit's KLayout layer properties (sg13g2.lyp).
 
 ## Release run
 
